@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------
+# cell.tcl  cell creation, flattening and GDS output in Magic
+# ----------------------------------------------------------------------
+
+namespace eval lazuli::cell {
+    variable count 0
+}
+
+proc lazuli::cell::instance_name {type} {
+    variable count
+    incr count
+    return ${type}_$count
+}
+
+proc lazuli::cell::exists {name} {
+    return [expr {[lsearch -exact [magic::cellname list allcells] $name] >= 0}]
+}
+
+# Draws body into a scratch cell and flattens it into name. On any error
+# the scratch cell and its subcells are deleted and nothing is written.
+proc lazuli::cell::make {name body} {
+    if {[exists $name]} {
+        error "lazuli: cell $name exists already"
+    }
+    set scratch ${name}__draw
+    set lazuli::dev::extra {}
+    magic::load $scratch -silent
+    magic::box values 0 0 0 0
+    set failed [catch {uplevel #0 $body} message options]
+    set children [magic::cellname list children $scratch]
+    if {!$failed} {
+        magic::select top cell
+        set failed [catch {magic::flatten $name} message options]
+    }
+    magic::load $name -silent
+    foreach cell [concat [list $scratch] $children] {
+        if {[exists $cell]} {magic::cellname delete $cell}
+    }
+    if {$failed} {
+        if {[exists $name]} {magic::cellname delete $name}
+        return -options $options $message
+    }
+    return $name
+}
+
+proc lazuli::cell::write_gds {name} {
+    set path [file join $lazuli::views::outdir gds $name.gds]
+    file mkdir [file dirname $path]
+    magic::load $name -silent
+    set failed [catch {
+        magic::gds write $path.partial
+        if {[llength $lazuli::dev::extra]} {
+            exec [python] [file join $lazuli::root gds_extra.py] $path.partial \
+                $name {*}[concat {*}$lazuli::dev::extra]
+        }
+    } message options]
+    if {$failed} {
+        file delete -force $path.partial
+        return -options $options $message
+    }
+    file rename -force $path.partial $path
+    return $path
+}
+
+# A Python that has the klayout module.
+proc lazuli::cell::python {} {
+    global env
+    if {[info exists env(PYTHON_EXE)]} {return $env(PYTHON_EXE)}
+    return python3
+}

@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------
+# params.tcl  parameter tables and their checks
+# ----------------------------------------------------------------------
+
+namespace eval lazuli::param {
+    variable table [dict create]
+}
+
+# Each row is {name kind default rule...}. A default of {} marks a
+# required parameter. Rules: min X, max X, grid STEP, values {..}.
+proc lazuli::param::define {generator rows} {
+    variable table
+    dict set table $generator $rows
+}
+
+proc lazuli::param::fail {generator message} {
+    return -code error -errorcode [list LAZULI PARAM $generator] \
+        "$generator: $message"
+}
+
+# Returns the full parameter dict, or stops with one line that names the
+# parameter and the bound it breaks.
+proc lazuli::param::parse {generator arguments} {
+    variable table
+    if {![dict exists $table $generator]} {
+        fail lazuli "unknown generator $generator"
+    }
+    set rows [dict get $table $generator]
+    if {[llength $arguments] % 2 != 0} {
+        fail $generator "parameters must come as name value pairs"
+    }
+
+    set known {}
+    foreach row $rows {lappend known [lindex $row 0]}
+    set given [dict create]
+    foreach {name value} $arguments {
+        if {$name ni $known} {
+            fail $generator "unknown parameter $name (known: [join $known {, }])"
+        }
+        if {[dict exists $given $name]} {
+            fail $generator "parameter $name is given twice"
+        }
+        dict set given $name $value
+    }
+
+    set result [dict create]
+    foreach row $rows {
+        lassign $row name kind default
+        set rules [lrange $row 3 end]
+        if {[dict exists $given $name]} {
+            set value [dict get $given $name]
+        } elseif {$default ne {}} {
+            set value $default
+        } else {
+            fail $generator "parameter $name is missing"
+        }
+        dict set result $name [check_value $generator $name $kind $rules $value]
+    }
+    return $result
+}
+
+proc lazuli::param::check_value {generator name kind rules value} {
+    switch -- $kind {
+        real {
+            set value [number $generator $name $value]
+            bounds $generator $name $value $rules
+            if {[dict exists $rules grid]
+                    && ![lazuli::kit::on_grid $value [dict get $rules grid]]} {
+                fail $generator "parameter $name = $value is off the\
+                    [dict get $rules grid] um grid"
+            }
+        }
+        int {
+            if {![string is entier -strict $value]} {
+                fail $generator "parameter $name = '$value' is not an integer"
+            }
+            set value [expr {$value}]
+            bounds $generator $name $value $rules
+        }
+        enum {
+            set values [dict get $rules values]
+            if {$value ni $values} {
+                fail $generator "parameter $name = '$value' is not one of\
+                    [join $values {, }]"
+            }
+        }
+        bool {
+            if {$value ni {0 1}} {
+                fail $generator "parameter $name = '$value' is not 0 or 1"
+            }
+        }
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                fail $generator "parameter $name = '$value' is not a net name"
+            }
+        }
+        box {
+            if {[catch {llength $value} count] || $count != 4} {
+                fail $generator "parameter $name = '$value' is not four\
+                    coordinates x1 y1 x2 y2"
+            }
+            set box {}
+            foreach coordinate $value {
+                set coordinate [number $generator $name $coordinate]
+                if {![lazuli::kit::on_grid $coordinate]} {
+                    fail $generator "parameter $name coordinate $coordinate\
+                        is off the $lazuli::kit::grid um grid"
+                }
+                lappend box $coordinate
+            }
+            lassign $box x1 y1 x2 y2
+            if {$x2 <= $x1 || $y2 <= $y1} {
+                fail $generator "parameter $name = '$value' is not a box\
+                    with x2 > x1 and y2 > y1"
+            }
+            set value $box
+        }
+        default {
+            fail $generator "parameter $name has an unknown kind $kind"
+        }
+    }
+    return $value
+}
+
+proc lazuli::param::number {generator name value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        fail $generator "parameter $name = '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc lazuli::param::bounds {generator name value rules} {
+    if {[dict exists $rules min] && $value < [dict get $rules min]} {
+        fail $generator "parameter $name = $value is below its minimum\
+            [dict get $rules min]"
+    }
+    if {[dict exists $rules max] && $value > [dict get $rules max]} {
+        fail $generator "parameter $name = $value is above its maximum\
+            [dict get $rules max]"
+    }
+}
+
+# ---- names ------------------------------------------------------------
+
+# A number as it appears in a cell name: 0.5 gives 0p5, 12 gives 12.
+proc lazuli::param::tag {value} {
+    set text [format %.3f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return [string map {. p - m} $text]
+}
+
+# A resistance as it appears in a cell name: 60000 gives 60k, 4700 gives
+# 4k7, 820 gives 820r.
+proc lazuli::param::ohms_tag {ohms} {
+    if {$ohms >= 1e6} {
+        set scaled [expr {$ohms / 1e6}]
+        set letter M
+    } elseif {$ohms >= 1e3} {
+        set scaled [expr {$ohms / 1e3}]
+        set letter k
+    } else {
+        set scaled $ohms
+        set letter r
+    }
+    set text [string trimright [string trimright [format %.3f $scaled] 0] .]
+    if {[string first . $text] >= 0} {
+        return [string map [list . $letter] $text]
+    }
+    return $text$letter
+}

@@ -1,0 +1,317 @@
+# ----------------------------------------------------------------------
+# respair.tcl  matched poly-resistor pair with end dummies
+# ----------------------------------------------------------------------
+
+namespace eval lazuli::respair {
+    # routing rows beyond each head (um)
+    variable first_row  0.45
+    variable row_pitch  0.60
+    variable lmax       250.0
+}
+
+lazuli::param::define respair {
+    {type     enum {}  values {rsil rppd rhigh}}
+    {r        real {}  min 1.0 max 1e7}
+    {w        real 0.5 min 0.5 max 10.0 grid 0.01}
+    {nseg     int  2   min 1 max 200}
+    {pattern  enum centroid values {centroid interdigitated}}
+    {guard    bool 1}
+}
+
+# ---- parameters -------------------------------------------------------
+
+proc lazuli::respair::check {arguments} {
+    variable lmax
+    set p [lazuli::param::parse respair $arguments]
+    set type [dict get $p type]
+    set w [dict get $p w]
+    set nseg [dict get $p nseg]
+
+    set wmin [lazuli::kit::res $type wmin]
+    if {$w < $wmin} {
+        lazuli::param::fail respair "parameter w = $w is below the kit\
+            minimum $wmin um for $type"
+    }
+    if {[dict get $p pattern] eq "centroid" && $nseg % 2 != 0} {
+        lazuli::param::fail respair "parameter nseg = $nseg is odd, and the\
+            centroid pattern needs an even count"
+    }
+
+    set l [segment_length $p]
+    set lmin [lazuli::kit::res $type lmin]
+    set r [dict get $p r]
+    if {$l < $lmin} {
+        lazuli::param::fail respair "parameter r = $r gives segments of\
+            [format %.3f $l] um with nseg = $nseg, below the kit minimum\
+            $lmin um"
+    }
+    if {$l > $lmax} {
+        lazuli::param::fail respair "parameter r = $r gives segments of\
+            [format %.3f $l] um with nseg = $nseg, above the generator\
+            maximum $lmax um"
+    }
+    return $p
+}
+
+# Body length of each segment, on a 0.01 um grid so that the heads stay
+# on the drawing grid.
+proc lazuli::respair::segment_length {p} {
+    set ohms [expr {[dict get $p r] / double([dict get $p nseg])}]
+    set l [lazuli::kit::segment_length [dict get $p type] [dict get $p w] $ohms]
+    return [lazuli::kit::snap $l 0.01]
+}
+
+# Resistance of each resistor as drawn, at the typical corner.
+proc lazuli::respair::drawn_ohms {p} {
+    set l [segment_length $p]
+    set segment [lazuli::kit::segment_ohms [dict get $p type] [dict get $p w] $l]
+    return [expr {[dict get $p nseg] * $segment}]
+}
+
+proc lazuli::respair::name {p} {
+    set name respair_[dict get $p type]_[lazuli::param::ohms_tag [dict get $p r]]
+    append name _w[lazuli::param::tag [dict get $p w]]
+    append name _n[dict get $p nseg]
+    append name _[expr {[dict get $p pattern] eq "centroid" ? "cc" : "id"}]
+    if {![dict get $p guard]} {append name _bare}
+    return $name
+}
+
+# ---- arrangement -------------------------------------------------------
+
+# Column order, end dummies included: D ABBA ABBA ... D or D ABAB ... D.
+proc lazuli::respair::columns {p} {
+    set nseg [dict get $p nseg]
+    set order D
+    if {[dict get $p pattern] eq "centroid"} {
+        for {set i 0} {$i < $nseg / 2} {incr i} {lappend order A B B A}
+    } else {
+        for {set i 0} {$i < $nseg} {incr i} {lappend order A B}
+    }
+    lappend order D
+    return $order
+}
+
+# Column indices of one resistor, left to right, which is also its chain.
+proc lazuli::respair::chain {p which} {
+    set result {}
+    set index 0
+    foreach column [columns $p] {
+        if {$column eq $which} {lappend result $index}
+        incr index
+    }
+    return $result
+}
+
+# Links of one chain: {from to end}, end being top or bottom. The chain
+# enters at the bottom of its first column.
+proc lazuli::respair::links {p which} {
+    set chain [chain $p $which]
+    set result {}
+    for {set i 0} {$i < [llength $chain] - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? "top" : "bottom"}]
+        lappend result [list [lindex $chain $i] [lindex $chain $i+1] $end]
+    }
+    return $result
+}
+
+# Terminal ends: {column end} of the first and the second terminal.
+proc lazuli::respair::terminals {p which} {
+    set chain [chain $p $which]
+    set last [expr {[llength $chain] % 2 == 1 ? "top" : "bottom"}]
+    return [list [list [lindex $chain 0] bottom] [list [lindex $chain end] $last]]
+}
+
+# ---- views -------------------------------------------------------------
+
+proc lazuli::respair::spice {p} {
+    set type [dict get $p type]
+    set w [dict get $p w]
+    set l [segment_length $p]
+    set nseg [dict get $p nseg]
+    set lines {}
+    foreach which {A B} {
+        for {set i 1} {$i <= $nseg} {incr i} {
+            set plus  [expr {$i == 1 ? "${which}1" : "${which}_[expr {$i - 1}]"}]
+            set minus [expr {$i == $nseg ? "${which}2" : "${which}_$i"}]
+            lappend lines [lazuli::spice::resistor X$which$i $plus $minus SUB \
+                $type $w $l]
+        }
+    }
+    foreach side {L R} {
+        set node [expr {[dict get $p guard] ? "SUB" : "DUMMY$side"}]
+        lappend lines [lazuli::spice::resistor XD$side $node $node SUB \
+            $type $w $l]
+    }
+    return [lazuli::spice::subckt [name $p] {A1 A2 B1 B2 SUB} $lines \
+        "lazuli respair [lazuli::spice::params_line $p]"]
+}
+
+proc lazuli::respair::groups {p} {
+    set record [dict create cell [name $p]]
+    dict set record groups [list [dict create \
+        name    pair \
+        device  [dict get $p type] \
+        pattern [dict get $p pattern] \
+        w       [dict get $p w] \
+        l       [segment_length $p] \
+        units   [dict create a [dict get $p nseg] b [dict get $p nseg] dummy 2] \
+        nets    [dict create a {A1 A2} b {B1 B2}]]]
+    if {[dict get $p guard]} {
+        dict set record rings [list [lazuli::guardring::ring_record [ring $p]]]
+    } else {
+        dict set record rings {}
+    }
+    return [lazuli::views::json $record]
+}
+
+# ---- geometry ----------------------------------------------------------
+
+# Column pitch, head extent and contact centres, with the array's lower
+# left corner at the origin.
+proc lazuli::respair::frame {p} {
+    variable first_row
+    variable row_pitch
+    set type [dict get $p type]
+    set w [dict get $p w]
+    set l [segment_length $p]
+    set head [lazuli::kit::res $type head]
+    set pitch [expr {$w + [lazuli::kit::res $type pitch_space]}]
+    set ncolumns [llength [columns $p]]
+    set width [expr {$ncolumns * $pitch - [lazuli::kit::res $type pitch_space]}]
+    set height [expr {$l + 2.0 * $head}]
+    # contact centre sits a poly surround and half a contact from the end
+    set inset [expr {0.07 + $lazuli::kit::contact / 2.0}]
+    set bottom $inset
+    set top [expr {$height - $inset}]
+    return [dict create pitch $pitch width $width height $height \
+        bottom $bottom top $top \
+        row_a  $first_row \
+        row_b  [expr {$first_row + $row_pitch}] \
+        row_pin [expr {$first_row + 2.0 * $row_pitch}]]
+}
+
+proc lazuli::respair::column_x {p index} {
+    set f [frame $p]
+    return [lazuli::kit::snap [expr {[dict get $p w] / 2.0 + $index * [dict get $f pitch]}]]
+}
+
+# Row of one resistor's links at one end. A takes the near row at the
+# top and B at the bottom, so both chains climb the same stub lengths.
+proc lazuli::respair::row {which end} {
+    if {($which eq "A") == ($end eq "top")} {return a}
+    return b
+}
+
+# Height of a routing row at one end.
+proc lazuli::respair::row_y {p end row} {
+    set f [frame $p]
+    set offset [dict get $f row_$row]
+    if {$end eq "top"} {
+        return [expr {[dict get $f top] + $offset}]
+    }
+    return [expr {[dict get $f bottom] - $offset}]
+}
+
+# The guard ring's parameters, its opening clear of every shape by the
+# kit's resistor-to-diffusion space.
+proc lazuli::respair::ring {p} {
+    set f [frame $p]
+    set space [lazuli::kit::res [dict get $p type] ring_space]
+    set margin [lazuli::kit::snap [expr {$space + 0.12}] 0.01]
+    set x1 [expr {-$margin}]
+    set x2 [expr {[dict get $f width] + $margin}]
+    set y1 [expr {[row_y $p bottom pin] - 0.25 - $margin}]
+    set y2 [expr {[row_y $p top pin] + 0.25 + $margin}]
+    set box [list [lazuli::kit::snap $x1 0.01] [lazuli::kit::snap $y1 0.01] \
+                  [lazuli::kit::snap $x2 0.01] [lazuli::kit::snap $y2 0.01]]
+    return [dict create kind ptap box $box width 0.5 pitch 0.5 nwell 0 net SUB]
+}
+
+# ---- drawing -----------------------------------------------------------
+
+proc lazuli::respair::draw {p} {
+    set f [frame $p]
+    set type [dict get $p type]
+    set w [dict get $p w]
+    set l [segment_length $p]
+    set ncolumns [llength [columns $p]]
+
+    lazuli::dev::resistor_array $type $w $l $ncolumns 0 0
+
+    # links, Metal1 stubs up to a Metal2 row
+    foreach which {A B} {
+        foreach link [links $p $which] {
+            lassign $link from to end
+            set y [row_y $p $end [row $which $end]]
+            foreach index [list $from $to] {
+                stub $p $index $end $y
+            }
+            set xa [column_x $p $from]
+            set xb [column_x $p $to]
+            lazuli::dev::rect m2 [expr {$xa - 0.15}] [expr {$y - 0.15}] \
+                [expr {$xb + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+
+    # terminals on the outer row
+    foreach which {A B} {
+        set number 1
+        foreach terminal [terminals $p $which] {
+            lassign $terminal index end
+            set y [row_y $p $end pin]
+            stub $p $index $end $y
+            set x [column_x $p $index]
+            lazuli::dev::rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] \
+                [expr {$x + 0.2}] [expr {$y + 0.25}]
+            lazuli::dev::port $which$number m2 [expr {$x - 0.1}] [expr {$y - 0.1}] \
+                [expr {$x + 0.1}] [expr {$y + 0.1}]
+            incr number
+        }
+    }
+
+    # dummies, heads joined over the body and tied to the ring
+    set ring [ring $p]
+    lassign [dict get $ring box] rx1 ry1 rx2 ry2
+    foreach index [list 0 [expr {$ncolumns - 1}]] edge [list $rx1 $rx2] {
+        set x [column_x $p $index]
+        set yb [expr {[dict get $f bottom] - 0.08}]
+        set yt [expr {[dict get $f top] + 0.08}]
+        lazuli::dev::rect m1 [expr {$x - 0.15}] $yb [expr {$x + 0.15}] $yt
+        if {[dict get $p guard]} {
+            lazuli::dev::rect m1 [expr {min($x, $edge)}] $yb \
+                [expr {max($x, $edge)}] [expr {$yb + 0.3}]
+        }
+    }
+
+    if {[dict get $p guard]} {
+        lazuli::guardring::draw $ring
+    }
+}
+
+# Metal1 from a head's contact to a row, with a via at the row.
+proc lazuli::respair::stub {p index end y} {
+    set f [frame $p]
+    set x [column_x $p $index]
+    set yc [dict get $f $end]
+    if {$end eq "top"} {
+        lazuli::dev::rect m1 [expr {$x - 0.15}] [expr {$yc - 0.08}] \
+            [expr {$x + 0.15}] [expr {$y + 0.15}]
+    } else {
+        lazuli::dev::rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] \
+            [expr {$x + 0.15}] [expr {$yc + 0.08}]
+    }
+    lazuli::dev::via1 $x $y
+}
+
+# ---- generator ---------------------------------------------------------
+
+proc lazuli::respair {args} {
+    set p [lazuli::respair::check $args]
+    set name [lazuli::respair::name $p]
+    lazuli::cell::make $name [list lazuli::respair::draw $p]
+    lazuli::views::write $name \
+        spice [lazuli::respair::spice $p] \
+        json  [lazuli::respair::groups $p]
+    return $name
+}

@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# spice.tcl  subcircuit and description writers
+# ----------------------------------------------------------------------
+
+namespace eval lazuli::spice {}
+namespace eval lazuli::views {
+    variable outdir build
+}
+
+# ---- SPICE -------------------------------------------------------------
+
+# A length in um as a SPICE value.
+proc lazuli::spice::um {value} {
+    set text [string trimright [string trimright [format %.4f $value] 0] .]
+    return ${text}u
+}
+
+proc lazuli::spice::params_line {p} {
+    set words {}
+    dict for {key value} $p {lappend words $key [list $value]}
+    return [join $words " "]
+}
+
+proc lazuli::spice::resistor {name plus minus bulk type w l} {
+    return "$name $plus $minus $bulk $type w=[um $w] l=[um $l] m=1 b=0"
+}
+
+proc lazuli::spice::subckt {name ports lines source} {
+    set text "* $name\n"
+    append text "* written by $source\n"
+    append text ".subckt $name [join $ports { }]\n"
+    foreach line $lines {append text $line\n}
+    append text ".ends $name\n"
+    return $text
+}
+
+# ---- JSON --------------------------------------------------------------
+
+# Dicts become objects; a list of dicts, or of numbers, becomes an array.
+proc lazuli::views::json {value {indent ""}} {
+    set inner "$indent  "
+    if {[is_dict $value]} {
+        set items {}
+        dict for {key item} $value {
+            lappend items "$inner\"$key\": [json $item $inner]"
+        }
+        if {![llength $items]} {return "{}"}
+        return "\{\n[join $items ",\n"]\n$indent\}"
+    }
+    if {[string is double -strict $value]} {
+        return $value
+    }
+    if {[llength $value] != 1 || [string index $value 0] eq "\{"} {
+        set items {}
+        foreach item $value {lappend items [json $item $inner]}
+        return "\[[join $items ", "]\]"
+    }
+    return "\"[string map {\" \\\" \\ \\\\} $value]\""
+}
+
+# A dict is written as an object only when every key is a plain word.
+proc lazuli::views::is_dict {value} {
+    if {[catch {dict size $value} size] || $size == 0} {return 0}
+    if {[llength $value] != 2 * $size} {return 0}
+    dict for {key item} $value {
+        if {![regexp {^[a-z][a-z_0-9]*$} $key]} {return 0}
+    }
+    return 1
+}
+
+# ---- files -------------------------------------------------------------
+
+# Writes each view of a cell. A view lands only when complete, so a
+# generator that stops leaves nothing behind.
+proc lazuli::views::write {name args} {
+    variable outdir
+    foreach {kind text} $args {
+        switch -- $kind {
+            spice {set path [file join $outdir spice $name.spice]}
+            json  {set path [file join $outdir groups $name.json]}
+            default {error "lazuli: unknown view $kind"}
+        }
+        file mkdir [file dirname $path]
+        set partial $path.partial
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        if {[string index $text end] ne "\n"} {puts $channel ""}
+        close $channel
+        file rename -force $partial $path
+    }
+}
