@@ -13,9 +13,9 @@ CELLS      := $(shell tclsh tcl/cells.tcl)
 LIBRARY    := $(wildcard tcl/lazuli/*.tcl tcl/lazuli/*.py) $(wildcard lib/*.tcl)
 GDS        := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all layouts test signoff clean
+.PHONY: all layouts netlists test signoff clean
 
-all: layouts
+all: layouts netlists
 
 layouts: $(GDS)
 
@@ -27,5 +27,46 @@ $(BUILD)/gds/%.gds: $(LIBRARY) tcl/build.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../tcl/build.tcl \
 	    > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 
+# ---- bench netlists, one xschem run folder a schematic ---------------
+
+XSCHEMRC   := xschem/xschemrc
+SYMBOLS    := $(wildcard xschem/lazuli/*.sym)
+BENCHES    := $(wildcard xschem/benches/*.sch)
+NETLISTS   := $(BENCHES:xschem/benches/%.sch=$(BUILD)/xschem/%.spice)
+
+netlists: $(NETLISTS)
+
+# Without -r, xschem closes a redirected stdout and the log stays empty.
+# It also exits 0 when a symbol is missing or a tcleval() attribute fails,
+# so the log and the netlist are searched for those marks.
+$(BUILD)/xschem/%.spice: xschem/benches/%.sch $(SYMBOLS) $(XSCHEMRC) $(LIBRARY)
+	@rm -f $@ && rm -rf $(BUILD)/run/xschem_$*
+	@mkdir -p $(BUILD)/xschem $(BUILD)/run/xschem_$* "$$HOME/.xschem"
+	cd $(BUILD)/run/xschem_$* && xschem -n -s -q -x -r \
+	    --rcfile ../../../$(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o . -N $*.spice ../../../$< \
+	    > xschem.log 2>&1 || { tail -5 xschem.log; exit 1; }
+	@cd $(BUILD)/run/xschem_$* && if grep -Ei -A1 'error|warning|not found' xschem.log \
+	    || grep -E '^\?|IS MISSING' $*.spice || [ ! -s $*.spice ]; then \
+	    echo "xschem: $< did not netlist cleanly"; exit 1; fi
+	cp $(BUILD)/run/xschem_$*/$*.spice $@
+
 clean:
 	rm -rf $(BUILD)
+
+# ---- tests and sign-off ----------------------------------------------
+
+RINGS      := $(filter guardring_%,$(CELLS))
+RING_PAIRS := $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
+
+test: all
+	tclsh tests/unit/run.tcl
+	tests/unit/magic_cleanup.sh
+	tests/test_symbols.sh
+	tests/test_bare_lvs.sh
+	checks/bare_lvs.sh $(BUILD)/run/bare_lvs $(RING_PAIRS)
+	$(MAKE) signoff
+	python3 tests/test_respair_hand.py
+
+signoff:
+	signoff run signoff/primitives.toml

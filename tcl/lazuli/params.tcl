@@ -71,10 +71,11 @@ proc lazuli::param::check_value {generator name kind rules value} {
             }
         }
         int {
-            if {![string is entier -strict $value]} {
+            # decimal only, so that 010 is ten and not Tcl's octal eight
+            if {![regexp {^[+-]?[0-9]+$} $value]} {
                 fail $generator "parameter $name = '$value' is not an integer"
             }
-            set value [expr {$value}]
+            scan $value %d value
             bounds $generator $name $value $rules
         }
         enum {
@@ -122,12 +123,13 @@ proc lazuli::param::check_value {generator name kind rules value} {
     return $value
 }
 
+# Decimal numbers only: Tcl would read 010 as octal and accept 0x10.
 proc lazuli::param::number {generator name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         fail $generator "parameter $name = '$value' is not a number"
     }
-    return [expr {double($value)}]
+    scan $value %g number
+    return [expr {double($number)}]
 }
 
 proc lazuli::param::bounds {generator name value rules} {

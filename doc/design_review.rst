@@ -1,0 +1,208 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  review findings, fixes and covering tests
+.. ----------------------------------------------------------------------
+
+1 Design review of the plan
+===========================
+
+The plan (lazuli-therm architecture) went through one design review before design work began. The review
+looked for failures in ordinary operation, in limits, errors and mode changes, and in budgets,
+and worked each case by hand calculation and short ngspice runs on the kit's models. Its twelve
+findings are listed in the design review of the plan, and the fix of each is now in the plan. No
+requirement was eased. Hazards are numbered as in section 2.4 of the plan, and steps as in its
+work order (section 6).
+
+Only step 1 is being built at present (generator package, device layer, guard rings, resistor
+pair and the primitives signoff configuration). No sensor block, bench or test exists yet.
+Every covering test below is therefore named by the step that will add it, and none of them
+has run.
+
+The table below gives, for each finding, the failing case, the severity that the review
+assigned, the fix in the design and the test or run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 8 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test and status
+   * - 1
+     - Driver resistance counted once
+     - Each driver's Ro lies in the R path of one PPF node and in the C path of the other, and
+       the period therefore moves by 2.24 ΔRo/R. With Ro = 70 Ω and R = 35 kΩ the drivers alone
+       move the reading by 2.2 °C/V at tt and 2.8 °C/V at ss_hot between 1.08 V and 1.20 V,
+       against the specification's 2 °C/V.
+     - serious
+     - R is raised to 60 kΩ. The supply budget is split per 120 mV segment with the 2.24 factor
+       and the local temperature coefficient of the period, and ΔRo must stay below 5 Ω. The
+       resistor pair of step 1 is drawn at this value (rsil, 60 kΩ).
+     - Added at step 4 (sympy model with driver resistance) and at steps 5 and 7 (supply figure
+       of the reading bench). Does not exist yet.
+   * - 2
+     - Comparator offset missing from the supply budget
+     - An input offset Vos moves the period by 0.877 Vos/(a VDD). Its effect therefore changes
+       with supply and is not removed by the trim. A worst sample of 6.6 mV gives 1.44 °C/V
+       with the whole PPF swing at the comparator (a = 1) and 3.9 °C/V behind an attenuator
+       with a = 0.37. The supply row had no Monte Carlo.
+     - serious
+     - Hazard 6. The input pair is sized for σVos near 1 mV, or the comparator is chopped. A
+       locked row ``supply_sensitivity_mc`` holds the supply figure over 40 samples.
+     - Added at step 7 (``reading.sens_c_per_v`` over 40 samples). Does not exist yet.
+   * - 3
+     - CI time far beyond 60 minutes
+     - At about 1.8 CPU s per device for each simulated microsecond, one lock run of 260
+       devices over 16.6 µs costs 26 to 128 CPU minutes, depending on the time step, where the
+       plan allowed 3.3. The lock-time fault repeats six such runs.
+     - serious
+     - The CI budget is recast at 180 CPU minutes with a target for each run, measured at
+       step 5 before layout. Each short bench form is compared once with its long form. Lock
+       stops 30 cycles after settling or at cycle 201, the period finder uses one transient per
+       temperature, and the geometry faults move to the primitives configuration.
+     - Added at steps 5 and 7 (CPU minutes recorded with each bench), then the CI wall time of
+       every landing. Does not exist yet.
+   * - 4
+     - Charge-pump offset follows VDD
+     - V_B follows VDD, and so does the drain voltage of the DN sink. With plain sources DN/UP
+       moves by 12 % from 1.08 V to 1.32 V, which shifts the period by 82 ps (1.6 °C/V at
+       ff_cold). The open-loop period finder contains no CCO and would not see it.
+     - serious
+     - Hazard 5. The integral pump is cascoded with a replica-biased branch that keeps DN/UP
+       within 1 % for V_B from 0.3 V to 0.9 V. The finder is compared with the closed loop at
+       all three supplies.
+     - Added at step 5 (charge-pump bench) and step 7 (finder-against-lock test). Does not
+       exist yet.
+   * - 5
+     - Longer NMOS channels leak more in this kit
+     - At ff, 85 °C and 1.32 V the kit's NMOS leaks 3.7 nA/µm at L = 0.13 µm and 25.7 nA/µm
+       at L = 0.5 µm. With long channels for off devices, as first planned, 78 µm of off NMOS
+       would use the whole 2 µA power-down budget.
+     - serious
+     - Hazard 7. Devices that are off in power-down are minimum-length or stacked NMOS,
+       long-channel PMOS headers cut every VDD-to-VSS path, and the sizing code estimates the
+       leakage.
+     - Added at step 7 (``powerdown.pd_ua`` at -40 °C and 85 °C at every CI corner, with the
+       current of each block printed). Does not exist yet.
+   * - 6
+     - Lock frequency without the resistor's own capacitance
+     - With the kit's rsil and cap_cmim models a filter of 35 kΩ and 0.5 pF crossed at
+       9.76 MHz, which is 11 % below 0.1898/RC, because the rsil model includes the
+       resistor's capacitance.
+     - moderate
+     - The sympy derivation models each resistor as the segment ladder that respair draws, and
+       the CCO range is recentred from its result.
+     - Added at step 4 (sympy result checked against an .ac run and a transient with the kit's
+       devices). Does not exist yet. Step 1 provides the ladder, because the SPICE view of
+       respair writes one kit rsil device for each segment (50 for each resistor at the
+       sensor's size).
+       The derivation, both checks and the recentred CCO range are still open.
+   * - 7
+     - A frequency reading cannot meet the residual row
+     - With rsil's temperature coefficients and a two-point trim, a straight line fitted to
+       frequency leaves 12.0 °C, while one fitted to period leaves 0.38 °C. The residual row
+       allows ±1.0 °C.
+     - serious
+     - The reading is the period. The plan states this, and the datasheet must state it too.
+     - Added at step 4 (unit test of the trim arithmetic with a quadratic R(T), which must give
+       0.38 °C). Does not exist yet.
+   * - 8
+     - Period finder cannot resolve its share
+     - The finder's share of about 6 ps of period is 1.3 ps at the PFD, a change of V_B of
+       about 6.5 µV per cycle, which is below ngspice's tolerance on that node.
+     - moderate
+     - The finder measures the edge gap at the PFD with .meas, and the cross-check with the
+       lock bench is tightened to 0.01 %.
+     - Added at step 7 (finder-against-lock test). Does not exist yet.
+   * - 9
+     - PPF nodes swing beyond the rails (found while planning)
+     - In the locked state at 1.2 V each PPF node swings from -1.04 V to +2.24 V, beyond the
+       kit's limit of 1.65 V on \|VGS\|.
+     - serious
+     - Hazard 1. No device terminal connects to a PPF node, and the remedy is chosen and
+       derived in step 4.
+     - Added at step 5 (bench that reports the largest terminal voltage of every device at
+       every corner). Does not exist yet.
+   * - 10
+     - Lock bench can report lock early
+     - A run of fixed length that judges lock against the mean of its own last cycles takes a
+       loop that is still settling as locked. For the one-eighth fault of a loop that locks in
+       24 cycles (gain 0.03 per cycle, start error 60 %) it reports 194 cycles where the true
+       figure is 211, and the fault is missed.
+     - serious
+     - The final frequency comes from the period finder at the same corner and supply, in the
+       same run. A run that has not locked by cycle 200 prints 201, and nominal lock stays
+       above 40 cycles at every corner.
+     - Added at step 7 (lock-time fault at every CI corner, and a unit test of the lock
+       arithmetic on a synthetic slow-settling period sequence). Does not exist yet.
+   * - 11
+     - Acquisition swing exceeds the locked swing
+     - With C_INT starting at VDD the CCO runs at its floor. At half of f_lock and 1.32 V the
+       PPF nodes reach -1.31 V and +2.63 V, past the -1.04 V and +2.24 V that the remedy for
+       hazard 1 was first sized for.
+     - moderate
+     - The remedy is sized for -1.32 V to +2.64 V, and the terminal-voltage bench covers the
+       whole lock transient from both C_INT rails at 1.32 V.
+     - Added at step 5 (terminal-voltage bench from both C_INT rails). Does not exist yet.
+   * - 12
+     - One lock run can exceed the bench time-out
+     - At ss_hot a lock run lasts up to 260 cycles of 153 ns, which is 40 µs of the extracted
+       sensor. At a 200 ps step the ring alone costs 16 CPU minutes and the whole sensor 0.5 to
+       1.5 hours, past the 30 minutes that ``signoff`` allows one run.
+     - serious
+     - As for finding 3. The run also stops at cycle 201 when not locked, the lock bench uses
+       capacitance-only extraction, and the bench's ``minutes`` setting is taken from the
+       measured cost.
+     - Added at step 5 (timed schematic lock run at ss_hot). Does not exist yet.
+
+The review left one question open. The cost of closed-loop transistor-level verification
+against the 60-minute CI is measured at step 5, before layout, and the plan changes there if
+the measurement requires it.
+
+2 Second review of the plan
+===========================
+
+A second review read the plan against the specification. Nothing was simulated, and both cases
+below are hand calculations. Both concern parts that are not built yet, and both are listed in
+``signoff/pending`` until those parts exist.
+
+The table below gives each case and the rule that the part must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 36 28 18
+
+   * - No.
+     - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 1
+     - Period finder nulls the edge gap, so pump leakage and mismatch never reach the reading
+     - At ff, 85 °C and 1.32 V, off pump devices that leak a net 1 nA into C_INT against a pump
+       current of 2 µA make the real loop settle with an edge gap of 0.05 % of T. This moves
+       the period by 4.6 × 0.05 % = 0.23 % (about 0.9 °C), and about 0.5 °C of it remains near
+       60 °C after the trim. A finder that searches for zero gap reports none of it, and pump
+       mismatch over the 40 samples is lost in the same way. The finder-against-lock
+       cross-check is a nominal check only and does not reach this case.
+     - The period finder must hold V_B with a source, integrate that source's current over one
+       settled period and find the frequency at which the net charge is zero, at every
+       temperature, supply and sample, so that leakage and mismatch reach the reading. This
+       replaces the zero-gap search adopted for finding 8 of the first review. The
+       finder-against-lock comparison must also run at the leakiest hot corner.
+     - Not built yet (period finder and reading bench, steps 5 and 7). Listed in
+       ``signoff/pending``.
+   * - 2
+     - Relock bench sleeps for only 10 µs, so it cannot show that C_INT holds V_B between
+       readings
+     - A C_INT of about 4.5 pF (3000 µm²) with a net leakage of 1 nA at hot droops by 0.22 V
+       per ms, which is only 2 mV in the bench's 10 µs, and relock passes. A user who sleeps
+       10 ms between readings of 1 ms wakes with V_B near a rail and needs a full acquisition
+       of up to 200 cycles. The sensor has no lock output, so a count that starts after a
+       datasheet relock figure of 30 cycles includes cycles before lock.
+     - The datasheet must state a maximum sleep time of realistic length. The droop of V_B
+       over that time must be measured at the leakiest hot corner, and the relock bench must
+       start from that drooped V_B and print the sleep time beside ``relock_cycles``.
+     - Not built yet (relock bench, step 9). Listed in ``signoff/pending``.

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {----------------------------------------------------------------------
+symbols.sch  one symbol for every size in lib
+----------------------------------------------------------------------} -100 -400 0 0 0.3 0.3 {}
+C {lazuli/respair.sym} 0 0 0 0 {name=R1 type=rppd r=10000 w=0.5 nseg=4 pattern=centroid guard=1}
+C {lab_pin.sym} -60 -30 0 0 {name=l1 sig_type=std_logic lab=A1_small}
+C {lab_pin.sym} -60 30 0 0 {name=l2 sig_type=std_logic lab=A2_small}
+C {lab_pin.sym} 60 -30 0 1 {name=l3 sig_type=std_logic lab=B1_small}
+C {lab_pin.sym} 60 30 0 1 {name=l4 sig_type=std_logic lab=B2_small}
+C {lab_pin.sym} 0 70 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 400 0 0 0 {name=R2 type=rhigh r=200000 w=1.0 nseg=6 pattern=interdigitated guard=1}
+C {lab_pin.sym} 340 -30 0 0 {name=l6 sig_type=std_logic lab=A1_medium}
+C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=A2_medium}
+C {lab_pin.sym} 460 -30 0 1 {name=l8 sig_type=std_logic lab=B1_medium}
+C {lab_pin.sym} 460 30 0 1 {name=l9 sig_type=std_logic lab=B2_medium}
+C {lab_pin.sym} 400 70 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 800 0 0 0 {name=R3 type=rsil r=60000 w=0.5 nseg=50 pattern=centroid guard=1}
+C {lab_pin.sym} 740 -30 0 0 {name=l11 sig_type=std_logic lab=A1_ppf}
+C {lab_pin.sym} 740 30 0 0 {name=l12 sig_type=std_logic lab=A2_ppf}
+C {lab_pin.sym} 860 -30 0 1 {name=l13 sig_type=std_logic lab=B1_ppf}
+C {lab_pin.sym} 860 30 0 1 {name=l14 sig_type=std_logic lab=B2_ppf}
+C {lab_pin.sym} 800 70 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lazuli/guardring.sym} 0 400 0 0 {name=G1 kind=ptap box="0 0 2 2" width=0.5 pitch=0.5 nwell=0 net=auto}
+C {lab_pin.sym} 0 460 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lazuli/guardring.sym} 300 400 0 0 {name=G2 kind=ptap box="0 0 20 10" width=0.5 pitch=0.5 nwell=0 net=auto}
+C {lab_pin.sym} 300 460 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lazuli/guardring.sym} 600 400 0 0 {name=G3 kind=ptap box="0 0 60 40" width=1.0 pitch=0.68 nwell=0 net=auto}
+C {lab_pin.sym} 600 460 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lazuli/guardring.sym} 900 400 0 0 {name=G4 kind=ntap box="0 0 2 2" width=0.5 pitch=0.5 nwell=0 net=auto}
+C {lab_pin.sym} 900 460 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {lazuli/guardring.sym} 1200 400 0 0 {name=G5 kind=ntap box="0 0 20 10" width=0.5 pitch=0.5 nwell=1 net=auto}
+C {lab_pin.sym} 1200 460 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lazuli/guardring.sym} 1500 400 0 0 {name=G6 kind=ntap box="0 0 60 40" width=1.0 pitch=0.68 nwell=1 net=auto}
+C {lab_pin.sym} 1500 460 0 0 {name=l21 sig_type=std_logic lab=VDD}

@@ -1,0 +1,103 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# test_symbols.sh  xschem symbols against the cells of lib
+# ----------------------------------------------------------------------
+
+set -u
+
+top=$(cd "$(dirname "$0")/.." && pwd)
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+passed=0
+failed=0
+
+# ---- helpers ---------------------------------------------------------
+
+pass() {
+    echo "$1: pass"
+    passed=$((passed + 1))
+}
+
+fail() {
+    echo "$1: FAIL $2"
+    failed=$((failed + 1))
+}
+
+# Without -r, xschem closes a redirected stdout and the log stays empty.
+netlist() {
+    local folder=$top/build/run/xschem_$1
+    rm -rf "$folder"
+    mkdir -p "$folder" "${HOME:-}/.xschem"
+    (cd "$folder" && xschem -n -s -q -x -r \
+        --rcfile "$top/xschem/xschemrc" --tcl 'set undo_type memory' \
+        -o "$folder" -N "$1.spice" "$top/tests/cases/$1.sch" > xschem.log 2>&1)
+}
+
+# ---- every size of lib -----------------------------------------------
+
+check_symbols() {
+    local case=symbols
+    local folder=$top/build/run/xschem_$case
+    local deck=$folder/$case.spice
+    local status differences
+
+    netlist $case
+    status=$?
+    if [ $status -ne 0 ]; then
+        fail $case "xschem exited with $status (see $folder/xschem.log)"
+        return
+    fi
+    if [ ! -s "$deck" ]; then
+        fail $case "xschem wrote no netlist"
+        return
+    fi
+    if grep -Eiq 'error|warning|not found' "$folder/xschem.log" \
+            || grep -Eq '^\?|IS MISSING' "$deck"; then
+        fail $case "xschem reported errors (see $folder/xschem.log)"
+        grep -Ei -A1 'error|warning|not found' "$folder/xschem.log"
+        return
+    fi
+
+    differences=$(diff <(awk '/^X/ {print $NF}' "$deck" | sort) \
+                       <(tclsh "$top/tcl/cells.tcl" | sort))
+    if [ -n "$differences" ]; then
+        fail $case "netlist cells differ from tcl/cells.tcl (< netlist, > lib):"
+        echo "$differences"
+        return
+    fi
+    pass $case
+}
+
+# ---- odd nseg under the centroid pattern -----------------------------
+
+# The failed name must show as xschem's ? mark with the generator's
+# message, and no respair cell may reach the netlist.
+check_symbols_bad() {
+    local case=symbols_bad
+    local folder=$top/build/run/xschem_$case
+    local deck=$folder/$case.spice
+
+    netlist $case
+    if [ ! -s "$deck" ]; then
+        fail $case "xschem wrote no netlist"
+        return
+    fi
+    if grep -q 'respair_' "$deck"; then
+        fail $case "a cell name was netlisted for an odd nseg: $(grep 'respair_' "$deck")"
+        return
+    fi
+    if ! grep -q '^?' "$deck"; then
+        fail $case "the netlist carries no ? mark for the failed instance"
+        return
+    fi
+    if ! grep -q 'respair: parameter nseg = 3 is odd' "$folder/xschem.log"; then
+        fail $case "xschem did not report the nseg error"
+        return
+    fi
+    pass $case
+}
+
+check_symbols
+check_symbols_bad
+
+echo "$passed passed, $failed failed"
+[ $failed -eq 0 ]

@@ -1,0 +1,50 @@
+# lazuli-therm
+
+lazuli-therm is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2, and a resistor-based temperature sensor (an RC polyphase filter in a frequency-locked loop) that is drawn only by that library. The sensor is meant for chip teams that need dense on-die temperature monitors which sleep between readings.
+
+Every layout, netlist and view is built from source. Each generator is one Tcl procedure of the package `lazuli` that checks its parameters, draws its cell in Magic with the kit's own device generators, and writes the cell's SPICE subcircuit from the same parameters by separate code that never reads the layout.
+
+## 1 Status
+
+The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring and the matched resistor pair are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
+
+## 2 Tools
+
+The tools below must be on the machine. CI looks for each and stops when one is missing.
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | drawing every cell in batch, with the kit's magicrc and device generators |
+| xschem | symbols of the generators, and benches netlisted to ngspice decks |
+| ngspice 45 | simulation, with the kit's OSDI models |
+| KLayout (and a Python with its `klayout` module, `$PYTHON_EXE`) | the GDS marker repair of the device layer |
+| Netgen | through `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
+| tclsh 8.6 with tcllib | the generator package's own tests |
+
+The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+## 3 Use
+
+Two commands are needed.
+
+    make          # builds every layout, netlist and view from source
+    make test     # runs the project's tests, then signoff run on each configuration
+
+`make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It also netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
+
+`make test` ends with `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+
+## 4 Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| `tcl/lazuli/` | the generator package |
+| `lib/` | the sizes of each generator that the build draws |
+| `xschem/` | the project's xschemrc, generator symbols in `xschem/lazuli/`, benches in `xschem/benches/` |
+| `checks/` | the project's own checks where `signoff` cannot judge |
+| `signoff/` | configurations, copies of the locked limits, `pending` |
+| `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
+| `doc/` | the design review table |
