@@ -43,6 +43,20 @@ proc lazuli::cell::make {name body} {
     return $name
 }
 
+# Deletes a finished cell whose views could not be written.
+proc lazuli::cell::discard {name} {
+    if {[exists $name]} {magic::cellname delete $name}
+}
+
+# Runs the view writer of a finished cell, and discards the cell when the
+# writer stops.
+proc lazuli::cell::views {name script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        discard $name
+        return -options $options $message
+    }
+}
+
 proc lazuli::cell::write_gds {name} {
     set path [file join $lazuli::views::outdir gds $name.gds]
     file mkdir [file dirname $path]

@@ -19,7 +19,8 @@ proc lazuli::guardring::check {arguments} {
     set p [lazuli::param::parse guardring $arguments]
     lassign [dict get $p box] x1 y1 x2 y2
     set minimum 0.5
-    if {$x2 - $x1 < $minimum || $y2 - $y1 < $minimum} {
+    set tolerance [expr {$lazuli::kit::grid / 10.0}]
+    if {$x2 - $x1 < $minimum - $tolerance || $y2 - $y1 < $minimum - $tolerance} {
         lazuli::param::fail guardring "parameter box = '[dict get $p box]' is\
             smaller than the minimum opening $minimum um"
     }
@@ -40,6 +41,11 @@ proc lazuli::guardring::name {p} {
     append name _w[lazuli::param::tag [dict get $p width]]
     append name _p[lazuli::param::tag [dict get $p pitch]]
     if {[dict get $p nwell]} {append name _nw}
+    if {$x1 != 0 || $y1 != 0} {
+        append name _at[lazuli::param::tag $x1]_[lazuli::param::tag $y1]
+    }
+    set default [expr {[dict get $p kind] eq "ptap" ? "VSS" : "VDD"}]
+    if {[dict get $p net] ne $default} {append name _[dict get $p net]}
     return $name
 }
 
@@ -191,8 +197,10 @@ proc lazuli::guardring {args} {
     set p [lazuli::guardring::check $args]
     set name [lazuli::guardring::name $p]
     lazuli::cell::make $name [list lazuli::guardring::draw $p]
-    lazuli::views::write $name \
-        spice [lazuli::guardring::spice $p] \
-        json  [lazuli::guardring::groups $p]
+    lazuli::cell::views $name {
+        lazuli::views::write $name \
+            spice [lazuli::guardring::spice $p] \
+            json  [lazuli::guardring::groups $p]
+    }
     return $name
 }

@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 
 namespace eval lazuli::kit {
-    # drawing grid (um)
-    variable grid 0.005
+    # drawing grid and the largest coordinate a generator takes (um)
+    variable grid  0.005
+    variable reach 10000.0
 
     # ---- poly resistors -----------------------------------------------
-    # Typical sheet resistance (ohm/sq), width bias per side (um) and head
-    # resistance (ohm um) are the kit's model cards. Each edge of the body
-    # gains the bias twice, once in the subcircuit and once in the model.
+    # Typical sheet resistance (ohm/sq), width bias dw (um) and head
+    # resistance (ohm um) are the kit's model cards. The body is 2 dw wider
+    # than drawn, because the subcircuit and the model each add dw once.
     variable resistor [dict create \
         rsil  {rsh    7.0  dw  0.010  rz  4.5  wmin 0.5  lmin 0.5  \
                pitch_space 0.18  head 0.35  ring_space 0.48} \

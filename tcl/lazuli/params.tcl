@@ -103,6 +103,11 @@ proc lazuli::param::check_value {generator name kind rules value} {
             set box {}
             foreach coordinate $value {
                 set coordinate [number $generator $name $coordinate]
+                if {abs($coordinate) > $lazuli::kit::reach} {
+                    fail $generator "parameter $name coordinate $coordinate\
+                        is beyond the generator's reach of\
+                        $lazuli::kit::reach um"
+                }
                 if {![lazuli::kit::on_grid $coordinate]} {
                     fail $generator "parameter $name coordinate $coordinate\
                         is off the $lazuli::kit::grid um grid"
@@ -152,22 +157,19 @@ proc lazuli::param::tag {value} {
     return [string map {. p - m} $text]
 }
 
-# A resistance as it appears in a cell name: 60000 gives 60k, 4700 gives
-# 4k7, 820 gives 820r.
+# A whole resistance as it appears in a cell name, exact to the ohm:
+# 60000 gives 60k, 4700 gives 4k7, 1000400 gives 1M0004, 820 gives 820r.
 proc lazuli::param::ohms_tag {ohms} {
-    if {$ohms >= 1e6} {
-        set scaled [expr {$ohms / 1e6}]
-        set letter M
-    } elseif {$ohms >= 1e3} {
-        set scaled [expr {$ohms / 1e3}]
-        set letter k
-    } else {
-        set scaled $ohms
-        set letter r
+    set ohms [expr {wide(round($ohms))}]
+    foreach {scale letter} {1000000 M 1000 k} {
+        if {$ohms >= $scale} {
+            set whole [expr {$ohms / $scale}]
+            set rest [expr {$ohms % $scale}]
+            if {$rest == 0} {return $whole$letter}
+            set digits [string length [expr {$scale - 1}]]
+            set rest [string trimright [format %0${digits}d $rest] 0]
+            return $whole$letter$rest
+        }
     }
-    set text [string trimright [string trimright [format %.3f $scaled] 0] .]
-    if {[string first . $text] >= 0} {
-        return [string map [list . $letter] $text]
-    }
-    return $text$letter
+    return ${ohms}r
 }

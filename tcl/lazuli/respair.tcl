@@ -27,6 +27,12 @@ proc lazuli::respair::check {arguments} {
     set w [dict get $p w]
     set nseg [dict get $p nseg]
 
+    set r [dict get $p r]
+    if {$r != round($r)} {
+        lazuli::param::fail respair "parameter r = $r is not a whole number\
+            of ohms"
+    }
+
     set wmin [lazuli::kit::res $type wmin]
     if {$w < $wmin} {
         lazuli::param::fail respair "parameter w = $w is below the kit\
@@ -39,7 +45,6 @@ proc lazuli::respair::check {arguments} {
 
     set l [segment_length $p]
     set lmin [lazuli::kit::res $type lmin]
-    set r [dict get $p r]
     if {$l < $lmin} {
         lazuli::param::fail respair "parameter r = $r gives segments of\
             [format %.3f $l] um with nseg = $nseg, below the kit minimum\
@@ -310,8 +315,10 @@ proc lazuli::respair {args} {
     set p [lazuli::respair::check $args]
     set name [lazuli::respair::name $p]
     lazuli::cell::make $name [list lazuli::respair::draw $p]
-    lazuli::views::write $name \
-        spice [lazuli::respair::spice $p] \
-        json  [lazuli::respair::groups $p]
+    lazuli::cell::views $name {
+        lazuli::views::write $name \
+            spice [lazuli::respair::spice $p] \
+            json  [lazuli::respair::groups $p]
+    }
     return $name
 }

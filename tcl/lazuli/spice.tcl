@@ -47,7 +47,7 @@ proc lazuli::views::json {value {indent ""}} {
         if {![llength $items]} {return "{}"}
         return "\{\n[join $items ",\n"]\n$indent\}"
     }
-    if {[string is double -strict $value]} {
+    if {[regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $value]} {
         return $value
     }
     if {[llength $value] != 1 || [string index $value 0] eq "\{"} {
@@ -70,22 +70,29 @@ proc lazuli::views::is_dict {value} {
 
 # ---- files -------------------------------------------------------------
 
-# Writes each view of a cell. A view lands only when complete, so a
-# generator that stops leaves nothing behind.
+# Writes every view of a cell, or none: each lands under a partial name
+# first, and all are renamed only when all are written.
 proc lazuli::views::write {name args} {
     variable outdir
-    foreach {kind text} $args {
-        switch -- $kind {
-            spice {set path [file join $outdir spice $name.spice]}
-            json  {set path [file join $outdir groups $name.json]}
-            default {error "lazuli: unknown view $kind"}
+    set landed {}
+    set failed [catch {
+        foreach {kind text} $args {
+            switch -- $kind {
+                spice {set path [file join $outdir spice $name.spice]}
+                json  {set path [file join $outdir groups $name.json]}
+                default {error "lazuli: unknown view $kind"}
+            }
+            file mkdir [file dirname $path]
+            set channel [open $path.partial w]
+            lappend landed $path
+            puts -nonewline $channel $text
+            if {[string index $text end] ne "\n"} {puts $channel ""}
+            close $channel
         }
-        file mkdir [file dirname $path]
-        set partial $path.partial
-        set channel [open $partial w]
-        puts -nonewline $channel $text
-        if {[string index $text end] ne "\n"} {puts $channel ""}
-        close $channel
-        file rename -force $partial $path
+    } message options]
+    if {$failed} {
+        foreach path $landed {file delete -force $path.partial}
+        return -options $options $message
     }
+    foreach path $landed {file rename -force $path.partial $path}
 }

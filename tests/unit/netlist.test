@@ -1,0 +1,350 @@
+# ----------------------------------------------------------------------
+# netlist.test  SPICE and JSON views of respair and guardring
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $top tcl]
+package require lazuli
+package require json
+
+# ---- deck reader ------------------------------------------------------------
+
+# Splits a subcircuit into its statements. Devices are kept as
+# {name plus minus bulk type w l m}, with w and l in um.
+proc read_deck {text} {
+    set deck [dict create subckt {} ports {} devices {} ends {} other {} \
+        subckts 0 after_ends 0]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[dict get $deck ends] ne ""} {dict incr deck after_ends}
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                dict incr deck subckts
+                dict set deck subckt [lindex $words 1]
+                dict set deck ports [lrange $words 2 end]
+            }
+            .ends {
+                dict set deck ends [lindex $words 1]
+            }
+            x* {
+                lassign $words name plus minus bulk type
+                set sizes [dict create]
+                foreach word [lrange $words 5 end] {
+                    if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} {
+                        dict set sizes $key $value
+                    }
+                }
+                dict lappend deck devices [list $name $plus $minus $bulk $type \
+                    [microns [size_of $sizes w]] [microns [size_of $sizes l]] \
+                    [size_of $sizes m]]
+            }
+            default {
+                dict lappend deck other $line
+            }
+        }
+    }
+    return $deck
+}
+
+proc size_of {sizes key} {
+    if {[dict exists $sizes $key]} {return [dict get $sizes $key]}
+    return {}
+}
+
+# A SPICE length such as 4.59u as a number of um. Any other text comes
+# back marked, so that it never compares equal to a number.
+proc microns {text} {
+    if {[regexp {^([0-9]+\.?[0-9]*)u$} $text -> number]} {return $number}
+    return "not um: '$text'"
+}
+
+# Follows a chain of two-terminal devices from one node to another. Each
+# step must have exactly one unused device that leads on. Returns the
+# devices in order, or a line that tells where the walk stopped.
+proc walk {devices from to} {
+    set current $from
+    set used {}
+    while {$current ne $to} {
+        set next {}
+        foreach device $devices {
+            lassign $device name plus minus
+            if {$name in $used} continue
+            if {$plus eq $current || $minus eq $current} {lappend next $device}
+        }
+        if {[llength $next] != 1} {
+            return "stopped at $current with [llength $next] devices leading on"
+        }
+        lassign [lindex $next 0] name plus minus
+        lappend used $name
+        set current [expr {$plus eq $current ? $minus : $plus}]
+        if {[llength $used] > [llength $devices]} {
+            return "walk from $from never reached $to"
+        }
+    }
+    return $used
+}
+
+proc device_named {deck name} {
+    foreach device [dict get $deck devices] {
+        if {[lindex $device 0] eq $name} {return $device}
+    }
+    return {}
+}
+
+# Nodes touched by a list of devices.
+proc nodes_of {deck names} {
+    set nodes {}
+    foreach name $names {
+        lassign [device_named $deck $name] - plus minus
+        lappend nodes $plus $minus
+    }
+    return [lsort -unique $nodes]
+}
+
+# ---- the reader and the walk themselves ---------------------------------------
+
+test netlist-walk-series {a chain listed in reverse order} -body {
+    walk {{X2 n1 A2} {X1 A1 n1}} A1 A2
+} -result {X1 X2}
+
+test netlist-walk-gap {a chain with a missing link} -body {
+    walk {{X1 A1 n1} {X2 n2 A2}} A1 A2
+} -result {stopped at n1 with 0 devices leading on}
+
+test netlist-walk-branch {a chain that forks} -body {
+    walk {{X1 A1 n1} {X2 n1 A2} {X3 n1 A2}} A1 A2
+} -result {stopped at n1 with 2 devices leading on}
+
+test netlist-walk-empty {no devices at all} -body {
+    walk {} A1 A2
+} -result {stopped at A1 with 0 devices leading on}
+
+test netlist-read-garbled {a deck with a stray line and a length in metres} -body {
+    set deck [read_deck ".subckt c A B\nXR1 A B SUB rppd w=0.5 l=2u m=1\nbogus\n.ends c\n"]
+    list [lindex [dict get $deck devices] 0 5] [dict get $deck other]
+} -result {{not um: '0.5'} bogus}
+
+test netlist-read-missing-ends {a deck without .ends} -body {
+    dict get [read_deck ".subckt c A B\nXR1 A B SUB rppd w=0.5u l=2u m=1\n"] ends
+} -result {}
+
+# ---- respair deck --------------------------------------------------------------
+
+set pairs {
+    rppd_cc    {type rppd  r 10000  w 0.5 nseg 4 pattern centroid guard 1}
+    rhigh_id   {type rhigh r 200000 w 1.0 nseg 6 pattern interdigitated guard 0}
+    rsil_one   {type rsil  r 2000   w 0.5 nseg 1 pattern interdigitated guard 1}
+    rsil_bare  {type rsil  r 60000  w 0.5 nseg 50 pattern centroid guard 0}
+}
+
+foreach {label parameters} $pairs {
+    set p [lazuli::respair::check $parameters]
+    set name [lazuli::respair::name $p]
+    set nseg [dict get $p nseg]
+    set deck [read_deck [lazuli::respair::spice $p]]
+
+    test netlist-$label-subckt "one .subckt line named $name" -body {
+        list [dict get $deck subckts] [dict get $deck subckt]
+    } -result [list 1 $name]
+
+    test netlist-$label-ports "ports of $name in order" -body {
+        dict get $deck ports
+    } -result {A1 A2 B1 B2 SUB}
+
+    test netlist-$label-ends ".ends closes $name" -body {
+        list [dict get $deck ends] [dict get $deck after_ends] [dict get $deck other]
+    } -result [list $name 0 {}]
+
+    test netlist-$label-count "2 nseg + 2 devices in $name" -body {
+        llength [dict get $deck devices]
+    } -result [expr {2 * $nseg + 2}]
+
+    test netlist-$label-sizes "every device of $name has the drawn w and l" -body {
+        set l [lazuli::respair::segment_length $p]
+        set wrong {}
+        foreach device [dict get $deck devices] {
+            lassign $device device_name plus minus bulk type w length m
+            if {$type ne [dict get $p type] || $bulk ne "SUB" || $m ne "1"
+                    || ![string is double -strict $w] || $w != [dict get $p w]
+                    || ![string is double -strict $length] || $length != $l} {
+                lappend wrong $device
+            }
+        }
+        set wrong
+    } -result {}
+
+    foreach which {A B} {
+        test netlist-$label-chain-[string tolower $which] \
+                "$which chain of $name runs in series from ${which}1 to ${which}2" -body {
+            set chain [walk [dict get $deck devices] ${which}1 ${which}2]
+            expr {[llength $chain] == $nseg ? "ok" : $chain}
+        } -result ok
+    }
+
+    test netlist-$label-chains-apart "the two chains of $name share no node" -body {
+        set a [walk [dict get $deck devices] A1 A2]
+        set b [walk [dict get $deck devices] B1 B2]
+        set shared {}
+        set b_nodes [nodes_of $deck $b]
+        foreach node [nodes_of $deck $a] {
+            if {$node in $b_nodes} {lappend shared $node}
+        }
+        set shared
+    } -result {}
+
+    test netlist-$label-dummies "dummies of $name and their nets" -body {
+        set chains [concat [walk [dict get $deck devices] A1 A2] \
+                           [walk [dict get $deck devices] B1 B2]]
+        set chain_nodes [nodes_of $deck $chains]
+        set dummies {}
+        foreach device [dict get $deck devices] {
+            if {[lindex $device 0] ni $chains} {lappend dummies $device}
+        }
+        if {[llength $dummies] != 2} {return "[llength $dummies] dummies"}
+        set nets {}
+        foreach device $dummies {
+            lassign $device device_name plus minus
+            if {$plus ne $minus} {return "$device_name ends on $plus and $minus"}
+            lappend nets $plus
+        }
+        if {[dict get $p guard]} {
+            expr {$nets eq {SUB SUB} ? "ok" : "dummy nets $nets"}
+        } elseif {[llength [lsort -unique $nets]] != 2} {
+            return "dummies share $nets"
+        } else {
+            foreach net $nets {
+                if {$net in {A1 A2 B1 B2 SUB} || $net in $chain_nodes} {
+                    return "dummy net $net is not its own"
+                }
+            }
+            return ok
+        }
+    } -result ok
+}
+
+# ---- guardring deck ----------------------------------------------------------
+
+set rings {
+    ptap      {kind ptap box {0 0 2 2}}
+    ntap      {kind ntap box {0 0 20 10} nwell 1}
+    ptap_gnd  {kind ptap box {-3 -2 4 5} width 1.0 pitch 0.68 net GND}
+}
+
+foreach {label parameters} $rings {
+    set p [lazuli::guardring::check $parameters]
+    set name [lazuli::guardring::name $p]
+    set deck [read_deck [lazuli::guardring::spice $p]]
+
+    test netlist-ring-$label-subckt "subcircuit of $name with the ring's one net" -body {
+        list [dict get $deck subckts] [dict get $deck subckt] [dict get $deck ports]
+    } -result [list 1 $name [list [dict get $p net]]]
+
+    test netlist-ring-$label-ends "$name holds no device and ends once" -body {
+        list [llength [dict get $deck devices]] [dict get $deck ends] \
+            [dict get $deck after_ends] [dict get $deck other]
+    } -result [list 0 $name 0 {}]
+}
+
+test netlist-ring-default-nets {default nets of ptap and ntap rings} -body {
+    lmap kind {ptap ntap} {
+        dict get [read_deck [lazuli::guardring::spice \
+            [lazuli::guardring::check [list kind $kind box {0 0 2 2}]]]] ports
+    }
+} -result {VSS VDD}
+
+# ---- respair description ------------------------------------------------------
+
+foreach {label parameters} $pairs {
+    set p [lazuli::respair::check $parameters]
+    set name [lazuli::respair::name $p]
+    set nseg [dict get $p nseg]
+
+    test netlist-$label-json-parses "description of $name is JSON" -body {
+        catch {json::json2dict [lazuli::respair::groups $p]}
+    } -result 0
+
+    set record [json::json2dict [lazuli::respair::groups $p]]
+
+    test netlist-$label-json-cell "description names $name" -body {
+        list [lsort [dict keys $record]] [dict get $record cell]
+    } -result [list {cell groups rings} $name]
+
+    test netlist-$label-json-group "one group of $name with its device and size" -body {
+        set groups [dict get $record groups]
+        set group [lindex $groups 0]
+        list [llength $groups] [dict get $group name] [dict get $group device] \
+            [dict get $group pattern] \
+            [expr {[dict get $group w] == [dict get $p w]}] \
+            [expr {[dict get $group l] == [lazuli::respair::segment_length $p]}]
+    } -result [list 1 pair [dict get $p type] [dict get $p pattern] 1 1]
+
+    test netlist-$label-json-units "unit counts of $name" -body {
+        set units [dict get [lindex [dict get $record groups] 0] units]
+        list [dict get $units a] [dict get $units b] [dict get $units dummy] \
+            [dict size $units]
+    } -result [list $nseg $nseg 2 3]
+
+    test netlist-$label-json-nets "nets of $name match the subcircuit" -body {
+        set nets [dict get [lindex [dict get $record groups] 0] nets]
+        set ports [dict get [read_deck [lazuli::respair::spice $p]] ports]
+        list [dict get $nets a] [dict get $nets b] \
+            [expr {[lsort [concat [dict get $nets a] [dict get $nets b] SUB]]
+                   eq [lsort $ports]}]
+    } -result {{A1 A2} {B1 B2} 1}
+
+    test netlist-$label-json-rings "rings of $name follow guard" -body {
+        set rings [dict get $record rings]
+        if {![dict get $p guard]} {
+            return [llength $rings]
+        }
+        set ring [lindex $rings 0]
+        lassign [dict get $ring box] x1 y1 x2 y2
+        list [llength $rings] [dict get $ring kind] [dict get $ring net] \
+            [llength [dict get $ring box]] [expr {$x2 > $x1 && $y2 > $y1}]
+    } -result [expr {[dict get $p guard] ? {1 ptap SUB 4 1} : 0}]
+}
+
+# ---- guardring description --------------------------------------------------
+
+foreach {label parameters} $rings {
+    set p [lazuli::guardring::check $parameters]
+    set name [lazuli::guardring::name $p]
+
+    test netlist-ring-$label-json-parses "description of $name is JSON" -body {
+        catch {json::json2dict [lazuli::guardring::groups $p]}
+    } -result 0
+
+    set record [json::json2dict [lazuli::guardring::groups $p]]
+
+    test netlist-ring-$label-json "description of $name" -body {
+        set rings [dict get $record rings]
+        set ring [lindex $rings 0]
+        set box_matches 1
+        foreach given [dict get $p box] written [dict get $ring box] {
+            if {$written eq "" || $given != $written} {set box_matches 0}
+        }
+        list [dict get $record cell] [llength [dict get $record groups]] \
+            [llength $rings] [dict get $ring kind] [dict get $ring net] \
+            $box_matches \
+            [expr {[dict get $ring width] == [dict get $p width]}] \
+            [expr {[dict get $ring pitch] == [dict get $p pitch]}]
+    } -result [list $name 0 1 [dict get $p kind] [dict get $p net] 1 1 1]
+}
+
+# A net name may be a word that Tcl also reads as a number.
+foreach net {Inf NaN} {
+    test netlist-ring-net-[string tolower $net]-json "a ring on net $net gives valid JSON" -body {
+        set p [lazuli::guardring::check [list kind ptap box {0 0 2 2} net $net]]
+        if {[catch {json::json2dict [lazuli::guardring::groups $p]} record]} {
+            return "not JSON: $record"
+        }
+        dict get [lindex [dict get $record rings] 0] net
+    } -result $net
+}
+
+cleanupTests
