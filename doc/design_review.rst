@@ -7,7 +7,7 @@
 
 The plan (lazuli-therm architecture) went through one design review before design work began. The review
 looked for failures in ordinary operation, in limits, errors and mode changes, and in budgets,
-and worked each case by hand calculation and short ngspice runs on the kit's models. Its twelve
+and each case was worked through with closed-form calculations and short ngspice runs on the kit's models. Its twelve
 findings are listed in the design review of the plan, and the fix of each is now in the plan. No
 requirement was eased. Hazards are numbered as in section 2.4 of the plan, and steps as in its
 work order (section 6).

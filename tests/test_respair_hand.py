@@ -52,7 +52,7 @@ def main():
     error = bench / hand - 1
     verdict = "PASS" if abs(error) <= TOLERANCE else "FAIL"
     print(f"{verdict} respair hand calculation: {len(lengths)} segments of "
-          f"{lengths[0]} um give {hand:.0f} ohm by hand, the bench measured "
+          f"{lengths[0]} um give {hand:.0f} ohm from sheet resistance, squares and heads, the bench measured "
           f"{bench:.0f} ohm on the extracted netlist ({100 * error:+.3f} %, "
           f"limit {100 * TOLERANCE:.1f} %)")
     return 0 if verdict == "PASS" else 1

@@ -22,7 +22,7 @@ proc figure {type key} {
     return [dict get $::figures $type $key]
 }
 
-# One head as extracted, with the contact cuts counted by hand.
+# One head as extracted, with its contact cuts written out.
 proc hand_head {type w cuts} {
     return [expr {([figure $type rz] - 4.5) / $w + 15.0 / $cuts + 9.0}]
 }
@@ -66,7 +66,7 @@ foreach {w cuts} {
 
 # ---- one segment --------------------------------------------------------------
 
-# Expected ohms worked out by hand: body rsh l/(w + 2 dw) plus two heads.
+# Expected ohms in closed form: body rsh l/(w + 2 dw) plus two heads.
 foreach {type w cuts l ohms} {
     rsil   0.5   1  10   182.615385
     rsil   1.0   3  10    96.627451
@@ -120,7 +120,7 @@ test arith-round-up {raw length 0.49506 um rounds to 0.50} -body {
     lazuli::respair::segment_length {type rppd r 842.8 w 0.5 nseg 2}
 } -result 0.5
 
-# Raw lengths by hand: small 4.5864, medium 22.4279, ppf 85.5771 um.
+# Raw lengths in closed form: small 4.5864, medium 22.4279, ppf 85.5771 um.
 foreach {label parameters cuts l} {
     small  {type rppd  r 10000  w 0.5 nseg 4  pattern centroid}        1  4.59
     medium {type rhigh r 200000 w 1.0 nseg 6  pattern interdigitated}  3 22.43
@@ -134,7 +134,7 @@ foreach {label parameters cuts l} {
         list [close_to $drawn $l] [expr {abs($drawn - $raw) <= 0.005 ? "ok" : $raw}]
     } -result {ok ok}
 
-    test arith-drawn-$label "drawn ohms of the $label pair by hand" -body {
+    test arith-drawn-$label "drawn ohms of the $label pair in closed form" -body {
         set p [lazuli::respair::check $parameters]
         set expected [expr {[dict get $p nseg] * \
             [hand_segment [dict get $p type] [dict get $p w] $cuts $l]}]

@@ -125,6 +125,23 @@ proc expect_clean_stop {call before folder pattern {errorcode {}}} {
 }
 
 # Checks a good call: exactly its own cell and its own views.
+# A good call makes exactly its cell and views, and then its GDS.
+proc good_call {generator label parameters} {
+    set folder [output_folder $label]
+    set before [cells]
+    set name [lazuli::$generator {*}$parameters]
+    set expected [lazuli::${generator}::name [lazuli::${generator}::check $parameters]]
+    if {$name ne $expected} {
+        return [list "generator returned $name, not $expected"]
+    }
+    set outcome [expect_views $name $before $folder {spice json}]
+    if {$outcome eq "ok"} {
+        lazuli::cell::write_gds $name
+        set outcome [expect_views $name $before $folder {spice json gds}]
+    }
+    return $outcome
+}
+
 proc expect_views {name before folder views} {
     set problems {}
     set added [added_cells $before]
@@ -229,39 +246,11 @@ proc run_cases {} {
     }} $folder]
 
     run_case magic-good-guardring {
-        set folder [output_folder good_guardring]
-        set before [cells]
-        set parameters {kind ntap box {0 0 2 2}}
-        set name [lazuli::guardring {*}$parameters]
-        set expected [lazuli::guardring::name [lazuli::guardring::check $parameters]]
-        if {$name ne $expected} {
-            list "generator returned $name, not $expected"
-        } else {
-            set outcome [expect_views $name $before $folder {spice json}]
-            if {$outcome eq "ok"} {
-                lazuli::cell::write_gds $name
-                set outcome [expect_views $name $before $folder {spice json gds}]
-            }
-            set outcome
-        }
+        good_call guardring good_guardring {kind ntap box {0 0 2 2}}
     }
 
     run_case magic-good-respair {
-        set folder [output_folder good_respair]
-        set before [cells]
-        set parameters {type rppd r 10000 w 0.5 nseg 4 pattern centroid}
-        set name [lazuli::respair {*}$parameters]
-        set expected [lazuli::respair::name [lazuli::respair::check $parameters]]
-        if {$name ne $expected} {
-            list "generator returned $name, not $expected"
-        } else {
-            set outcome [expect_views $name $before $folder {spice json}]
-            if {$outcome eq "ok"} {
-                lazuli::cell::write_gds $name
-                set outcome [expect_views $name $before $folder {spice json gds}]
-            }
-            set outcome
-        }
+        good_call respair good_respair {type rppd r 10000 w 0.5 nseg 4 pattern centroid}
     }
 
     # A second call for a cell that exists must stop and keep the first.

@@ -265,7 +265,7 @@ test params-respair-guard-off {guard of 0} -body {
 
 # ---- respair, segment length ----------------------------------------------------
 
-# The resistance of nseg segments of length l, worked by hand from the kit
+# The resistance of nseg segments of length l, written out from the kit
 # figures. Heads of 0.5 um carry one contact cut.
 proc pair_ohms {type nseg l} {
     switch -- $type {

@@ -47,4 +47,4 @@ The folders are listed below.
 | `checks/` | the project's own checks where `signoff` cannot judge |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
-| `doc/` | the design review table |
+| `doc/` | the design review table, and the cells with their figures |
