@@ -9,7 +9,13 @@ export PDK_ROOT PDK
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD      := build
-CELLS      := $(shell tclsh tcl/cells.tcl)
+CELLS      := $(shell tclsh tcl/cells.tcl || echo CELLS_FAILED)
+ifneq ($(filter CELLS_FAILED,$(CELLS)),)
+$(error tcl/cells.tcl could not list the cells of lib/)
+endif
+ifeq ($(CELLS),)
+$(error lib/ describes no cell)
+endif
 LIBRARY    := $(wildcard tcl/lazuli/*.tcl tcl/lazuli/*.py) $(wildcard lib/*.tcl)
 GDS        := $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -61,6 +67,7 @@ RING_PAIRS := $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(
 
 test: all
 	tclsh tests/unit/run.tcl
+	python3 tests/test_cells_listed.py
 	tests/unit/magic_cleanup.sh
 	tests/test_symbols.sh
 	tests/test_bare_lvs.sh
