@@ -23,7 +23,8 @@ proc lazuli::cell::make {name body} {
         error "lazuli: cell $name exists already"
     }
     set scratch ${name}__draw
-    set lazuli::dev::extra {}
+    set lazuli::dev::current $name
+    dict unset lazuli::dev::extra $name
     magic::load $scratch -silent
     magic::box values 0 0 0 0
     set failed [catch {uplevel #0 $body} message options]
@@ -34,18 +35,20 @@ proc lazuli::cell::make {name body} {
     }
     magic::load $name -silent
     foreach cell [concat [list $scratch] $children] {
-        if {[exists $cell]} {magic::cellname delete $cell}
+        discard $cell
     }
+    set lazuli::dev::current ""
     if {$failed} {
-        if {[exists $name]} {magic::cellname delete $name}
+        discard $name
         return -options $options $message
     }
     return $name
 }
 
-# Deletes a finished cell whose views could not be written.
+# Deletes a cell, and the marker boxes kept for its GDS.
 proc lazuli::cell::discard {name} {
     if {[exists $name]} {magic::cellname delete $name}
+    dict unset lazuli::dev::extra $name
 }
 
 # Runs the view writer of a finished cell, and discards the cell when the
@@ -63,9 +66,10 @@ proc lazuli::cell::write_gds {name} {
     magic::load $name -silent
     set failed [catch {
         magic::gds write $path.partial
-        if {[llength $lazuli::dev::extra]} {
+        set boxes [lazuli::dev::extra_boxes $name]
+        if {[llength $boxes]} {
             exec [python] [file join $lazuli::root gds_extra.py] $path.partial \
-                $name {*}[concat {*}$lazuli::dev::extra]
+                $name {*}[concat {*}$boxes]
         }
     } message options]
     if {$failed} {

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 
 namespace eval lazuli::dev {
-    # marker boxes for the GDS: layer datatype x1 y1 x2 y2
-    variable extra {}
+    # marker boxes for the GDS of each cell: layer datatype x1 y1 x2 y2
+    variable extra [dict create]
+    variable current ""
 }
 
 # ---- shapes -------------------------------------------------------------
@@ -68,5 +69,12 @@ proc lazuli::dev::resistor_array {type w l ncolumns x y} {
 
 proc lazuli::dev::extra_box {layer datatype x1 y1 x2 y2} {
     variable extra
-    lappend extra [list $layer $datatype $x1 $y1 $x2 $y2]
+    variable current
+    dict lappend extra $current [list $layer $datatype $x1 $y1 $x2 $y2]
+}
+
+proc lazuli::dev::extra_boxes {name} {
+    variable extra
+    if {[dict exists $extra $name]} {return [dict get $extra $name]}
+    return {}
 }
