@@ -70,10 +70,12 @@ test: all
 	python3 tests/test_cells_listed.py
 	tests/unit/magic_cleanup.sh
 	tests/test_symbols.sh
+	tests/test_cappair_hand_cases.sh
 	tests/test_bare_lvs.sh
 	checks/bare_lvs.sh $(BUILD)/run/bare_lvs $(RING_PAIRS)
 	$(MAKE) signoff
 	python3 tests/test_respair_hand.py
+	python3 tests/test_cappair_hand.py
 
 signoff:
 	signoff run signoff/primitives.toml

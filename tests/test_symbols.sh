@@ -67,10 +67,10 @@ check_symbols() {
     pass $case
 }
 
-# ---- odd nseg under the centroid pattern -----------------------------
+# ---- sizes that the generators refuse ---------------------------------
 
-# The failed name must show as xschem's ? mark with the generator's
-# message, and no respair cell may reach the netlist.
+# Each failed name must show as xschem's ? mark with the generator's
+# message, and no cell of either generator may reach the netlist.
 check_symbols_bad() {
     local case=symbols_bad
     local folder=$top/build/run/xschem_$case
@@ -81,16 +81,20 @@ check_symbols_bad() {
         fail $case "xschem wrote no netlist"
         return
     fi
-    if grep -q 'respair_' "$deck"; then
-        fail $case "a cell name was netlisted for an odd nseg: $(grep 'respair_' "$deck")"
+    if grep -Eq 'respair_|cappair_' "$deck"; then
+        fail $case "a cell name was netlisted for a refused size: $(grep -E 'respair_|cappair_' "$deck")"
         return
     fi
-    if ! grep -q '^?' "$deck"; then
-        fail $case "the netlist carries no ? mark for the failed instance"
+    if [ "$(grep -c '^?' "$deck")" -ne 2 ]; then
+        fail $case "the netlist carries $(grep -c '^?' "$deck") ? marks for the two failed instances"
         return
     fi
     if ! grep -q 'respair: parameter nseg = 3 is odd' "$folder/xschem.log"; then
         fail $case "xschem did not report the nseg error"
+        return
+    fi
+    if ! grep -q 'cappair: parameter c = 300.0 gives units of' "$folder/xschem.log"; then
+        fail $case "xschem did not report the capacitance error"
         return
     fi
     pass $case

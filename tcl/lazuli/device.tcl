@@ -78,3 +78,41 @@ proc lazuli::dev::extra_boxes {name} {
     if {[dict exists $extra $name]} {return [dict get $extra $name]}
     return {}
 }
+
+# One square MIM unit of side s from the kit's generator, centred at x y.
+# bconnect, tconnect and upcontact 0 leave all wiring to the caller, and
+# no guard is passed, because guard 1 turns the unit into a cap_rfcmim.
+proc lazuli::dev::mim_unit {s x y} {
+    set half [expr {$s / 2.0 + $lazuli::kit::cmim_bottom}]
+    set x1 [lazuli::kit::snap [expr {$x - $half}]]
+    set y1 [lazuli::kit::snap [expr {$y - $half}]]
+    set origin [list [format %.3fum $x1] [format %.3fum $y1]]
+    magic::box values {*}$origin {*}$origin
+    set instance [lazuli::cell::instance_name cap_cmim]
+    magic::gencell sg13g2::cap_cmim $instance w $s l $s nx 1 ny 1 \
+        bconnect 0 tconnect 0 upcontact 0 doports 0
+    magic::select cell $instance
+    lassign [magic::box values] bx1 by1 bx2 by2
+    magic::select clear
+    if {abs($bx1 - $x1) > 1e-3 || abs($by1 - $y1) > 1e-3
+            || abs($bx2 - $bx1 - 2.0 * $half) > 1e-3} {
+        error "lazuli: cap_cmim unit landed at $bx1 $by1 $bx2 $by2,\
+            not centred at $x $y with side $s"
+    }
+    return [list $bx1 $by1 $bx2 $by2]
+}
+
+# A stack of vias from Metal1 up to TopMetal1 at x y, each level with a
+# landing that meets its own width and enclosure rules.
+proc lazuli::dev::stack_to_topmetal1 {x y} {
+    foreach {layer half} {m1 0.3 m2 0.3 m3 0.3 m4 0.3 m5 0.41 m6 0.82} {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+    foreach cut {via1 via2 via3 via4} {
+        rect $cut [expr {$x - 0.15}] [expr {$y - 0.15}] \
+            [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] \
+        [expr {$x + 0.31}] [expr {$y + 0.31}]
+}

@@ -37,6 +37,20 @@ namespace eval lazuli::kit {
     variable metal2_width  0.20
     variable metal2_space  0.21
     variable nwell_enclose 0.31
+
+    # ---- MIM capacitor --------------------------------------------------
+    # Area and edge capacitance of the kit's cmim model card (fF/um2,
+    # fF/um of perimeter), and the plate geometry of its Magic generator:
+    # Metal5 reaches 0.6 um past the MIM, and the TopMetal1 patch over the
+    # Vmim cuts stops 0.2 um inside it. Magic's extraction adds the fringe
+    # from the patch's edge down to the Metal5 margin between the plates,
+    # 0.021 fF/um of patch edge on the cappair cells of lib/.
+    variable cmim_area      1.5
+    variable cmim_perimeter 0.04
+    variable cmim_fringe    0.021
+    variable cmim_bottom    0.6
+    variable cmim_inset     0.2
+    variable cmim_max       30.0
 }
 
 # ---- figures of one resistor type ------------------------------------
@@ -78,6 +92,36 @@ proc lazuli::kit::segment_length {type w ohms} {
     set rsh [res $type rsh]
     set dw  [res $type dw]
     return [expr {($ohms - 2.0 * [head_ohms $type $w]) * ($w + 2.0 * $dw) / $rsh}]
+}
+
+# ---- MIM capacitor --------------------------------------------------
+
+# Capacitance of one w by l MIM at the typical corner, as the model card
+# gives it (fF).
+proc lazuli::kit::cmim_ff {w l} {
+    variable cmim_area
+    variable cmim_perimeter
+    return [expr {$cmim_area * $w * $l + 2.0 * $cmim_perimeter * ($w + $l)}]
+}
+
+# Capacitance of one square MIM unit of side s as extracted: the model
+# and the fringe of its TopMetal1 patch (fF).
+proc lazuli::kit::cmim_unit_ff {s} {
+    variable cmim_fringe
+    variable cmim_inset
+    set edge [expr {4.0 * ($s - 2.0 * $cmim_inset)}]
+    return [expr {[cmim_ff $s $s] + $cmim_fringe * $edge}]
+}
+
+# Side of the square unit that gives ff as extracted (um).
+proc lazuli::kit::cmim_side {ff} {
+    variable cmim_area
+    variable cmim_perimeter
+    variable cmim_fringe
+    variable cmim_inset
+    set b [expr {4.0 * ($cmim_perimeter + $cmim_fringe)}]
+    set c [expr {-$ff - 8.0 * $cmim_fringe * $cmim_inset}]
+    return [expr {(-$b + sqrt($b * $b - 4.0 * $cmim_area * $c)) / (2.0 * $cmim_area)}]
 }
 
 # ---- grid ------------------------------------------------------------

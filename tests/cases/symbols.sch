@@ -37,3 +37,21 @@ C {lazuli/guardring.sym} 1200 400 0 0 {name=G5 kind=ntap box="0 0 20 10" width=0
 C {lab_pin.sym} 1200 460 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lazuli/guardring.sym} 1500 400 0 0 {name=G6 kind=ntap box="0 0 60 40" width=1.0 pitch=0.68 nwell=1 net=auto}
 C {lab_pin.sym} 1500 460 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lazuli/cappair.sym} 0 800 0 0 {name=C1 c=200 array=2 dummies=0 guard=1}
+C {lab_pin.sym} -60 770 0 0 {name=l22 sig_type=std_logic lab=A1_csmall}
+C {lab_pin.sym} -60 830 0 0 {name=l23 sig_type=std_logic lab=A2_csmall}
+C {lab_pin.sym} 60 770 0 1 {name=l24 sig_type=std_logic lab=B1_csmall}
+C {lab_pin.sym} 60 830 0 1 {name=l25 sig_type=std_logic lab=B2_csmall}
+C {lab_pin.sym} 0 870 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lazuli/cappair.sym} 400 800 0 0 {name=C2 c=600 array=4 dummies=1 guard=1}
+C {lab_pin.sym} 340 770 0 0 {name=l27 sig_type=std_logic lab=A1_cmedium}
+C {lab_pin.sym} 340 830 0 0 {name=l28 sig_type=std_logic lab=A2_cmedium}
+C {lab_pin.sym} 460 770 0 1 {name=l29 sig_type=std_logic lab=B1_cmedium}
+C {lab_pin.sym} 460 830 0 1 {name=l30 sig_type=std_logic lab=B2_cmedium}
+C {lab_pin.sym} 400 870 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lazuli/cappair.sym} 800 800 0 0 {name=C3 c=500 array=2 dummies=0 guard=1}
+C {lab_pin.sym} 740 770 0 0 {name=l32 sig_type=std_logic lab=A1_cppf}
+C {lab_pin.sym} 740 830 0 0 {name=l33 sig_type=std_logic lab=A2_cppf}
+C {lab_pin.sym} 860 770 0 1 {name=l34 sig_type=std_logic lab=B1_cppf}
+C {lab_pin.sym} 860 830 0 1 {name=l35 sig_type=std_logic lab=B2_cppf}
+C {lab_pin.sym} 800 870 0 0 {name=l36 sig_type=std_logic lab=VSS}

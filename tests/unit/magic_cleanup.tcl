@@ -181,6 +181,12 @@ proc run_cases {} {
             [cells] $folder "respair: parameter nseg *" {LAZULI PARAM respair}
     }
 
+    run_case magic-bad-parameter-cappair {
+        set folder [output_folder bad_cappair]
+        expect_clean_stop {lazuli::cappair c 300 array 4} \
+            [cells] $folder "cappair: parameter c *" {LAZULI PARAM cappair}
+    }
+
     # The ring draws one shape into the scratch cell and then fails.
     run_case magic-draw-fails-guardring {
         set folder [output_folder draw_guardring]
@@ -224,6 +230,31 @@ proc run_cases {} {
         expr {[llength $problems] ? $problems : "ok"}
     }
 
+    # The capacitor pair fails at its first stripe, after the kit's units
+    # have been placed.
+    run_case magic-draw-fails-cappair {
+        set folder [output_folder draw_cappair]
+        set ::cells_at_failure {}
+        rename lazuli::cappair::stripes lazuli::cappair::stripes_kept
+        proc lazuli::cappair::stripes {args} {
+            set ::cells_at_failure [cellname list allcells]
+            error "simulated failure in cappair stripes"
+        }
+        set before [cells]
+        try {
+            set problems [expect_clean_stop {lazuli::cappair c 200 array 2} \
+                $before $folder "simulated failure in cappair stripes"]
+        } finally {
+            rename lazuli::cappair::stripes {}
+            rename lazuli::cappair::stripes_kept lazuli::cappair::stripes
+        }
+        if {$problems eq "ok"} {set problems {}}
+        if {[lsearch -glob $::cells_at_failure cap_cmim*] < 0} {
+            lappend problems "no kit unit existed at the failure: $::cells_at_failure"
+        }
+        expr {[llength $problems] ? $problems : "ok"}
+    }
+
     # A file named groups takes the place of the folder, so the JSON view
     # cannot be written after the SPICE view has landed.
     set folder [output_folder views_fail]
@@ -251,6 +282,10 @@ proc run_cases {} {
 
     run_case magic-good-respair {
         good_call respair good_respair {type rppd r 10000 w 0.5 nseg 4 pattern centroid}
+    }
+
+    run_case magic-good-cappair {
+        good_call cappair good_cappair {c 200 array 2 dummies 1}
     }
 
     # A second call for a cell that exists must stop and keep the first.
