@@ -12,10 +12,10 @@ findings are listed in the design review of the plan, and the fix of each is now
 requirement was eased. Hazards are numbered as in section 2.4 of the plan, and steps as in its
 work order (section 6).
 
-Only step 1 is being built at present (generator package, device layer, guard rings, resistor
-pair and the primitives signoff configuration). No sensor block, bench or test exists yet.
-Every covering test below is therefore named by the step that will add it, and none of them
-has run.
+Steps 1 and 2 are built (generator package, device layer, guard rings, resistor, capacitor
+and PMOS mirror arrays, the geometry check and the primitives signoff configuration). No
+sensor block or sensor bench exists yet. Every covering test below is therefore named by the
+step that will add it, and none of the sensor's tests has run.
 
 The table below gives, for each finding, the failing case, the severity that the review
 assigned, the fix in the design and the test or run that will cover it.
@@ -63,7 +63,8 @@ assigned, the fix in the design and the test or run that will cover it.
        stops 30 cycles after settling or at cycle 201, the period finder uses one transient per
        temperature, and the geometry faults move to the primitives configuration.
      - Added at steps 5 and 7 (CPU minutes recorded with each bench), then the CI wall time of
-       every landing. Does not exist yet.
+       every landing. The geometry faults run in the primitives configuration since step 2.
+       The rest does not exist yet.
    * - 4
      - Charge-pump offset follows VDD
      - V_B follows VDD, and so does the drain voltage of the DN sink. With plain sources DN/UP
@@ -205,4 +206,68 @@ The table below gives each case and the rule that the part must meet when it is 
      - The datasheet must state a maximum sleep time of realistic length. The droop of V_B
        over that time must be measured at the leakiest hot corner, and the relock bench must
        start from that drooped V_B and print the sleep time beside ``relock_cycles``.
+     - Not built yet (relock bench, step 9). Listed in ``signoff/pending``.
+
+3 Review of the period-finder and relock changes
+================================================
+
+The period-finder and relock rules of section 2 were read once more against the specification
+and the whole plan. The cases below were worked by closed-form calculation and by three short
+ngspice probes on the kit's models (a switched 2 µA pump, off-state current against voltage at
+ff and 85 °C, and an ideal-filter model). The plan (sections 4.2, 4.3 and 4.8) now holds each
+rule. All of them concern parts that are not built yet, and each is listed in
+``signoff/pending`` until its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 36 28 18
+
+   * - No.
+     - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 3
+     - ngspice cannot resolve the net charge at its default tolerances
+     - Four one-period windows that must agree gave 1219 to 1261 aC, and lengthening UP by
+       1.72 ps read -115 to -131 aC where +7 aC was expected. The finder's share of 0.1 °C is
+       265 to 390 ppm of the period, about 9 aC per period at 6.3 MHz and 2 µA.
+     - The finder's deck sets reltol = 1e-5, abstol = 1e-15, chgtol = 1e-19 and vntol = 1e-8,
+       and the finder fails when two consecutive settled periods differ by more than 1 aC. A
+       finder test with a planted 1.7 ps UP extension must read within 1 aC of the
+       closed-form figure.
+     - Not built yet (period finder, steps 5 and 7). Listed in ``signoff/pending``.
+   * - 4
+     - An ideal V_B removes the closed loop's ripple and proportional kick
+     - A 1 nA leak puts a 42 µV sawtooth on 4.5 pF at ff and 85 °C, which at a CCO gm/I of
+       7 /V moves the loop 127 ppm from the finder's answer. The proportional path moves it by
+       1730 ppm for each unit of proportional-to-CCO current ratio.
+     - The finder-against-lock check at 100 ppm also runs at the leakiest corner and for the
+       sample with the largest pump ratio. A behavioural CCO driven by the real C_INT is the
+       fallback.
+     - Not built yet (finder-against-lock test, step 7). Listed in ``signoff/pending``.
+   * - 5
+     - The closed-loop V_B is not known where the finder runs
+     - At ff and 85 °C the off current of a 1 µm NMOS rises by 1.17 nA/V with V_B and that of a
+       1 µm PMOS falls by 2.05 nA/V, so with 1 µm of each V_B must be right within 6.7 mV,
+       while it moves about 60 mV from -40 °C to 85 °C.
+     - The finder takes V_B at each temperature, supply and sample from a short
+       transistor-level CCO run of the same sample, and the reading bench prints it beside the
+       lock bench's at the same corner.
+     - Not built yet (reading bench, steps 5 and 7). Listed in ``signoff/pending``.
+   * - 6
+     - One secant step is too few
+     - The gap curve's curvature leaves 22 ppm from a start 1 % off, 80 ppm from 2 % and
+       450 ppm from 5 %, and a model slope 10 % off leaves 1000 ppm.
+     - The finder iterates until a transient at its answer shows less than 1 aC, fails after
+       the fourth transient at one point, and prints its iteration count in every run. The
+       reading runs are budgeted at 1.0 CPU minute each.
+     - Not built yet (period finder, step 5). Listed in ``signoff/pending``.
+   * - 7
+     - Relock at constant temperature
+     - The period moves 0.31 %/K, so 0.33 K of change during sleep already exceeds the 0.1 %
+       lock window. Setting V_B on the whole net hides charge sharing with the disconnected
+       line (13 mV for each 0.1 pF held at a rail).
+     - The relock bench steps the temperature by the datasheet's largest allowed change during
+       sleep, sets the charge on C_INT alone, and prints the step beside the figure.
      - Not built yet (relock bench, step 9). Listed in ``signoff/pending``.
