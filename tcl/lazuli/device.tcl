@@ -35,6 +35,13 @@ proc lazuli::dev::port {name layer x1 y1 x2 y2} {
     magic::select clear
 }
 
+# A net label that is not a port, on a metal shape already drawn.
+proc lazuli::dev::label {name layer x y} {
+    set point [list [format %.3fum $x] [format %.3fum $y]]
+    magic::box values {*}$point {*}$point
+    magic::label $name c $layer
+}
+
 # ---- kit devices --------------------------------------------------------
 
 # A row of ncolumns equal resistor bodies from the kit's generator, its

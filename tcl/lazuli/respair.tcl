@@ -153,6 +153,13 @@ proc lazuli::respair::spice {p} {
 }
 
 proc lazuli::respair::groups {p} {
+    set nseg [dict get $p nseg]
+    set members {}
+    foreach which {A B} {
+        lappend members [dict create name $which units $nseg \
+            nets [list ${which}1 ${which}2]]
+    }
+    set dummy_nets [expr {[dict get $p guard] ? {SUB} : {DUMMYL DUMMYR}}]
     set record [dict create cell [name $p]]
     dict set record groups [list [dict create \
         name    pair \
@@ -160,8 +167,8 @@ proc lazuli::respair::groups {p} {
         pattern [dict get $p pattern] \
         w       [dict get $p w] \
         l       [segment_length $p] \
-        units   [dict create a [dict get $p nseg] b [dict get $p nseg] dummy 2] \
-        nets    [dict create a {A1 A2} b {B1 B2}]]]
+        members $members \
+        dummies [dict create units 2 nets $dummy_nets]]]
     if {[dict get $p guard]} {
         dict set record rings [list [lazuli::guardring::ring_record [ring $p]]]
     } else {
@@ -275,10 +282,12 @@ proc lazuli::respair::draw {p} {
         }
     }
 
-    # dummies, heads joined over the body and tied to the ring
+    # dummies, heads joined over the body and tied to the ring, or
+    # labelled with their own nets in a bare pair
     set ring [ring $p]
     lassign [dict get $ring box] rx1 ry1 rx2 ry2
-    foreach index [list 0 [expr {$ncolumns - 1}]] edge [list $rx1 $rx2] {
+    foreach index [list 0 [expr {$ncolumns - 1}]] edge [list $rx1 $rx2] \
+            side {L R} {
         set x [column_x $p $index]
         set yb [expr {[dict get $f bottom] - 0.08}]
         set yt [expr {[dict get $f top] + 0.08}]
@@ -286,6 +295,8 @@ proc lazuli::respair::draw {p} {
         if {[dict get $p guard]} {
             lazuli::dev::rect m1 [expr {min($x, $edge)}] $yb \
                 [expr {max($x, $edge)}] [expr {$yb + 0.3}]
+        } else {
+            lazuli::dev::label DUMMY$side m1 $x [expr {($yb + $yt) / 2.0}]
         }
     }
 

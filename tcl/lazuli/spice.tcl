@@ -5,6 +5,10 @@
 namespace eval lazuli::spice {}
 namespace eval lazuli::views {
     variable outdir build
+
+    # Values under these keys are always arrays, so that a list of one
+    # net or of one group stays a list.
+    variable array_keys {groups rings members nets box}
 }
 
 # ---- SPICE -------------------------------------------------------------
@@ -38,11 +42,17 @@ proc lazuli::spice::subckt {name ports lines source} {
 
 # Dicts become objects; a list of dicts, or of numbers, becomes an array.
 proc lazuli::views::json {value {indent ""}} {
+    variable array_keys
     set inner "$indent  "
     if {[is_dict $value]} {
         set items {}
         dict for {key item} $value {
-            lappend items "$inner\"$key\": [json $item $inner]"
+            if {$key in $array_keys} {
+                set text [json_array $item $inner]
+            } else {
+                set text [json $item $inner]
+            }
+            lappend items "$inner\"$key\": $text"
         }
         if {![llength $items]} {return "{}"}
         return "\{\n[join $items ",\n"]\n$indent\}"
@@ -51,11 +61,15 @@ proc lazuli::views::json {value {indent ""}} {
         return $value
     }
     if {[llength $value] != 1 || [string index $value 0] eq "\{"} {
-        set items {}
-        foreach item $value {lappend items [json $item $inner]}
-        return "\[[join $items ", "]\]"
+        return [json_array $value $indent]
     }
     return "\"[string map {\" \\\" \\ \\\\} $value]\""
+}
+
+proc lazuli::views::json_array {items indent} {
+    set texts {}
+    foreach item $items {lappend texts [json $item "$indent  "]}
+    return "\[[join $texts ", "]\]"
 }
 
 # A dict is written as an object only when every key is a plain word.

@@ -277,25 +277,49 @@ foreach {label parameters} $pairs {
     test netlist-$label-json-group "one group of $name with its device and size" -body {
         set groups [dict get $record groups]
         set group [lindex $groups 0]
-        list [llength $groups] [dict get $group name] [dict get $group device] \
-            [dict get $group pattern] \
+        list [llength $groups] [lsort [dict keys $group]] [dict get $group name] \
+            [dict get $group device] [dict get $group pattern] \
             [expr {[dict get $group w] == [dict get $p w]}] \
             [expr {[dict get $group l] == [lazuli::respair::segment_length $p]}]
-    } -result [list 1 pair [dict get $p type] [dict get $p pattern] 1 1]
+    } -result [list 1 {device dummies l members name pattern w} pair \
+        [dict get $p type] [dict get $p pattern] 1 1]
 
-    test netlist-$label-json-units "unit counts of $name" -body {
-        set units [dict get [lindex [dict get $record groups] 0] units]
-        list [dict get $units a] [dict get $units b] [dict get $units dummy] \
-            [dict size $units]
-    } -result [list $nseg $nseg 2 3]
+    test netlist-$label-json-members "members of $name with their units and nets" -body {
+        set found {}
+        foreach member [dict get [lindex [dict get $record groups] 0] members] {
+            lappend found [list [lsort [dict keys $member]] [dict get $member name] \
+                [dict get $member units] [dict get $member nets]]
+        }
+        set found
+    } -result [list [list {name nets units} A $nseg {A1 A2}] \
+                    [list {name nets units} B $nseg {B1 B2}]]
 
-    test netlist-$label-json-nets "nets of $name match the subcircuit" -body {
-        set nets [dict get [lindex [dict get $record groups] 0] nets]
+    test netlist-$label-json-nets "member nets of $name are the subcircuit's ports" -body {
+        set nets SUB
+        foreach member [dict get [lindex [dict get $record groups] 0] members] {
+            lappend nets {*}[dict get $member nets]
+        }
         set ports [dict get [read_deck [lazuli::respair::spice $p]] ports]
-        list [dict get $nets a] [dict get $nets b] \
-            [expr {[lsort [concat [dict get $nets a] [dict get $nets b] SUB]]
-                   eq [lsort $ports]}]
-    } -result {{A1 A2} {B1 B2} 1}
+        expr {[lsort $nets] eq [lsort $ports]}
+    } -result 1
+
+    test netlist-$label-json-dummies "dummies of $name on the subcircuit's dummy nets" -body {
+        set dummies [dict get [lindex [dict get $record groups] 0] dummies]
+        set deck [read_deck [lazuli::respair::spice $p]]
+        set nodes {}
+        foreach device_name {XDL XDR} {
+            lappend nodes [lindex [device_named $deck $device_name] 1]
+        }
+        list [lsort [dict keys $dummies]] [dict get $dummies units] \
+            [expr {[lsort -unique $nodes] eq [lsort [dict get $dummies nets]]}]
+    } -result {{nets units} 2 1}
+
+    test netlist-$label-json-arrays "nets of $name are written as arrays" -body {
+        set text [lazuli::respair::groups $p]
+        set dummy_nets [expr {[dict get $p guard] ? {"SUB"} : {"DUMMYL", "DUMMYR"}}]
+        list [expr {[string first {"nets": ["A1", "A2"]} $text] >= 0}] \
+            [expr {[string first "\"nets\": \[$dummy_nets\]" $text] >= 0}]
+    } -result {1 1}
 
     test netlist-$label-json-rings "rings of $name follow guard" -body {
         set rings [dict get $record rings]
@@ -335,6 +359,14 @@ foreach {label parameters} $rings {
             [expr {[dict get $ring pitch] == [dict get $p pitch]}]
     } -result [list $name 0 1 [dict get $p kind] [dict get $p net] 1 1 1]
 }
+
+test netlist-json-one-item-arrays {one net, one group and no ring stay arrays} -body {
+    set text [lazuli::views::json [dict create cell c \
+        groups [list [dict create name g dummies [dict create units 1 nets SUB]]] \
+        rings {}]]
+    set wanted [list "\"groups\": \[\{" {"nets": ["SUB"]} {"rings": []}]
+    lmap item $wanted {expr {[string first $item $text] >= 0}}
+} -result {1 1 1}
 
 # A net name may be a word that Tcl also reads as a number.
 foreach net {Inf NaN} {
