@@ -8,6 +8,7 @@ PDK        := ihp-sg13g2
 export PDK_ROOT PDK
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 BUILD      := build
 CELLS      := $(shell tclsh tcl/cells.tcl || echo CELLS_FAILED)
 ifneq ($(filter CELLS_FAILED,$(CELLS)),)
@@ -19,7 +20,7 @@ endif
 LIBRARY    := $(wildcard tcl/lazuli/*.tcl tcl/lazuli/*.py) $(wildcard lib/*.tcl)
 GDS        := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all layouts netlists test signoff clean
+.PHONY: all layouts netlists geometry test signoff clean
 
 all: layouts netlists
 
@@ -65,6 +66,10 @@ clean:
 RINGS      := $(filter guardring_%,$(CELLS))
 RING_PAIRS := $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
+geometry: $(GDS)
+	$(PYTHON_EXE) geometry/check.py $(foreach cell,$(CELLS),\
+	    $(BUILD)/gds/$(cell).gds $(BUILD)/groups/$(cell).json)
+
 test: all
 	tclsh tests/unit/run.tcl
 	python3 tests/test_cells_listed.py
@@ -72,6 +77,8 @@ test: all
 	tests/test_symbols.sh
 	tests/test_bare_lvs.sh
 	checks/bare_lvs.sh $(BUILD)/run/bare_lvs $(RING_PAIRS)
+	$(MAKE) geometry
+	tests/test_geometry.sh
 	$(MAKE) signoff
 	python3 tests/test_respair_hand.py
 
