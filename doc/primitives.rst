@@ -95,3 +95,121 @@ respair      3 corners and 30 samples at tt       3.3          30 s
 
 A whole ``.ci/run`` on a clean clone took 57 s of wall time and 5.5 CPU
 minutes.
+
+4 Geometry check
+================
+
+``geometry/check.py`` reads each built GDS beside its matched-group
+description (``build/groups/CELL.json``), flattens the cell named in the
+description, traces its nets with KLayout and names them from the labels
+on datatype 25 of each metal. ``make geometry`` runs it on every cell of
+``lib/``, and ``make test`` runs it with its cases
+(``tests/test_geometry.sh``). It prints one ``PASS`` or ``FAIL`` line for
+each group and each ring, and exits non-zero when any line is not a
+``PASS``. A missing, unreadable or incomplete GDS or description, a label
+that the description names but the cell lacks, and an unknown device kind
+each give a ``FAIL`` line.
+
+4.1 Units and members
+---------------------
+
+The unit devices are found from the device layers alone, as listed below.
+
+================= =========================================== ================================= ========================
+Device            Unit                                        w and l                           Terminals
+================= =========================================== ================================= ========================
+rsil              rectangular poly body under RES              width across, length between     GatPoly head at each end
+                                                              the heads
+rppd              body under PolyRes, pSD and SalBlock,        as rsil                           as rsil
+                  without nSD
+rhigh             body under PolyRes, pSD, nSD and SalBlock    as rsil                           as rsil
+cap_cmim          MIM rectangle wholly over one Metal5 plate   x extent, y extent                top plate through Vmim,
+                                                                                                Metal5 plate
+sg13_lv_pmos      gate (GatPoly over Activ) inside NWell,      width along the diffusion edges,  gate, both diffusions
+                  without ThickGateOx                         length between them
+sg13_lv_nmos      gate outside NWell, without ThickGateOx      as sg13_lv_pmos                   as sg13_lv_pmos
+================= =========================================== ================================= ========================
+
+A resistor member holds the bodies of the series chain from its first net
+to its second, and every step of the chain must find exactly one unused
+body that leads on. A cap_cmim member holds every MIM whose top and bottom
+plates lie on its two nets, top first. A MOS member holds every gate that
+touches all of its nets. When a gate touches the nets of several members,
+it goes to the one member whose nets lie on its diffusions alone, so that
+a diode-connected reference does not claim the other fingers through
+their gates. A dummy is a unit outside every member whose terminals, the
+gate included, all lie on the dummy nets.
+
+4.2 Limits
+----------
+
+The limits of a group are listed below. The grid step is 0.005 µm, the
+kit's drawing grid, and a centroid is the mean of its units' centres.
+
+====================== ===========================================================
+Item                   Passes when
+====================== ===========================================================
+count                  each member and the dummies hold as many units as described
+claim                  every unit of the group's device kind is in exactly one
+                       member or in the dummies
+size                   w and l of every member and dummy unit are within 0.005 µm
+                       of the description
+centroid pattern       no two member centroids lie more than 0.005 µm apart
+interdigitated pattern every member centroid lies within one unit pitch of the
+                       centroid of all member units
+====================== ===========================================================
+
+The unit pitch is the least distance between the centres of two member
+units in the layout. Note that two blocks of two units each (A A B B) also
+meet the interdigitated limit, at exactly one pitch.
+
+4.3 Guard rings
+---------------
+
+The band of a ring is the area between its opening and the opening grown
+by the ring's width, and its centre line is the opening grown by half the
+width. A ring passes when:
+
+* Activ, Metal1 and the ring's implant (pSD for ptap, NWell for ntap)
+  cover the whole band, and NWell (ptap) or pSD (ntap) lies nowhere on it,
+* the Activ over the band is one polygon with exactly one hole, and the
+  hole holds the opening,
+* no stretch of the centre line between two neighbouring contact centres
+  is longer than twice the pitch less one grid step, each contact centre in
+  the band being taken to its nearest point on the centre line,
+* the Metal1 at the middle of each side is on the net that the record
+  names.
+
+The contact limit follows the generator, which places contacts at the
+pitch from one corner of each side and leaves the rest of the side to its
+last stretch. That stretch reaches twice the pitch less one grid step
+(0.995 µm at a pitch of 0.5 µm), and one missing contact makes a stretch
+of two pitches, which fails.
+
+4.4 Results
+-----------
+
+The lines of ``make geometry`` for the cells of ``lib/`` are listed below
+(commit 05b324e, 0.42 s of wall time for all nine cells).
+
+==================================== ======== ===========================================
+Cell                                 Item     Figures
+==================================== ======== ===========================================
+guardring_ptap_2x2_w0p5_p0p5         ring1    20 contacts, longest stretch 0.500 µm
+guardring_ptap_20x10_w0p5_p0p5       ring1    124 contacts, longest stretch 0.500 µm
+guardring_ptap_60x40_w1_p0p68        ring1    298 contacts, longest stretch 1.160 µm
+guardring_ntap_2x2_w0p5_p0p5         ring1    20 contacts, longest stretch 0.500 µm
+guardring_ntap_20x10_w0p5_p0p5_nw    ring1    124 contacts, longest stretch 0.500 µm
+guardring_ntap_60x40_w1_p0p68_nw     ring1    298 contacts, longest stretch 1.160 µm
+respair_rppd_10k_w0p5_n4_cc          pair     A 4, B 4, dummies 2, centroid distance 0 µm
+respair_rppd_10k_w0p5_n4_cc          ring1    86 contacts, longest stretch 0.650 µm
+respair_rhigh_200k_w1_n6_id          pair     A 6, B 6, dummies 2, centroid offset
+                                              0.740 µm at a pitch of 1.480 µm
+respair_rhigh_200k_w1_n6_id          ring1    198 contacts, longest stretch 0.990 µm
+respair_rsil_60k_w0p5_n50_cc         pair     A 50, B 50, dummies 2, centroid distance 0 µm
+respair_rsil_60k_w0p5_n50_cc         ring1    646 contacts, longest stretch 0.980 µm
+==================================== ======== ===========================================
+
+Every line passes. The fault ``guardring_segment_gap`` of the primitives
+sign-off configuration draws each ring without its right side, and
+``make geometry`` then fails with "not one closed loop" on every ring.

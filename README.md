@@ -17,7 +17,7 @@ The tools below must be on the machine. CI looks for each and stops when one is 
 | Magic 8.3 | drawing every cell in batch, with the kit's magicrc and device generators |
 | xschem | symbols of the generators, and benches netlisted to ngspice decks |
 | ngspice 45 | simulation, with the kit's OSDI models |
-| KLayout (and a Python with its `klayout` module, `$PYTHON_EXE`) | the GDS marker repair of the device layer |
+| KLayout (and a Python with its `klayout` module, `$PYTHON_EXE`) | the GDS marker repair of the device layer, and the geometry check |
 | Netgen | through `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
 | tclsh 8.6 with tcllib | the generator package's own tests |
@@ -33,7 +33,7 @@ Two commands are needed.
 
 `make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It also netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
 
-`make test` ends with `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, and ends with `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
 
 ## 4 Layout of the repository
 
@@ -45,6 +45,7 @@ The folders are listed below.
 | `lib/` | the sizes of each generator that the build draws |
 | `xschem/` | the project's xschemrc, generator symbols in `xschem/lazuli/`, benches in `xschem/benches/` |
 | `checks/` | the project's own checks where `signoff` cannot judge |
+| `geometry/` | the geometry check of matched groups and guard rings |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
 | `doc/` | the design review table, and the cells with their figures |
