@@ -13,7 +13,7 @@ import klayout.db as db
 GRID    = 0.005
 EPSILON = 1e-6
 
-# ---- layers -------------------------------------------------------------
+# ---- layers ----------------------------------------------------------
 
 LAYERS = {
     "activ":     (1, 0),
@@ -69,7 +69,7 @@ LABELS = {
     "topmetal2": (134, 25),
 }
 
-# layers that must cover a ring's band, and layers that must stay off it
+# layers on a ring's band, and layers off it
 RING_COVER = {
     "ptap": ([("Activ", "activ"), ("pSD", "psd"), ("Metal1", "metal1")], [("NWell", "nwell")]),
     "ntap": ([("Activ", "activ"), ("NWell", "nwell"), ("Metal1", "metal1")], [("pSD", "psd")]),
@@ -93,7 +93,7 @@ def family(kind):
     return "mos"
 
 
-# ---- description ----------------------------------------------------------
+# ---- description -----------------------------------------------------
 
 KEYS = {
     "cell":    ("cell", "groups", "rings"),
@@ -212,9 +212,8 @@ def check_ring_record(ring, index):
     number(ring["pitch"], f"{where} pitch")
 
 
-# ---- layout and nets ------------------------------------------------------
+# ---- layout and nets -------------------------------------------------
 
-# The flattened cell, its merged layers, its nets and their labels.
 class Geometry:
     def __init__(self, path, cell_name):
         path = Path(path)
@@ -267,7 +266,7 @@ class Geometry:
         self.l2n = l2n
         self.traced = layers
 
-    # net id of the conductor at a point in dbu, or None
+    # net id at a point in dbu, or None
     def net(self, layer, x, y):
         net = self.l2n.probe_net(self.traced[layer], db.Point(round(x), round(y)))
         return None if net is None else net.cluster_id
@@ -308,7 +307,7 @@ class Geometry:
         return f"({centre[0] * self.dbu:.3f}, {centre[1] * self.dbu:.3f})"
 
 
-# ---- unit devices -------------------------------------------------------------
+# ---- unit devices ----------------------------------------------------
 
 class Unit:
     def __init__(self, kind, box, w, l, terminals, gate=None):
@@ -358,7 +357,6 @@ def across(geometry, box, layer):
     return "y", (probes["bottom"], probes["top"])
 
 
-# Every unit device of the cell, and the units that cannot be read.
 def find_units(geometry):
     flat = geometry.flat
     dbu = geometry.dbu
@@ -393,7 +391,7 @@ def find_units(geometry):
         along, width = (box.width(), box.height()) if axis == "x" else (box.height(), box.width())
         units.append(Unit(kind, box, width * dbu, along * dbu, terminals))
 
-    # MIM capacitors, top plate through Vmim and bottom plate on Metal5
+    # MIM capacitors
     mim = flat["mim"]
     over_metal5 = boxes(mim.inside(flat["metal5"]))
     for polygon in polygons(mim):
@@ -442,7 +440,7 @@ def find_units(geometry):
     return units, broken
 
 
-# ---- matched groups --------------------------------------------------------------
+# ---- matched groups --------------------------------------------------
 
 # Units of the series chain from one net to another. Each step must have
 # exactly one unused unit that leads on.
@@ -589,7 +587,7 @@ def check_group(group, units, broken, geometry):
     return ", ".join(figures), problems
 
 
-# ---- guard rings ---------------------------------------------------------------
+# ---- guard rings -----------------------------------------------------
 
 # Distance along a rectangle's boundary to the point nearest (x, y),
 # anticlockwise from the lower left corner.
@@ -698,7 +696,7 @@ def check_ring(ring, geometry):
     return summary, problems
 
 
-# ---- main -----------------------------------------------------------------------
+# ---- main ------------------------------------------------------------
 
 def check_cell(gds, description):
     try:

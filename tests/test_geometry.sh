@@ -14,14 +14,15 @@ rm -rf "$work"
 mkdir -p "$work"
 failures=0
 
-# ---- drawn cases ------------------------------------------------------
+# ---- drawn cases -----------------------------------------------------
 
+rcfile=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 for script in resistors rings devices; do
-    if ! (cd "$work" && magic -dnull -noconsole \
-            -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
-            "$cases/$script.tcl" > "$script.log" 2>&1); then
+    if ! (cd "$work" && magic -dnull -noconsole -rcfile "$rcfile" \
+            "$cases/$script.tcl" < /dev/null > "$script.log" 2>&1) \
+            || ! grep -q '^cases drawn$' "$work/$script.log"; then
         echo "FAIL geometry: $script.tcl did not draw every case"
-        grep -E '^case ' "$work/$script.log" | sed 's/^/    /'
+        grep -E '^case |^Error' "$work/$script.log" | sed 's/^/    /'
         failures=$((failures + 1))
     fi
 done
@@ -50,14 +51,14 @@ expect() {
     failures=$((failures + 1))
 }
 
-# ---- built cells ------------------------------------------------------
+# ---- built cells -----------------------------------------------------
 
 cells=$(tclsh "$top/tcl/cells.tcl") || { echo "FAIL geometry: tcl/cells.tcl failed"; exit 1; }
 for cell in $cells; do
     expect "built_$cell" pass "" "$built_gds/$cell.gds" "$built_groups/$cell.json"
 done
 
-# ---- resistor pairs ---------------------------------------------------
+# ---- resistor pairs --------------------------------------------------
 
 expect res_moved_10       pass "" "$gds/geometry_res_moved_10.gds" "$groups/res_moved_10.json"
 expect res_moved_15       fail "centroids lie 0.0075 um apart" \
@@ -75,7 +76,7 @@ expect res_blocks_moved_first fail "more than the pitch 0.9700 um" \
     "$gds/geometry_res_blocks_moved_first.gds" "$groups/res_blocks_moved_first.json"
 expect res_bare           pass "" "$gds/respair_rhigh_200k_w1_n6_id_bare.gds" "$groups/res_bare.json"
 
-# ---- guard rings ------------------------------------------------------
+# ---- guard rings -----------------------------------------------------
 
 expect ring_limit         pass "" "$gds/guardring_ptap_2p495x2_w0p5_p0p5.gds" "$groups/ring_limit.json"
 expect ring_short         fail "the Activ over the band has 0 holes, not one closed loop" \
@@ -96,7 +97,7 @@ expect ring_wrong_net     fail "no label GND in the cell" \
 expect ring_wrong_kind    fail "of the band lacks NWell" \
     "$gds/geometry_ring_good.gds" "$groups/ring_wrong_kind.json"
 
-# ---- cap_cmim and sg13_lv_pmos groups ---------------------------------
+# ---- cap_cmim and sg13_lv_pmos groups --------------------------------
 
 expect cap_pair           pass "" "$gds/geometry_cap_pair.gds" "$groups/cap_pair.json"
 expect cap_pair_a1        fail "member A has 2 units, described 1" \
@@ -118,7 +119,7 @@ expect pmos_fingers_a1    fail "member A has 2 units, described 1" \
 expect pmos_fingers_b3    fail "member B has 2 units, described 3" \
     "$gds/geometry_pmos_fingers.gds" "$groups/pmos_fingers_b3.json"
 
-# ---- missing and damaged inputs ----------------------------------------
+# ---- missing and damaged inputs --------------------------------------
 
 ring=guardring_ptap_2x2_w0p5_p0p5
 pair=respair_rppd_10k_w0p5_n4_cc

@@ -39,8 +39,8 @@ proc stretch {direction x1 y1 x2 y2 distance} {
     magic::select clear
 }
 
-# Runs a case's drawing and leaves the cell out on any error, so that
-# the runner reports the missing layout.
+# Runs the drawing of one case. An error is printed and fails the
+# script, and the other cases still run.
 proc case {name body} {
     if {[catch {uplevel 1 $body} message]} {
         puts stderr "case $name: $message"
@@ -48,3 +48,10 @@ proc case {name body} {
     }
 }
 set failed 0
+
+# Ends the script. The runner looks for the line, because Magic exits 0
+# when a script stops with an error of its own.
+proc finish {} {
+    puts "cases drawn"
+    exit $::failed
+}

@@ -4,7 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# ---- cap_cmim row ---------------------------------------------------------
+# ---- cap_cmim row ----------------------------------------------------
 
 # The kit draws a unit's Metal5 0.6 um past its MIM all round, and its
 # TopMetal1 plate 0.2 um inside the MIM.
@@ -47,7 +47,8 @@ proc draw_caps {units} {
     set middle [expr {$height / 2.0}]
     foreach index {0 3} {
         set x [cap_centre $index]
-        lazuli::dev::rect m6 [expr {$x - 0.5}] $middle [expr {$x + 0.5}] [expr {$height + 1.8}]
+        lazuli::dev::rect m6 [expr {$x - 0.5}] $middle [expr {$x + 0.5}] \
+            [expr {$height + 1.8}]
     }
     lazuli::dev::rect m6 [expr {[cap_centre 0] - 0.5}] [expr {$height + 0.8}] \
         [expr {[cap_centre 3] + 0.5}] [expr {$height + 1.8}]
@@ -111,7 +112,7 @@ foreach {label direction distance} {
     }
 }
 
-# ---- sg13_lv_pmos fingers ---------------------------------------------------
+# ---- sg13_lv_pmos fingers --------------------------------------------
 
 # Four fingers between the strips s0 d1 s2 d3 s4 of one device. The outer
 # sources s0 and s4 join below the device as X, and s2 is M, so that
@@ -144,4 +145,4 @@ case pmos_fingers {
     describe pmos_fingers_b3 [finger_record geometry_pmos_fingers 2 3]
 }
 
-exit $failed
+finish

@@ -4,7 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# ---- column order that a case can set ---------------------------------
+# ---- column order that a case can set --------------------------------
 
 rename lazuli::respair::columns lazuli::respair::generator_columns
 set order {}
@@ -42,7 +42,7 @@ set centroid [lazuli::respair::check {type rppd r 2000 w 0.5 nseg 2 pattern cent
 set interleaved [lazuli::respair::check \
     {type rppd r 2000 w 0.5 nseg 2 pattern interdigitated}]
 
-# ---- centroid offset at and past one grid step --------------------------
+# ---- centroid offset at and past one grid step -----------------------
 
 # Columns D A B B A D: an A unit moves, then a B unit.
 foreach {label index distance} {moved_10 4 0.010 moved_15 4 0.015 moved_b_15 2 0.015} {
@@ -55,7 +55,7 @@ foreach {label index distance} {moved_10 4 0.010 moved_15 4 0.015 moved_b_15 2 0
     }
 }
 
-# ---- one unit more in A, then in B ----------------------------------------
+# ---- one unit more in A, then in B -----------------------------------
 
 foreach {label columns} {a_more {D A B A B A D} b_more {D B A B A B D}} {
     case res_$label {
@@ -66,7 +66,7 @@ foreach {label columns} {a_more {D A B A B A D} b_more {D B A B A B D}} {
     }
 }
 
-# ---- interdigitated offset at and past one pitch --------------------------
+# ---- interdigitated offset at and past one pitch ---------------------
 
 case res_blocks {
     draw_pair geometry_res_blocks $interleaved {D A A B B D}
@@ -88,7 +88,7 @@ foreach {label index} {moved 4 moved_first 1} {
     }
 }
 
-# ---- pair without its ring, dummies on their own nets -------------------
+# ---- pair without its ring, dummies on their own nets ----------------
 
 case res_bare {
     set name [lazuli::respair type rhigh r 200000 w 1.0 nseg 6 \
@@ -97,4 +97,4 @@ case res_bare {
     file copy -force [file join groups $name.json] groups/res_bare.json
 }
 
-exit $failed
+finish

@@ -25,7 +25,7 @@ proc remove_contacts {x1 y1 x2 y2} {
 set small  [lazuli::guardring::check {kind ptap box {0 0 2 2}}]
 set medium [lazuli::guardring::check {kind ptap box {0 0 20 10}}]
 
-# ---- longest stretch that the generator draws ------------------------------
+# ---- longest stretch that the generator draws ------------------------
 
 # The last stretch of each 2.995 um centre line is 0.995 um, twice the
 # pitch less one grid step.
@@ -35,7 +35,7 @@ case ring_limit {
     file copy -force [file join groups $name.json] groups/ring_limit.json
 }
 
-# ---- left side short of the top by one grid step ---------------------------
+# ---- left side short of the top by one grid step ---------------------
 
 case ring_short {
     draw_ring geometry_ring_short $small
@@ -46,7 +46,7 @@ case ring_short {
     describe ring_short [ring_record geometry_ring_short $small]
 }
 
-# ---- contacts missing ---------------------------------------------------------
+# ---- contacts missing ------------------------------------------------
 
 # One contact of the bottom side, one of the right side, the corner
 # contact where the centre line starts, and three of the bottom side.
@@ -71,7 +71,7 @@ foreach {label x y count} {
     }
 }
 
-# ---- labels and implant against the description ----------------------------
+# ---- labels and implant against the description ----------------------
 
 case ring_unlabelled {
     draw_ring geometry_ring_unlabelled $small 0
@@ -89,4 +89,4 @@ case ring_good {
         [dict replace $small kind ntap]]
 }
 
-exit $failed
+finish
