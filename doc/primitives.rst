@@ -190,7 +190,7 @@ of two pitches, which fails.
 -----------
 
 The lines of ``make geometry`` for the cells of ``lib/`` are listed below
-(commit 05b324e, under 0.5 s of wall time for all nine cells).
+(commit 7e284a3, under 0.5 s of wall time for all nine cells).
 
 ==================================== ======== ===========================================
 Cell                                 Item     Figures
