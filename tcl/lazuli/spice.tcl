@@ -57,7 +57,9 @@ proc lazuli::views::json {value {indent ""}} {
         if {![llength $items]} {return "{}"}
         return "\{\n[join $items ",\n"]\n$indent\}"
     }
-    if {[regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $value]} {
+    if {[regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $value -> whole fraction]} {
+        # ten digits drop the float noise of snapped sums (15.540000000000001)
+        if {$fraction ne ""} {return [format %.10g $value]}
         return $value
     }
     if {[llength $value] != 1 || [string index $value 0] eq "\{"} {

@@ -368,6 +368,12 @@ test netlist-json-one-item-arrays {one net, one group and no ring stay arrays} -
     lmap item $wanted {expr {[string first $item $text] >= 0}}
 } -result {1 1 1}
 
+test netlist-json-float-noise {snapped sums are written to ten digits} -body {
+    set text [lazuli::views::json [dict create box \
+        [list [expr {-5.65}] [expr {0.1 + 0.2}] [expr {15.54 + 1e-15}] 7 1e7]]]
+    string map {"\n" "" " " ""} $text
+} -result {{"box":[-5.65,0.3,15.54,7,1e7]}}
+
 # A net name may be a word that Tcl also reads as a number.
 foreach net {Inf NaN} {
     test netlist-ring-net-[string tolower $net]-json "a ring on net $net gives valid JSON" -body {
