@@ -7,7 +7,8 @@ namespace eval lazuli::param {
 }
 
 # Each row is {name kind default rule...}. A default of {} marks a
-# required parameter. Rules: min X, max X, grid STEP, values {..}.
+# required parameter. Rules: min X, max X, grid STEP, values {..},
+# entries {LEAST MOST}.
 proc lazuli::param::define {generator rows} {
     variable table
     dict set table $generator $rows
@@ -78,6 +79,9 @@ proc lazuli::param::check_value {generator name kind rules value} {
             scan $value %d value
             bounds $generator $name $value $rules
         }
+        intlist {
+            set value [integers $generator $name $value $rules]
+        }
         enum {
             set values [dict get $rules values]
             if {$value ni $values} {
@@ -126,6 +130,36 @@ proc lazuli::param::check_value {generator name kind rules value} {
         }
     }
     return $value
+}
+
+# A list of whole numbers. Rules: entries {least most} bounds the count,
+# min and max bound each entry.
+proc lazuli::param::integers {generator name value rules} {
+    if {[catch {llength $value} count]} {
+        fail $generator "parameter $name = '$value' is not a list of integers"
+    }
+    lassign [dict get $rules entries] least most
+    if {$count < $least} {
+        fail $generator "parameter $name = '$value' holds fewer than\
+            its minimum of $least entries"
+    }
+    if {$count > $most} {
+        fail $generator "parameter $name = '$value' holds more than its\
+            maximum of $most entries"
+    }
+    set result {}
+    set index 0
+    foreach entry $value {
+        if {![regexp {^[+-]?[0-9]+$} $entry]} {
+            fail $generator "parameter $name = '$value' is not a list of\
+                integers (entry $index is '$entry')"
+        }
+        scan $entry %d entry
+        bounds $generator $name $entry $rules
+        lappend result $entry
+        incr index
+    }
+    return $result
 }
 
 # Decimal numbers only: Tcl would read 010 as octal and accept 0x10.
