@@ -67,6 +67,35 @@ proc lazuli::dev::resistor_array {type w l ncolumns x y} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# One row of nf sg13_lv_pmos fingers on one diffusion from the kit's
+# generator, its lower left corner (the n-well edge) at x y. Gate contacts
+# are drawn at the top only, and every via, strap and label is left to the
+# caller.
+proc lazuli::dev::pmos_row {w l nf x y} {
+    set origin [list [format %.3fum $x] [format %.3fum $y]]
+    magic::box values {*}$origin {*}$origin
+    set instance [lazuli::cell::instance_name sg13_lv_pmos]
+    magic::gencell sg13g2::sg13_lv_pmos $instance w $w l $l nf $nf m 1 \
+        guard 0 doports 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 \
+        conn_gates 0 gate_ring 0
+    magic::select cell $instance
+    lassign [magic::box values] x1 y1 x2 y2
+    magic::select clear
+
+    # The caller's wiring follows lazuli::kit::mos_frame, so the row must
+    # land where that frame puts it.
+    set frame [lazuli::kit::mos_frame $w $l $nf]
+    set expected [list $x $y [expr {$x + [dict get $frame width]}] \
+        [expr {$y + [dict get $frame height]}]]
+    foreach got [list $x1 $y1 $x2 $y2] want $expected {
+        if {abs($got - $want) > 1e-3} {
+            error "lazuli: sg13_lv_pmos row w $w l $l nf $nf spans\
+                $x1 $y1 $x2 $y2, not $expected"
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc lazuli::dev::extra_box {layer datatype x1 y1 x2 y2} {
     variable extra
     variable current

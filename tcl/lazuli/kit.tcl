@@ -94,3 +94,38 @@ proc lazuli::kit::on_grid {value {step 0}} {
     set units [expr {$value / $step}]
     return [expr {abs($units - round($units)) < 1e-6}]
 }
+
+# ---- MOS rows ----------------------------------------------------------
+# Figures of the kit's Magic generator for sg13_lv_pmos with topc 1,
+# botc 0 and no vias, measured from its lower left corner (the n-well
+# edge). Below 0.30 um the diffusion widens to a 0.30 um dogbone at each
+# contact, which moves the contacts out from the gate and the gate contact
+# up.
+proc lazuli::kit::mos_frame {w l nf} {
+    set small [expr {$w < 0.30 - 1e-9}]
+    set gate_to_contact [expr {$small ? 0.22 : 0.19}]
+    set gate_to_poly 0.22
+    if {$l < 0.30 - 1e-9} {
+        if {$small} {set gate_to_poly [expr {$gate_to_poly + (0.30 - $w) / 2.0}]}
+    } elseif {$w < 0.16 - 1e-9} {
+        set gate_to_poly [expr {$gate_to_poly + 0.01}]
+    }
+    set pitch [expr {$l + 2.0 * $gate_to_contact}]
+    set centre [expr {0.31 + max($w, 0.30) / 2.0}]
+    set column_half [expr {max(0.08, $w / 2.0 - 0.07)}]
+    set gate_y [expr {$centre + $w / 2.0 + $gate_to_poly}]
+    return [dict create \
+        pitch        $pitch \
+        first        0.46 \
+        gate_offset  [expr {$gate_to_contact + $l / 2.0}] \
+        centre       $centre \
+        column_low   [expr {$centre - $column_half}] \
+        column_high  [expr {$centre + $column_half}] \
+        diff_low     [expr {$centre - max($w, 0.30) / 2.0}] \
+        diff_high    [expr {$centre + max($w, 0.30) / 2.0}] \
+        gate_y       $gate_y \
+        pad_half     [expr {max(0.13, ($l - 0.04) / 2.0)}] \
+        poly_high    [expr {$gate_y + 0.15}] \
+        width        [expr {0.92 + $nf * $pitch}] \
+        height       [expr {$gate_y + 0.15}]]
+}

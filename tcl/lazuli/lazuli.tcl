@@ -8,7 +8,7 @@ namespace eval lazuli {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit params spice lib guardring respair} {
+foreach part {kit params spice lib guardring respair mirror} {
     source [file join $lazuli::root $part.tcl]
 }
 

@@ -25,6 +25,10 @@ proc lazuli::spice::resistor {name plus minus bulk type w l} {
     return "$name $plus $minus $bulk $type w=[um $w] l=[um $l] m=1 b=0"
 }
 
+proc lazuli::spice::mos {name drain gate source bulk type w l m} {
+    return "$name $drain $gate $source $bulk $type w=[um $w] l=[um $l] ng=1 m=$m"
+}
+
 proc lazuli::spice::subckt {name ports lines source} {
     set text "* $name\n"
     append text "* written by $source\n"
