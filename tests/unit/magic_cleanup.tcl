@@ -224,6 +224,57 @@ proc run_cases {} {
         expr {[llength $problems] ? $problems : "ok"}
     }
 
+    run_case magic-bad-parameter-mirror {
+        set folder [output_folder bad_mirror]
+        expect_clean_stop {lazuli::mirror w 1 l 1 fingers 3 ratio {1 1}} \
+            [cells] $folder "mirror: parameter fingers *" {LAZULI PARAM mirror}
+    }
+
+    # The mirror fails at its first rail, after the kit's transistor row
+    # has been placed, so a kit subcell exists when it stops.
+    run_case magic-draw-fails-mirror {
+        set folder [output_folder draw_mirror]
+        set ::cells_at_failure {}
+        rename lazuli::mirror::rail_y lazuli::mirror::rail_y_kept
+        proc lazuli::mirror::rail_y {args} {
+            set ::cells_at_failure [cellname list allcells]
+            error "simulated failure in mirror rail_y"
+        }
+        set before [cells]
+        try {
+            set problems [expect_clean_stop \
+                {lazuli::mirror w 1 l 1 fingers 4 ratio {1 1}} \
+                $before $folder "simulated failure in mirror rail_y"]
+        } finally {
+            rename lazuli::mirror::rail_y {}
+            rename lazuli::mirror::rail_y_kept lazuli::mirror::rail_y
+        }
+        if {$problems eq "ok"} {set problems {}}
+        if {[llength $::cells_at_failure] < [llength $before] + 2} {
+            lappend problems "no kit subcell existed at the failure: $::cells_at_failure"
+        }
+        expr {[llength $problems] ? $problems : "ok"}
+    }
+
+    # A kit generator that draws its row 0.01 um wider than the frame
+    # must stop the mirror before any wiring is drawn.
+    run_case magic-row-misplaced-mirror {
+        set folder [output_folder row_mirror]
+        rename lazuli::kit::mos_frame lazuli::kit::mos_frame_kept
+        proc lazuli::kit::mos_frame {w l nf} {
+            set frame [lazuli::kit::mos_frame_kept $w $l $nf]
+            dict set frame width [expr {[dict get $frame width] - 0.01}]
+            return $frame
+        }
+        try {
+            expect_clean_stop {lazuli::mirror w 1 l 1 fingers 4 ratio {1 1}} \
+                [cells] $folder "lazuli: sg13_lv_pmos row * spans *"
+        } finally {
+            rename lazuli::kit::mos_frame {}
+            rename lazuli::kit::mos_frame_kept lazuli::kit::mos_frame
+        }
+    }
+
     # A file named groups takes the place of the folder, so the JSON view
     # cannot be written after the SPICE view has landed.
     set folder [output_folder views_fail]
@@ -251,6 +302,10 @@ proc run_cases {} {
 
     run_case magic-good-respair {
         good_call respair good_respair {type rppd r 10000 w 0.5 nseg 4 pattern centroid}
+    }
+
+    run_case magic-good-mirror {
+        good_call mirror good_mirror {w 1 l 1 fingers 4 ratio {1 2} pattern interdigitated}
     }
 
     # A second call for a cell that exists must stop and keep the first.

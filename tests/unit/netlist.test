@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# netlist.test  SPICE and JSON views of respair and guardring
+# netlist.test  SPICE and JSON views of respair, guardring and mirror
 # ----------------------------------------------------------------------
 
 package require tcltest
@@ -346,5 +346,224 @@ foreach net {Inf NaN} {
         dict get [lindex [dict get $record rings] 0] net
     } -result $net
 }
+
+# ---- mirror deck ----------------------------------------------------------------
+
+# Devices of a MOS subcircuit as {name drain gate source bulk type w l ng m},
+# with w and l in um.
+proc read_mos {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string trim $line]]
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        lassign $words name drain gate source bulk type
+        set sizes [dict create]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^([a-z]+)=(.*)$} $word -> key value]} {
+                dict set sizes $key $value
+            }
+        }
+        lappend devices [list $name $drain $gate $source $bulk $type \
+            [microns [size_of $sizes w]] [microns [size_of $sizes l]] \
+            [size_of $sizes ng] [size_of $sizes m]]
+    }
+    return $devices
+}
+
+test netlist-read-mos-garbled {a MOS line with a width in metres} -body {
+    lindex [read_mos "XM0 D0 G VDD VDD sg13_lv_pmos w=1e-6 l=1u ng=1 m=4\n"] 0 6
+} -result {not um: '1e-6'}
+
+set mirrors {
+    pair      {w 1   l 1    fingers 4 ratio {1 1}}
+    split_id  {w 1   l 0.5  fingers 4 ratio {1 2 2} pattern interdigitated}
+    pump      {w 2   l 4    fingers 4 ratio {1 1 1}}
+    odd_mid   {w 0.15 l 0.13 fingers 2 ratio {2 3 2}}
+    six_bare  {w 0.5 l 0.3  fingers 2 ratio {1 1 1 1 1 1} pattern interdigitated guard 0}
+}
+
+foreach {label parameters} $mirrors {
+    set p [lazuli::mirror::check $parameters]
+    set name [lazuli::mirror::name $p]
+    set ratio [dict get $p ratio]
+    set fingers [dict get $p fingers]
+    set text [lazuli::mirror::spice $p]
+    set deck [read_deck $text]
+    set devices [read_mos $text]
+    set drains [lmap k [lsearch -all $ratio *] {string cat D $k}]
+
+    test netlist-mirror-$label-subckt "one .subckt line named $name" -body {
+        list [dict get $deck subckts] [dict get $deck subckt] [dict get $deck ends] \
+            [dict get $deck after_ends] [dict get $deck other]
+    } -result [list 1 $name $name 0 {}]
+
+    test netlist-mirror-$label-ports "ports of $name: drains, then G and VDD" -body {
+        dict get $deck ports
+    } -result [concat $drains G VDD]
+
+    test netlist-mirror-$label-outputs "each device of $name on its own drain" -body {
+        set wrong {}
+        set k 0
+        foreach count $ratio {
+            set device [lsearch -inline -index 0 $devices XM$k]
+            lassign $device - drain gate source bulk type w l ng m
+            set want [expr {$fingers * $count}]
+            if {$drain ne "D$k" || $gate ne "G" || $source ne "VDD" || $bulk ne "VDD"
+                    || $type ne "sg13_lv_pmos" || $ng ne "1" || $m ne $want
+                    || ![string is double -strict $w] || $w != [dict get $p w]
+                    || ![string is double -strict $l] || $l != [dict get $p l]} {
+                lappend wrong "XM$k: $device"
+            }
+            incr k
+        }
+        set wrong
+    } -result {}
+
+    test netlist-mirror-$label-dummies "two dummies of $name, every terminal on VDD" -body {
+        set dummies [lsearch -all -inline -not -glob -index 0 $devices XM*]
+        set wrong {}
+        foreach device $dummies {
+            lassign $device device_name drain gate source bulk type w l ng m
+            if {[lsort -unique [list $drain $gate $source $bulk]] ne "VDD" || $m ne "1"
+                    || $w != [dict get $p w] || $l != [dict get $p l]} {
+                lappend wrong $device
+            }
+        }
+        list [llength $dummies] $wrong
+    } -result {2 {}}
+
+    test netlist-mirror-$label-fingers "fingers of $name's subcircuit equal its row" -body {
+        set total 0
+        foreach device $devices {incr total [lindex $device 9]}
+        expr {$total == [llength [lazuli::mirror::columns $p]] - 1}
+    } -result 1
+
+    # The drain columns of the row follow the ratio, and a centroid row
+    # mirrors about its middle, so every device's centroid is the row's.
+    test netlist-mirror-$label-columns "drain columns of $name" -body {
+        set columns [lazuli::mirror::columns $p]
+        set counts [lmap k [lsearch -all $ratio *] {
+            llength [lsearch -all -exact $columns D$k]
+        }]
+        set sources [lsearch -all -exact $columns VDD]
+        set shape [expr {[lrange $columns 0 1] eq {VDD VDD}
+            && [lrange $columns end-1 end] eq {VDD VDD}}]
+        set alternate 1
+        for {set i 1} {$i < [llength $columns]} {incr i 2} {
+            if {[lindex $columns $i] ne "VDD"} {set alternate 0}
+        }
+        set centred [expr {[dict get $p pattern] ne "centroid"
+            || $columns eq [lreverse $columns]}]
+        list $counts $shape $alternate $centred
+    } -result [list [lmap count $ratio {expr {$count * $fingers / 2}}] 1 1 1]
+}
+
+test netlist-mirror-order-centroid {a 1:2:2 centroid row of two-finger units} -body {
+    lazuli::mirror::order [lazuli::mirror::check {w 1 l 1 fingers 2 ratio {1 2 2}}]
+} -result {1 2 0 2 1}
+
+test netlist-mirror-order-odd-last {the odd member sits in the middle wherever it is listed} -body {
+    lazuli::mirror::order [lazuli::mirror::check {w 1 l 1 fingers 2 ratio {2 2 1}}]
+} -result {0 1 2 1 0}
+
+test netlist-mirror-order-interdigitated {a 1:2:2 row spread evenly} -body {
+    lazuli::mirror::order [lazuli::mirror::check \
+        {w 1 l 1 fingers 4 ratio {1 2 2} pattern interdigitated}]
+} -result {1 2 0 1 2 1 2 0 1 2}
+
+test netlist-mirror-spread-both-orders {a large count spreads the same listed first or last} -body {
+    list [lazuli::mirror::spread {1 3}] [lazuli::mirror::spread {3 1}]
+} -result {{1 0 1 1} {0 0 1 0}}
+
+# ---- mirror description ------------------------------------------------------
+
+foreach {label parameters} $mirrors {
+    set p [lazuli::mirror::check $parameters]
+    set name [lazuli::mirror::name $p]
+    set ratio [dict get $p ratio]
+    set text [lazuli::mirror::groups $p]
+
+    test netlist-mirror-$label-json-parses "description of $name is JSON" -body {
+        catch {json::json2dict $text}
+    } -result 0
+
+    set record [json::json2dict $text]
+    set group [lindex [dict get $record groups] 0]
+
+    test netlist-mirror-$label-json-group "one mirror group of $name" -body {
+        list [dict get $record cell] [llength [dict get $record groups]] \
+            [dict get $group name] [dict get $group device] [dict get $group pattern] \
+            [expr {[dict get $group w] == [dict get $p w]}] \
+            [expr {[dict get $group l] == [dict get $p l]}]
+    } -result [list $name 1 mirror sg13_lv_pmos [dict get $p pattern] 1 1]
+
+    test netlist-mirror-$label-json-members "members of $name with their fingers" -body {
+        lmap member [dict get $group members] {
+            list [dict get $member name] [dict get $member units] [dict get $member nets]
+        }
+    } -result [lmap k [lsearch -all $ratio *] {
+        list D$k [expr {[dict get $p fingers] * [lindex $ratio $k]}] D$k
+    }]
+
+    # json2dict reads ["D0"] and "D0" alike, so the arrays are read as text.
+    test netlist-mirror-$label-json-arrays "nets of $name are arrays" -body {
+        set found [regexp -all {"nets": \["D[0-9]+"\]} $text]
+        list $found [regexp {"nets": \["VDD"\]} $text]
+    } -result [list [llength $ratio] 1]
+
+    test netlist-mirror-$label-json-dummies "dummies of $name" -body {
+        list [dict get $group dummies units] [dict get $group dummies nets]
+    } -result {2 VDD}
+
+    test netlist-mirror-$label-json-rings "rings of $name follow guard" -body {
+        set rings [dict get $record rings]
+        if {![dict get $p guard]} {return [llength $rings]}
+        set ring [lindex $rings 0]
+        lassign [dict get $ring box] x1 y1 x2 y2
+        list [llength $rings] [dict get $ring kind] [dict get $ring net] \
+            [expr {$x2 > $x1 && $y2 > $y1}] [dict get $ring width] [dict get $ring pitch]
+    } -result [expr {[dict get $p guard] ? {1 ntap VDD 1 0.5 0.5} : 0}]
+}
+
+# ---- mirror symbol pins --------------------------------------------------------
+
+# Nets as xschem hands them to tcleval: each with its ?1 mark.
+proc marked {nets} {
+    return [concat {*}[lmap net $nets {list ?1 $net}]]
+}
+
+test netlist-mirror-pins-three {a 1:2:2 mirror drops D3 to D5} -body {
+    lazuli::mirror::pins [marked {A B C net1 net2 net3 G VDD}] {1 2 2}
+} -result {A B C G VDD}
+
+test netlist-mirror-pins-six {a mirror of six devices keeps every pin} -body {
+    lazuli::mirror::pins [marked {A B C D E F G VDD}] {1 1 1 1 1 1}
+} -result {A B C D E F G VDD}
+
+test netlist-mirror-pins-unmarked {nets without marks} -body {
+    lazuli::mirror::pins {A B net1 net2 net3 net4 G VDD} {1 1}
+} -result {A B G VDD}
+
+test netlist-mirror-pins-wired-past {D2 wired on a mirror of two devices} -body {
+    list [catch {lazuli::mirror::pins [marked {A B C net1 net2 net3 G VDD}] {1 1}} message] \
+        $message
+} -result {1 {mirror: pin D2 is wired to C, but ratio = '1 1' has only 2 devices}}
+
+test netlist-mirror-pins-wired-last {D5 wired on a mirror of five devices} -body {
+    catch {lazuli::mirror::pins [marked {A B C D E F G VDD}] {1 1 1 1 1}}
+} -result 1
+
+test netlist-mirror-pins-bus {a pin on a bus} -body {
+    list [catch {lazuli::mirror::pins {?1 A ?2 B[1:0] ?1 net1 ?1 net2 ?1 net3 ?1 net4 ?1 G ?1 VDD} {1 1}} message] \
+        [string match "*bus of 2*" $message]
+} -result {1 1}
+
+test netlist-mirror-pins-short {seven nets for eight pins} -body {
+    catch {lazuli::mirror::pins [marked {A B net1 net2 net3 G VDD}] {1 1}}
+} -result 1
+
+test netlist-mirror-pins-garbled-ratio {a ratio that is no list} -body {
+    catch {lazuli::mirror::pins [marked {A B net1 net2 net3 net4 G VDD}] "\{1 1"}
+} -result 1
 
 cleanupTests

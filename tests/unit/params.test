@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# params.test  parameter checks of guardring and respair
+# params.test  parameter checks of guardring, respair and mirror
 # ----------------------------------------------------------------------
 
 package require tcltest
@@ -66,6 +66,7 @@ proc with {base args} {
 
 set pair {type rppd r 10000 w 0.5 nseg 4}
 set ring {kind ptap box {0 0 2 2}}
+set mirror {w 1 l 1 fingers 4 ratio {1 1}}
 
 # ---- the helpers themselves -------------------------------------------------
 
@@ -507,5 +508,254 @@ test params-guardring-net-default {the net follows the kind} -body {
 test params-guardring-net-given {a net given by the caller} -body {
     dict get [lazuli::guardring::check [with $ring net GND]] net
 } -result GND
+
+# ---- mirror, required and unknown ------------------------------------------
+
+foreach parameter {w l ratio} {
+    test params-mirror-$parameter-missing "$parameter is required" -body {
+        refused mirror [dict remove $mirror $parameter] $parameter {}
+    } -result ok
+}
+
+test params-mirror-parameter-unknown {a parameter the table lacks} -body {
+    refused mirror [concat $mirror {nf 4}] nf {}
+} -result ok
+
+test params-mirror-parameter-twice {a parameter given twice} -body {
+    refused mirror [concat $mirror {l 2}] l {}
+} -result ok
+
+test params-mirror-defaults {fingers, pattern and guard take their defaults} -body {
+    set p [lazuli::mirror::check {w 1 l 1 ratio {1 2}}]
+    list [dict get $p fingers] [dict get $p pattern] [dict get $p guard]
+} -result {2 centroid 1}
+
+# ---- mirror, w and l ----------------------------------------------------------
+
+test params-mirror-w-below-minimum {w of 0.14} -body {
+    refused mirror [with $mirror w 0.14] w {0.15 minimum}
+} -result ok
+
+test params-mirror-w-above-maximum {w of 10.01} -body {
+    refused mirror [with $mirror w 10.01] w {10.0 maximum}
+} -result ok
+
+test params-mirror-w-at-minimum {w of exactly 0.15} -body {
+    accepted mirror [with $mirror w 0.15]
+} -result ok
+
+test params-mirror-w-at-maximum {w of exactly 10.0} -body {
+    accepted mirror [with $mirror w 10.0]
+} -result ok
+
+# The kit's generator would draw 0.155 as 0.16, so the grid is 0.01 um.
+test params-mirror-w-off-grid {w of 0.155 on a 0.01 grid} -body {
+    refused mirror [with $mirror w 0.155] w {0.01 grid}
+} -result ok
+
+test params-mirror-l-below-minimum {l of 0.12} -body {
+    refused mirror [with $mirror l 0.12] l {0.13 minimum}
+} -result ok
+
+test params-mirror-l-above-maximum {l of 10.01} -body {
+    refused mirror [with $mirror l 10.01] l {10.0 maximum}
+} -result ok
+
+test params-mirror-l-at-minimum {l of exactly 0.13} -body {
+    accepted mirror [with $mirror l 0.13]
+} -result ok
+
+test params-mirror-l-at-maximum {l of exactly 10.0} -body {
+    accepted mirror [with $mirror l 10.0]
+} -result ok
+
+test params-mirror-l-off-grid {l of 0.135 on a 0.01 grid} -body {
+    refused mirror [with $mirror l 0.135] l {0.01 grid}
+} -result ok
+
+foreach {label parameter value} {
+    word     w one
+    unit     w 1u
+    empty    w {}
+    nan      w NaN
+    list     l {1 2}
+    hex      l 0x1
+    infinity l Inf
+} {
+    test params-mirror-$parameter-garbled-$label "$parameter given as '$value'" -body {
+        refused mirror [with $mirror $parameter $value] $parameter {"not a number"}
+    } -result ok
+}
+
+# ---- mirror, fingers --------------------------------------------------------------
+
+test params-mirror-fingers-below-minimum {fingers of 1} -body {
+    refused mirror [with $mirror fingers 1] fingers {2 minimum}
+} -result ok
+
+test params-mirror-fingers-zero {fingers of 0} -body {
+    refused mirror [with $mirror fingers 0] fingers {2 minimum}
+} -result ok
+
+test params-mirror-fingers-above-maximum {fingers of 18} -body {
+    refused mirror [with $mirror fingers 18] fingers {16 maximum}
+} -result ok
+
+test params-mirror-fingers-odd-above-maximum {fingers of 17 is refused by its bound} -body {
+    refused mirror [with $mirror fingers 17] fingers {16 maximum}
+} -result ok
+
+test params-mirror-fingers-at-minimum {fingers of exactly 2} -body {
+    accepted mirror [with $mirror fingers 2 pattern interdigitated]
+} -result ok
+
+test params-mirror-fingers-at-maximum {fingers of exactly 16} -body {
+    accepted mirror [with $mirror fingers 16]
+} -result ok
+
+foreach value {3 15} {
+    test params-mirror-fingers-odd-$value "an odd count of $value" -body {
+        refused mirror [with $mirror fingers $value pattern interdigitated] \
+            fingers [list $value odd even]
+    } -result ok
+}
+
+foreach {label value} {
+    fraction 2.0
+    word     four
+    empty    {}
+    unit     4u
+    hex      0x4
+} {
+    test params-mirror-fingers-garbled-$label "fingers given as '$value'" -body {
+        refused mirror [with $mirror fingers $value] fingers {"not an integer"}
+    } -result ok
+}
+
+test params-mirror-fingers-leading-zero {fingers of 010 is ten} -body {
+    dict get [lazuli::mirror::check [with $mirror fingers 010 ratio {2 2}]] fingers
+} -result 10
+
+# ---- mirror, ratio -------------------------------------------------------------------
+
+test params-mirror-ratio-one-entry {a ratio of one device} -body {
+    refused mirror [with $mirror ratio {1}] ratio {2 minimum entries}
+} -result ok
+
+test params-mirror-ratio-empty {an empty ratio} -body {
+    refused mirror [with $mirror ratio {}] ratio {2 minimum entries}
+} -result ok
+
+test params-mirror-ratio-seven-entries {a ratio of seven devices} -body {
+    refused mirror [with $mirror ratio {1 1 1 1 1 1 1} pattern interdigitated] \
+        ratio {6 maximum entries}
+} -result ok
+
+test params-mirror-ratio-six-entries {a ratio of exactly six devices} -body {
+    accepted mirror [with $mirror ratio {1 1 1 1 1 1}]
+} -result ok
+
+test params-mirror-ratio-entry-zero {an entry of 0} -body {
+    refused mirror [with $mirror ratio {1 0}] ratio {0 1 minimum}
+} -result ok
+
+test params-mirror-ratio-entry-negative {an entry of -1} -body {
+    refused mirror [with $mirror ratio {-1 1}] ratio {-1 1 minimum}
+} -result ok
+
+test params-mirror-ratio-entry-above-maximum {an entry of 17} -body {
+    refused mirror {w 1 l 1 fingers 2 ratio {1 17}} ratio {17 16 maximum}
+} -result ok
+
+test params-mirror-ratio-entry-at-maximum {an entry of exactly 16} -body {
+    accepted mirror {w 1 l 1 fingers 2 ratio {1 16}}
+} -result ok
+
+test params-mirror-ratio-entry-at-minimum {entries of exactly 1} -body {
+    accepted mirror {w 1 l 1 fingers 2 ratio {1 1} pattern interdigitated}
+} -result ok
+
+foreach {label value item} {
+    word     {1 x}       "entry 1"
+    fraction {1 2.5}     "entry 1"
+    first    {one 2}     "entry 0"
+    unit     {1 2u}      "entry 1"
+    hex      {1 0x2}     "entry 1"
+    nested   {1 {2 2}}   "entry 1"
+    brace    "\{1 2"     "not a list"
+} {
+    test params-mirror-ratio-garbled-$label "ratio given as '$value'" -body {
+        refused mirror [with $mirror ratio $value] ratio [list "not a list" $item]
+    } -result ok
+}
+
+test params-mirror-ratio-leading-zero {an entry of 010 is ten} -body {
+    dict get [lazuli::mirror::check {w 1 l 1 fingers 2 ratio {2 010}}] ratio
+} -result {2 10}
+
+# ---- mirror, row length ---------------------------------------------------------
+
+test params-mirror-row-at-maximum {128 fingers in all} -body {
+    accepted mirror {w 1 l 1 fingers 2 ratio {16 16 16 16}}
+} -result ok
+
+test params-mirror-row-above-maximum {130 fingers in all} -body {
+    refused mirror {w 1 l 1 fingers 2 ratio {16 16 16 16 1}} ratio \
+        {130 128 "generator maximum"}
+} -result ok
+
+test params-mirror-row-above-maximum-fingers {wide units past the row} -body {
+    refused mirror {w 1 l 1 fingers 16 ratio {4 5}} ratio {144 128 "fingers = 16"}
+} -result ok
+
+# ---- mirror, centroid rows --------------------------------------------------------
+
+test params-mirror-centroid-two-odd {1:1 of two-finger units cannot be centred} -body {
+    refused mirror {w 1 l 1 fingers 2 ratio {1 1}} ratio {centroid "D0, D1" "at most one"}
+} -result ok
+
+test params-mirror-centroid-two-odd-later {the odd members are named wherever they are} -body {
+    refused mirror {w 1 l 1 fingers 2 ratio {2 1 4 3}} ratio {centroid "D1, D3"}
+} -result ok
+
+test params-mirror-centroid-three-odd {1:1:1 of two-finger units} -body {
+    refused mirror {w 1 l 1 fingers 2 ratio {1 1 1}} ratio {centroid "D0, D1, D2"}
+} -result ok
+
+test params-mirror-centroid-one-odd {1:2:2 of two-finger units has one odd member} -body {
+    accepted mirror {w 1 l 1 fingers 2 ratio {1 2 2}}
+} -result ok
+
+test params-mirror-centroid-odd-last {2:2:1 has its odd member last} -body {
+    accepted mirror {w 1 l 1 fingers 2 ratio {2 2 1}}
+} -result ok
+
+test params-mirror-centroid-four-fingers {1:1 of four-finger units} -body {
+    accepted mirror {w 1 l 1 fingers 4 ratio {1 1}}
+} -result ok
+
+test params-mirror-interdigitated-two-odd {1:1 of two-finger units interdigitated} -body {
+    accepted mirror {w 1 l 1 fingers 2 ratio {1 1} pattern interdigitated}
+} -result ok
+
+# ---- mirror, pattern and guard ------------------------------------------------------
+
+test params-mirror-pattern-unknown {a pattern that does not exist} -body {
+    refused mirror [with $mirror pattern checkerboard] pattern {centroid interdigitated}
+} -result ok
+
+foreach {label value} {
+    two   2
+    word  yes
+    empty {}
+} {
+    test params-mirror-guard-garbled-$label "guard given as '$value'" -body {
+        refused mirror [with $mirror guard $value] guard {0 1}
+    } -result ok
+}
+
+test params-mirror-guard-off {guard of 0} -body {
+    accepted mirror [with $mirror guard 0]
+} -result ok
 
 cleanupTests
