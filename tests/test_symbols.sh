@@ -64,6 +64,19 @@ check_symbols() {
         echo "$differences"
         return
     fi
+    # a mirror keeps the pins of its own devices, in port order
+    local line expected
+    while read -r line; do
+        expected=$line
+        if ! grep -qxF "$expected" "$deck"; then
+            fail $case "no line '$expected' in the netlist: $(grep '^XM' "$deck")"
+            return
+        fi
+    done <<'LINES'
+XM1 D0_pair D1_pair G_pair VDD mirror_w1_l1_f4_r1x1_cc
+XM2 D0_split D1_split D2_split G_split VDD mirror_w1_l0p5_f4_r1x2x2_id
+XM3 D0_pump D1_pump D2_pump G_pump VDD mirror_w2_l4_f4_r1x1x1_cc
+LINES
     pass $case
 }
 
@@ -96,8 +109,43 @@ check_symbols_bad() {
     pass $case
 }
 
+# ---- mirrors that cannot be netlisted -------------------------------
+
+# A centroid 1:1 row of two-finger units and a wired spare pin must each
+# show as a ? mark with the generator's message.
+check_symbols_bad_mirror() {
+    local case=symbols_bad_mirror
+    local folder=$top/build/run/xschem_$case
+    local deck=$folder/$case.spice
+    local message
+
+    netlist $case
+    if [ ! -s "$deck" ]; then
+        fail $case "xschem wrote no netlist"
+        return
+    fi
+    if grep -q 'mirror_' "$deck"; then
+        fail $case "a cell name was netlisted: $(grep 'mirror_' "$deck")"
+        return
+    fi
+    if [ "$(grep -c '^?' "$deck")" -ne 2 ]; then
+        fail $case "the netlist carries $(grep -c '^?' "$deck") ? marks, not 2"
+        return
+    fi
+    for message in \
+            "mirror: parameter ratio = '1 1' with fingers = 2 gives D0, D1 an odd count" \
+            "mirror: pin D2 is wired to D2_wired, but ratio = '1 1' has only 2 devices"; do
+        if ! grep -qF "$message" "$folder/xschem.log"; then
+            fail $case "xschem did not report: $message"
+            return
+        fi
+    done
+    pass $case
+}
+
 check_symbols
 check_symbols_bad
+check_symbols_bad_mirror
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

@@ -37,3 +37,20 @@ C {lazuli/guardring.sym} 1200 400 0 0 {name=G5 kind=ntap box="0 0 20 10" width=0
 C {lab_pin.sym} 1200 460 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lazuli/guardring.sym} 1500 400 0 0 {name=G6 kind=ntap box="0 0 60 40" width=1.0 pitch=0.68 nwell=1 net=auto}
 C {lab_pin.sym} 1500 460 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lazuli/mirror.sym} 0 800 0 0 {name=M1 w=1 l=1 fingers=4 ratio="1 1" pattern=centroid guard=1}
+C {lab_pin.sym} -60 750 0 0 {name=l22 sig_type=std_logic lab=D0_pair}
+C {lab_pin.sym} -60 770 0 0 {name=l23 sig_type=std_logic lab=D1_pair}
+C {lab_pin.sym} 60 800 0 1 {name=l24 sig_type=std_logic lab=G_pair}
+C {lab_pin.sym} 0 710 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lazuli/mirror.sym} 400 800 0 0 {name=M2 w=1 l=0.5 fingers=4 ratio="1 2 2" pattern=interdigitated guard=1}
+C {lab_pin.sym} 340 750 0 0 {name=l26 sig_type=std_logic lab=D0_split}
+C {lab_pin.sym} 340 770 0 0 {name=l27 sig_type=std_logic lab=D1_split}
+C {lab_pin.sym} 340 790 0 0 {name=l28 sig_type=std_logic lab=D2_split}
+C {lab_pin.sym} 460 800 0 1 {name=l29 sig_type=std_logic lab=G_split}
+C {lab_pin.sym} 400 710 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lazuli/mirror.sym} 800 800 0 0 {name=M3 w=2 l=4 fingers=4 ratio="1 1 1" pattern=centroid guard=1}
+C {lab_pin.sym} 740 750 0 0 {name=l31 sig_type=std_logic lab=D0_pump}
+C {lab_pin.sym} 740 770 0 0 {name=l32 sig_type=std_logic lab=D1_pump}
+C {lab_pin.sym} 740 790 0 0 {name=l33 sig_type=std_logic lab=D2_pump}
+C {lab_pin.sym} 860 800 0 1 {name=l34 sig_type=std_logic lab=G_pump}
+C {lab_pin.sym} 800 710 0 0 {name=l35 sig_type=std_logic lab=VDD}
