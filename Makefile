@@ -71,9 +71,11 @@ test: all
 	tests/unit/magic_cleanup.sh
 	tests/test_symbols.sh
 	tests/test_bare_lvs.sh
+	python3 tests/test_mirror_hand.py --cases
 	checks/bare_lvs.sh $(BUILD)/run/bare_lvs $(RING_PAIRS)
 	$(MAKE) signoff
 	python3 tests/test_respair_hand.py
+	python3 tests/test_mirror_hand.py
 
 signoff:
 	signoff run signoff/primitives.toml
