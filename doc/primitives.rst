@@ -5,11 +5,13 @@
 1 Generator cells
 =================
 
-The generators of the first step are ``guardring`` and ``respair``. Each
-size in ``lib/`` is drawn by ``make`` and signed off by
-``signoff run signoff/primitives.toml``. The figures below come from the
-run of ``.ci/run`` on a clean clone on 2026-12-20 on this machine (8
-cores), unless a row names another run.
+The generators of the first step are ``guardring`` and ``respair``, and
+step 2 adds ``mirror``. Each size in ``lib/`` is drawn by ``make`` and
+signed off by ``signoff run signoff/primitives.toml``. The figures of the
+rings and resistor pairs come from the run of ``.ci/run`` on a clean clone
+on 2026-12-20 on this machine (8 cores), unless a row names another run.
+The figures of the mirrors come from the sign-off run of ``make test`` on
+the branch that added them, on the same machine.
 
 1.1 Cells
 ---------
@@ -29,9 +31,13 @@ guardring_ntap_60x40_w1_p0p68_nw     ntap with n-well, opening 60 x 40 µm      
 respair_rppd_10k_w0p5_n4_cc          rppd, 10 kΩ, w 0.5 µm, 4 segments          129.81
 respair_rhigh_200k_w1_n6_id          rhigh, 200 kΩ, w 1 µm, 6 segments          653.62
 respair_rsil_60k_w0p5_n50_cc         rsil, 60 kΩ, w 0.5 µm, 50 segments        6575.3
+mirror_w1_l1_f4_r1x1_cc              pair, 1:1, w 1 µm, l 1 µm, 4 fingers        103.16
+mirror_w1_l0p5_f4_r1x2x2_id          split, 1:2:2, w 1 µm, l 0.5 µm, 4 fingers   150.84
+mirror_w2_l4_f4_r1x1x1_cc            pump, 1:1:1, w 2 µm, l 4 µm, 4 fingers      499.14
 ==================================== ====================================== ==========
 
-Every cell passes DRC and extraction. The three resistor pairs pass LVS.
+Every cell passes DRC and extraction. The three resistor pairs and the
+three mirrors pass LVS.
 The six lone rings hold no device, which ``signoff`` does not judge, so
 ``checks/bare_lvs.sh`` compares their extracted ports with the schematic in
 its place (open row in ``signoff/pending``).
@@ -49,6 +55,80 @@ gains its contact cuts and its one Via1 from the extraction. The schematic
 simulates with the model's full head (rz / w) instead, so a pair simulated
 from its schematic reads low by 2 (15 / cuts + 9 - rqrc / w) a segment
 (2.5 % for the PPF pair).
+
+1.3 Mirror layout
+-----------------
+
+A mirror is one row of sg13_lv_pmos fingers on one diffusion, drawn by the
+kit's Magic generator with the gate contacts at the top only. A unit of
+``fingers`` fingers starts and ends on a source column, so the row is a
+sequence of two-finger groups, each a drain column between two gates, and
+every group belongs to one device. Device k has ``fingers`` times its
+ratio entry of fingers, and device 0 is the reference. One dummy finger at
+each end has its gate, source and drain on VDD.
+
+A centroid row is a palindrome of groups. The one device with an odd count
+of groups, if there is one, takes the middle, so the centroid of every
+device lies on the centre of the row. An interdigitated row gives group i
+of a device with c groups the place (i + 1/2) n / c among the n groups of
+the row, and hands out the places in that order (ties to the lower
+device). The rows of the three sizes are listed below, one letter a group
+(A for D0).
+
+======= ====================== ==================================
+Size    Pattern                Groups, left to right
+======= ====================== ==================================
+pair    centroid               A B B A
+split   interdigitated         B C A B C B C A B C
+pump    centroid               A B C C B A
+======= ====================== ==================================
+
+The nets are drawn as listed below.
+
+======== ======== =========================================================
+Net      Layer    Drawn as
+======== ======== =========================================================
+G        Metal1   strap over the gate contacts of the active fingers
+VDD      Metal3   rail next to the row, tied to the ring's Metal1 at both
+                  sides through a Via2 and a Via1
+D0 to DN Metal3   one rail each, below the VDD rail
+======== ======== =========================================================
+
+Every source and drain column leaves the row on a Metal2 column, with a
+Via1 at its contact and a Via2 only at its own rail. D0 is left open in the
+cell, so that a cascode can be placed between it and G. The ring is an ntap
+ring 0.5 µm wide on VDD with its n-well over the whole cell, 0.5 µm clear
+of the row and the rails. Every port is labelled on its metal in the top
+cell, and the subcircuit's ports are D0 to DN, G and VDD.
+
+The parameters and their bounds are listed below. An illegal value stops
+the generator before anything is drawn, with a message that names the
+parameter and the bound.
+
+============ ================================ ==================================
+Parameter    Range                            Note
+============ ================================ ==================================
+w            0.15 to 10 µm on a 0.01 µm grid  finger width
+l            0.13 to 10 µm on a 0.01 µm grid  gate length
+fingers      2 to 16, even                    fingers of one unit
+ratio        2 to 6 entries of 1 to 16        units of each device, reference first
+pattern      centroid or interdigitated       default centroid
+guard        0 or 1                           default 1
+============ ================================ ==================================
+
+A row holds at most 128 fingers besides its dummies, and a centroid row
+allows at most one device with an odd count of two-finger groups. The kit's
+generator grows each gate by half of w and l from its centre, and Magic's
+0.005 µm grid then rounds a half step (w = 0.155 µm is drawn 0.16 µm wide),
+so w and l take the 0.01 µm grid.
+
+A cell drawn with guard 0 has no n-well tie of its own. It must be placed
+in a tapped n-well on VDD, and alone it fails LVS (its body is a net of its
+own) and DRC (LU.a). No size in ``lib/`` uses it.
+
+The symbol ``xschem/lazuli/mirror.sym`` has the pins D0 to D5, G and VDD.
+The pins past the last entry of ratio must stay unconnected, and they are
+left out of the netlist.
 
 2 Resistor-pair characterisation
 ================================
@@ -81,17 +161,100 @@ gives the schematics over 200 samples (small 0.93 %, medium 0.62 %, PPF
 0.059 %), from ``signoff sim`` of the same bench with ``--schematic
 --samples 200`` at tt.
 
-3 Bench cost
+3 Current-mirror characterisation
+=================================
+
+The testbench ``xschem/benches/mirror_tb.sch`` holds all three mirrors.
+Each reference is diode-connected (D0 to G) and fed by a current source
+IREF, and each output drain is held at the reference's drain voltage by a
+unity-gain VCVS behind a 0 V source that measures its current. IREF sets a
+moderate overdrive, 2 ID/gm of about 0.17 V at tt, as listed below.
+
+======= ======= ============ ==============
+Size    IREF    VSG at tt    2 ID/gm at tt
+======= ======= ============ ==============
+pair    4 µA    0.486 V      0.168 V
+split   8 µA    0.501 V      0.171 V
+pump    2 µA    0.483 V      0.172 V
+======= ======= ============ ==============
+
+The bench prints each output's current ratio I(Dk)/I(D0) and its error
+against the ratio of finger counts in %. The results of the sign-off run
+are listed below.
+
+============================== ============== ================ ==============
+Row                            Limit          Result           Where
+============================== ============== ================ ==============
+pair D1 ratio error            ±0.2 %         -0.028 %         ff_cold
+split D1 ratio error           ±0.2 %         +0.020 %         ff_cold
+split D2 ratio error           ±0.2 %         +0.011 %         ff_cold
+pump D1 ratio error            ±0.2 %         -0.024 %         ff_cold
+pump D2 ratio error            ±0.2 %         -0.028 %         ff_cold
+pair D1 ratio sigma            2.78 %         1.96 %           tt, 30 samples
+split D1 ratio sigma           3.44 %         2.20 %           tt, 30 samples
+split D2 ratio sigma           3.39 %         2.28 %           tt, 30 samples
+pump D1 ratio sigma            0.99 %         0.602 %          tt, 30 samples
+pump D2 ratio sigma            1.00 %         0.716 %          tt, 30 samples
+============================== ============== ================ ==============
+
+Extracted with capacitance only, the mirrors give the schematics' ratio
+errors (at most 0.004 % at tt), so the rest of the error with ``rc``
+parasitics (up to 0.028 %) is the drop on the wiring. The ratio
+limit of 0.2 % is a third of the smallest mismatch sigma, and one finger
+more or less moves a ratio of these sizes by at least 12 %. At the four
+crossing corners (``signoff sim`` of the same bench) the largest ratio
+error was -0.027 % (pair at ss_cold and ss_rc_fast).
+
+The mismatch limits are 1.4 times the sigma that the kit's mismatch model
+gives the schematics over 200 samples (pair 1.98 %, split 2.45 % and
+2.42 %, pump 0.708 % and 0.714 %), from ``signoff sim`` of the same bench
+with ``--schematic --samples 200`` at tt.
+
+``tests/test_mirror_hand.py`` compares each ratio of the tt run with the
+ratio of summed W/L from the schematic's finger counts, within 0.5 %, which
+is less than one finger of the largest device that the generator accepts.
+The worst output of the sign-off run was pump D2 at -0.024 %.
+
+3.1 Further sizes
+-----------------
+
+Six further sizes were drawn at random within the parameter bounds
+(Python's ``random.Random(20261220)``, w and l log-uniform, guard 1, draws
+that the check refuses drawn again) and signed off outside CI with
+``signoff run --only drc,lvs,pex``. All six pass DRC, LVS and extraction
+with ``rc`` parasitics.
+
+========================================= ==========
+Cell                                      Area (µm²)
+========================================= ==========
+mirror_w0p25_l8p67_f8_r8x5x1_cc              6290.4
+mirror_w3p09_l0p27_f8_r1x12_cc                593.23
+mirror_w0p55_l1p4_f16_r3x3_id                1014.5
+mirror_w0p83_l0p2_f4_r16x1x11_cc              455.66
+mirror_w0p86_l0p37_f4_r11x2x7_cc              427.1
+mirror_w0p44_l0p19_f16_r7x1_cc                432.08
+========================================= ==========
+
+Seven sizes at the edges of the bounds (w 0.15 µm with l 0.13 µm, w and l
+of 10 µm, 128 fingers of w and l of 10 µm, six devices, 16-finger units)
+pass DRC, LVS and extraction in the same way.
+
+4 Bench cost
 ============
 
 The cost of each bench is listed below, from ``signoff run
-signoff/primitives.toml --only spec`` on this machine (8 cores).
+signoff/primitives.toml --only spec`` on this machine (8 cores). The
+mirror's figure comes from ``/usr/bin/time`` on the same command with a
+configuration that holds only the mirrors and their rows.
 
 ============ ==================================== ============ ===========
 Bench        Runs                                 CPU minutes  Wall time
 ============ ==================================== ============ ===========
 respair      3 corners and 30 samples at tt       3.3          30 s
+mirror       3 corners and 30 samples at tt       0.40         8 s
 ============ ==================================== ============ ===========
 
 A whole ``.ci/run`` on a clean clone took 57 s of wall time and 5.5 CPU
-minutes.
+minutes before the mirrors were added. With them, ``make -j3`` and
+``make test`` after ``make clean`` took 50 s of wall time and 4.9 CPU
+minutes (``/usr/bin/time``).

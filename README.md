@@ -6,7 +6,7 @@ Every layout, netlist and view is built from source. Each generator is one Tcl p
 
 ## 1 Status
 
-The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring and the matched resistor pair are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
+The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor pair and the PMOS current mirror are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## 2 Tools
 
