@@ -168,14 +168,16 @@ The testbench ``xschem/benches/mirror_tb.sch`` holds all three mirrors.
 Each reference is diode-connected (D0 to G) and fed by a current source
 IREF, and each output drain is held at the reference's drain voltage by a
 unity-gain VCVS behind a 0 V source that measures its current. IREF sets a
-moderate overdrive, 2 ID/gm of about 0.17 V at tt, as listed below.
+moderate overdrive, 2 ID/gm of about 0.17 V at tt, as listed below. VSG is
+the bench's figure in the sign-off run, and 2 ID/gm comes from the change
+of VSG for a ±1 % step of IREF on the schematic in ngspice.
 
 ======= ======= ============ ==============
 Size    IREF    VSG at tt    2 ID/gm at tt
 ======= ======= ============ ==============
-pair    4 µA    0.486 V      0.168 V
+pair    4 µA    0.485 V      0.168 V
 split   8 µA    0.501 V      0.171 V
-pump    2 µA    0.483 V      0.172 V
+pump    2 µA    0.482 V      0.172 V
 ======= ======= ============ ==============
 
 The bench prints each output's current ratio I(Dk)/I(D0) and its error
