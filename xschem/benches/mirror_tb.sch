@@ -7,9 +7,8 @@ E {}
 T {----------------------------------------------------------------------
 mirror_tb.sch  current-ratio testbench of the PMOS mirrors
 ----------------------------------------------------------------------} -700 -400 0 0 0.3 0.3 {}
-T {Each reference is diode-connected and fed by IREF, which sets 2 ID/gm near 0.17 V at tt.
-Each output drain is held at the reference's drain voltage by a unity VCVS behind a 0 V
-ammeter, so channel-length modulation drops out of the ratio.} -700 -300 0 0 0.25 0.25 {}
+T {Each VCVS holds its output drain at the reference's drain voltage,
+so channel-length modulation drops out of the ratio.} -700 -300 0 0 0.25 0.25 {}
 C {vsource.sym} -600 0 0 0 {name=VSUP value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} -600 30 0 0 {name=l2 lab=0}
