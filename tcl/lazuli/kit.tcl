@@ -118,11 +118,8 @@ proc lazuli::kit::mos_frame {w l nf} {
         pitch        $pitch \
         first        0.46 \
         gate_offset  [expr {$gate_to_contact + $l / 2.0}] \
-        centre       $centre \
         column_low   [expr {$centre - $column_half}] \
         column_high  [expr {$centre + $column_half}] \
-        diff_low     [expr {$centre - max($w, 0.30) / 2.0}] \
-        diff_high    [expr {$centre + max($w, 0.30) / 2.0}] \
         gate_y       $gate_y \
         pad_half     [expr {max(0.13, ($l - 0.04) / 2.0)}] \
         poly_high    [expr {$gate_y + 0.15}] \
