@@ -77,12 +77,14 @@ test: all
 	tests/test_symbols.sh
 	tests/test_cappair_hand_cases.sh
 	tests/test_bare_lvs.sh
+	python3 tests/test_mirror_hand.py --cases
 	checks/bare_lvs.sh $(BUILD)/run/bare_lvs $(RING_PAIRS)
 	$(MAKE) geometry
 	tests/test_geometry.sh
 	$(MAKE) signoff
 	python3 tests/test_respair_hand.py
 	python3 tests/test_cappair_hand.py
+	python3 tests/test_mirror_hand.py
 
 signoff:
 	signoff run signoff/primitives.toml

@@ -55,3 +55,20 @@ C {lab_pin.sym} 740 830 0 0 {name=l33 sig_type=std_logic lab=A2_cppf}
 C {lab_pin.sym} 860 770 0 1 {name=l34 sig_type=std_logic lab=B1_cppf}
 C {lab_pin.sym} 860 830 0 1 {name=l35 sig_type=std_logic lab=B2_cppf}
 C {lab_pin.sym} 800 870 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lazuli/mirror.sym} 0 1200 0 0 {name=M1 w=1 l=1 fingers=4 ratio="1 1" pattern=centroid guard=1}
+C {lab_pin.sym} -60 1150 0 0 {name=l37 sig_type=std_logic lab=D0_pair}
+C {lab_pin.sym} -60 1170 0 0 {name=l38 sig_type=std_logic lab=D1_pair}
+C {lab_pin.sym} 60 1200 0 1 {name=l39 sig_type=std_logic lab=G_pair}
+C {lab_pin.sym} 0 1110 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {lazuli/mirror.sym} 400 1200 0 0 {name=M2 w=1 l=0.5 fingers=4 ratio="1 2 2" pattern=interdigitated guard=1}
+C {lab_pin.sym} 340 1150 0 0 {name=l41 sig_type=std_logic lab=D0_split}
+C {lab_pin.sym} 340 1170 0 0 {name=l42 sig_type=std_logic lab=D1_split}
+C {lab_pin.sym} 340 1190 0 0 {name=l43 sig_type=std_logic lab=D2_split}
+C {lab_pin.sym} 460 1200 0 1 {name=l44 sig_type=std_logic lab=G_split}
+C {lab_pin.sym} 400 1110 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {lazuli/mirror.sym} 800 1200 0 0 {name=M3 w=2 l=4 fingers=4 ratio="1 1 1" pattern=centroid guard=1}
+C {lab_pin.sym} 740 1150 0 0 {name=l46 sig_type=std_logic lab=D0_pump}
+C {lab_pin.sym} 740 1170 0 0 {name=l47 sig_type=std_logic lab=D1_pump}
+C {lab_pin.sym} 740 1190 0 0 {name=l48 sig_type=std_logic lab=D2_pump}
+C {lab_pin.sym} 860 1200 0 1 {name=l49 sig_type=std_logic lab=G_pump}
+C {lab_pin.sym} 800 1110 0 0 {name=l50 sig_type=std_logic lab=VDD}
