@@ -6,12 +6,10 @@
 =================
 
 The generators of the first step are ``guardring`` and ``respair``, and
-step 2 adds ``mirror``. Each size in ``lib/`` is drawn by ``make`` and
-signed off by ``signoff run signoff/primitives.toml``. The figures of the
-rings and resistor pairs come from the run of ``.ci/run`` on a clean clone
-on 2026-12-20 on this machine (8 cores), unless a row names another run.
-The figures of the mirrors come from the sign-off run of ``make test`` on
-the branch that added them, on the same machine.
+step 2 adds ``cappair`` and ``mirror``. Each size in ``lib/`` is drawn by
+``make`` and signed off by ``signoff run signoff/primitives.toml``. The
+figures come from the run of ``.ci/run`` on a clean clone on 2026-12-20 on
+this machine (8 cores), unless a row or a paragraph names another run.
 
 1.1 Cells
 ---------
@@ -19,25 +17,28 @@ the branch that added them, on the same machine.
 The cells and their drawn areas (``CELL.area_um2`` of the sign-off run) are
 listed below.
 
-==================================== ====================================== ==========
-Cell                                 Parameters                             Area (µm²)
-==================================== ====================================== ==========
-guardring_ptap_2x2_w0p5_p0p5         ptap, opening 2 x 2 µm                       9.36
-guardring_ptap_20x10_w0p5_p0p5       ptap, opening 20 x 10 µm                   232.92
-guardring_ptap_60x40_w1_p0p68        ptap, opening 60 x 40 µm, ring 1 µm       2610.2
-guardring_ntap_2x2_w0p5_p0p5         ntap, opening 2 x 2 µm                      13.10
-guardring_ntap_20x10_w0p5_p0p5_nw    ntap with n-well, opening 20 x 10 µm       251.22
-guardring_ntap_60x40_w1_p0p68_nw     ntap with n-well, opening 60 x 40 µm      2668.9
-respair_rppd_10k_w0p5_n4_cc          rppd, 10 kΩ, w 0.5 µm, 4 segments          129.81
-respair_rhigh_200k_w1_n6_id          rhigh, 200 kΩ, w 1 µm, 6 segments          653.62
-respair_rsil_60k_w0p5_n50_cc         rsil, 60 kΩ, w 0.5 µm, 50 segments        6575.3
-mirror_w1_l1_f4_r1x1_cc              pair, 1:1, w 1 µm, l 1 µm, 4 fingers        103.16
-mirror_w1_l0p5_f4_r1x2x2_id          split, 1:2:2, w 1 µm, l 0.5 µm, 4 fingers   150.84
-mirror_w2_l4_f4_r1x1x1_cc            pump, 1:1:1, w 2 µm, l 4 µm, 4 fingers      499.14
-==================================== ====================================== ==========
+==================================== ============================================ ===========
+Cell                                 Parameters                                   Area (µm²)
+==================================== ============================================ ===========
+guardring_ptap_2x2_w0p5_p0p5         ptap, opening 2 x 2 µm                              9.36
+guardring_ptap_20x10_w0p5_p0p5       ptap, opening 20 x 10 µm                          232.92
+guardring_ptap_60x40_w1_p0p68        ptap, opening 60 x 40 µm, ring 1 µm               2610.2
+guardring_ntap_2x2_w0p5_p0p5         ntap, opening 2 x 2 µm                             13.10
+guardring_ntap_20x10_w0p5_p0p5_nw    ntap with n-well, opening 20 x 10 µm              251.22
+guardring_ntap_60x40_w1_p0p68_nw     ntap with n-well, opening 60 x 40 µm              2668.9
+respair_rppd_10k_w0p5_n4_cc          rppd, 10 kΩ, w 0.5 µm, 4 segments                 129.81
+respair_rhigh_200k_w1_n6_id          rhigh, 200 kΩ, w 1 µm, 6 segments                 653.62
+respair_rsil_60k_w0p5_n50_cc         rsil, 60 kΩ, w 0.5 µm, 50 segments                6575.3
+cappair_200f_a2                      200 fF, 2 x 2 array                               672.84
+cappair_600f_a4_dm                   600 fF, 4 x 4 array, dummy ring                   3667.5
+cappair_500f_a2                      500 fF, 2 x 2 array, the PPF pair                 1260.6
+mirror_w1_l1_f4_r1x1_cc              pair, 1:1, w 1 µm, l 1 µm, 4 fingers              103.16
+mirror_w1_l0p5_f4_r1x2x2_id          split, 1:2:2, w 1 µm, l 0.5 µm, 4 fingers         150.84
+mirror_w2_l4_f4_r1x1x1_cc            pump, 1:1:1, w 2 µm, l 4 µm, 4 fingers            499.14
+==================================== ============================================ ===========
 
-Every cell passes DRC and extraction. The three resistor pairs and the
-three mirrors pass LVS.
+Every cell passes DRC and extraction. The resistor pairs, the capacitor
+pairs and the mirrors pass LVS.
 The six lone rings hold no device, which ``signoff`` does not judge, so
 ``checks/bare_lvs.sh`` compares their extracted ports with the schematic in
 its place (open row in ``signoff/pending``).
@@ -56,7 +57,73 @@ simulates with the model's full head (rz / w) instead, so a pair simulated
 from its schematic reads low by 2 (15 / cuts + 9 - rqrc / w) a segment
 (2.5 % for the PPF pair).
 
-1.3 Mirror layout
+1.3 Capacitor-pair layout
+-------------------------
+
+A capacitor pair is a checkerboard of equal square cap_cmim units, each
+drawn by the kit's Magic generator, in a 2 x 2 or 4 x 4 array. Units on
+the diagonals of the checkerboard belong to A and the others to B, so
+every row and column alternates and both capacitors share one centroid.
+The units are placed 1.8 µm apart (the kit's 0.6 µm of Metal5 round each
+MIM, and 0.6 µm between the Metal5 plates of neighbours). With
+``dummies 1`` a ring of dummy units at the same pitch surrounds the array.
+Their TopMetal1 patches and their Metal5 plates are joined round the ring,
+and one via stack left of the first dummy takes both to SUB, so each dummy
+is a shorted device on SUB.
+
+The plates are wired as listed below.
+
+======== =========== =========================================================
+Net      Layer       Drawn as
+======== =========== =========================================================
+A1       TopMetal2   stripe on the left of every column, with TopVia2 cuts on
+                     the TopMetal1 patch of each A unit, and a spine below the
+                     array
+B1       TopMetal2   stripe on the right of every column, cuts on each B unit,
+                     spine above the array
+A2       Metal4      stripe under the B1 stripe, with Via4 cuts to the Metal5
+                     plate of each A unit, spine above the array
+B2       Metal4      stripe under the A1 stripe, cuts to each B unit, spine
+                     below the array
+SUB      Metal1      the ptap guard ring, and the dummies' via stack
+======== =========== =========================================================
+
+The array mirrored about its vertical axis exchanges A and B, and each
+plate's stripes face only the other capacitor's, so the wiring adds the
+same capacitance to A and B. Every spine spans the whole array, so that
+each spine passes the edge of one unit of either capacitor. A1 and B1 are
+the top plates. The subcircuit's ports are A1, A2, B1 and B2, and SUB when
+the cell has a guard ring or dummies.
+
+Each unit is a square of side s, on a 0.01 µm grid, set so that the two
+capacitors hold the requested c at the typical corner as extracted:
+
+    C_unit = 1.5 fF/µm² s² + 2 × 0.04 fF/µm × 2 s + 0.021 fF/µm × 4 (s - 0.4 µm)
+
+The first two terms are the area and edge capacitance of the kit's model
+card. The third is the fringe from the edge of the unit's TopMetal1 patch
+(0.2 µm inside the MIM) down to the Metal5 margin, which Magic's
+extraction adds between the plates. Its coefficient was read from the
+extracted cells of ``lib/``, which gave 0.0206 to 0.0216 fF/µm before the
+term was added. Without it the three sizes read 0.47 % to 0.79 % high.
+
+The parameters and their bounds are listed below.
+
+============ ================================ ==================================
+Parameter    Range                            Note
+============ ================================ ==================================
+c            whole fF, 1 to 100000            each capacitor
+array        2 or 4                           units of a side
+dummies      0 or 1                           default 0
+guard        0 or 1                           default 1
+============ ================================ ==================================
+
+The side s must lie between 6.4 µm and the kit generator's 30 µm. The
+least side lets two TopMetal2 stripes of 2 µm at a space of 2 µm land on
+one unit's TopMetal1 patch. A 2 x 2 pair therefore holds 126 fF to
+2715 fF, and a 4 x 4 pair 503 fF to 10861 fF.
+
+1.4 Mirror layout
 -----------------
 
 A mirror is one row of sg13_lv_pmos fingers on one diffusion, drawn by the
@@ -161,7 +228,78 @@ gives the schematics over 200 samples (small 0.93 %, medium 0.62 %, PPF
 0.059 %), from ``signoff sim`` of the same bench with ``--schematic
 --samples 200`` at tt.
 
-3 Current-mirror characterisation
+3 Capacitor-pair characterisation
+=================================
+
+The testbench ``xschem/benches/cappair_tb.sch`` places each size twice.
+One copy drives A1 with 1 V AC and senses the current into A2, with B1,
+B2 and SUB grounded, and the other does the same for B, so that no other
+plate moves while one capacitor is measured. The bench prints C = Im(I) /
+2πf at 1 MHz for A and B, the error of A against the requested value, and
+the ratio CA / CB - 1. The results of the sign-off run are listed below.
+
+============================== ============== ================ ==============
+Row                            Limit          Result           Where
+============================== ============== ================ ==============
+small capacitance error        ±0.5 %         +0.130 %         tt
+medium capacitance error       ±0.5 %         -0.063 %         tt
+PPF capacitance error          ±0.5 %         +0.006 %         tt
+small systematic ratio         ±0.02 %        0                all three
+medium systematic ratio        ±0.02 %        0                all three
+PPF systematic ratio           ±0.02 %        0                all three
+small ratio sigma              0.174 %        0.128 %          tt, 30 samples
+medium ratio sigma             0.092 %        0.0648 %         tt, 30 samples
+PPF ratio sigma                0.109 %        0.0751 %         tt, 30 samples
+============================== ============== ================ ==============
+
+The systematic ratio is zero to the bench's printed digits, because the
+extraction gives A and B equal wiring capacitance. Between the plates of
+one capacitor it adds 1.33 fF (small), 4.37 fF (medium) and 2.10 fF (PPF),
+and between the two top plates 6.9 fF, 35.6 fF and 8.7 fF. For the PPF the
+latter lies between the two filter outputs when the top plates take them.
+
+The mismatch limits are 1.4 times the sigma that the kit's mismatch model
+gives the schematics over 200 samples (small 0.124 %, medium 0.066 %, PPF
+0.078 %), from ``signoff sim`` of the same bench with ``--schematic
+--samples 200`` at tt. These equal 1 % / sqrt(A) for each unit of area A
+(µm²), combined over the units of the pair, within the scatter of 200
+samples.
+
+``tests/test_cappair_hand.py`` computes the PPF pair from its schematic's
+units with the three terms of section 1.3, 500.02 fF, against the 500.03 fF
+that the bench measured on the extracted netlist (+0.002 %, limit 0.2 %).
+
+3.1 Further sizes
+-----------------
+
+Eight sizes were drawn at random within the parameter bounds (Python's
+``random.seed(20261220)``, the side uniform between 6.4 and 30 µm, array,
+dummies and guard uniform), and three more were taken at the bounds (the
+least 2 x 2 pair, the largest 4 x 4 pair with dummies, and the least
+4 x 4 pair with dummies and no guard ring). All eleven were signed off
+outside CI with ``signoff run --only drc,lvs,pex,spec`` and a bench of the
+same form. Every one passes DRC, LVS and extraction, every capacitance
+error lies between -0.093 % and +0.138 % at tt, and every systematic ratio
+is zero at all seven corners of the limits file. The results are listed
+below.
+
+======================== ========== ============ ===============
+Cell                     Error      Area (µm²)   Drawn as
+======================== ========== ============ ===============
+cappair_1096f_a2         -0.037 %   2300.5       random
+cappair_4617f_a4         -0.056 %   8409.4       random
+cappair_1287f_a2         -0.021 %   2618.3       random
+cappair_345f_a2_dm       -0.093 %   3314.5       random
+cappair_329f_a2_bare     -0.035 %   755.73       random
+cappair_1664f_a2_bare    -0.011 %   2893.5       random
+cappair_151f_a2_dm       +0.115 %   1855.2       random
+cappair_373f_a2          -0.003 %   1021.5       random
+cappair_126f_a2          -0.019 %   506.58       least 2 x 2
+cappair_10861f_a4_dm     -0.040 %   39463        largest 4 x 4
+cappair_503f_a4_dm_bare  +0.138 %   2910.4       least 4 x 4
+======================== ========== ============ ===============
+
+4 Current-mirror characterisation
 =================================
 
 The testbench ``xschem/benches/mirror_tb.sch`` holds all three mirrors.
@@ -217,7 +355,7 @@ ratio of summed W/L from the schematic's finger counts, within 0.5 %, which
 is less than one finger of the largest device that the generator accepts.
 The worst output of the sign-off run was pump D2 at -0.024 %.
 
-3.1 Further sizes
+4.1 Further sizes
 -----------------
 
 Six further sizes were drawn at random within the parameter bounds
@@ -241,26 +379,9 @@ Seven sizes at the edges of the bounds (w 0.15 µm with l 0.13 µm, w and l
 of 10 µm, 128 fingers of w and l of 10 µm, six devices, 16-finger units)
 pass DRC, LVS and extraction in the same way.
 
-4 Bench cost
-============
+5 Geometry check
+================
 
-The cost of each bench is listed below, from ``signoff run
-signoff/primitives.toml --only spec`` on this machine (8 cores). The
-mirror's figure comes from ``/usr/bin/time`` on the same command with a
-configuration that holds only the mirrors and their rows.
-
-============ ==================================== ============ ===========
-Bench        Runs                                 CPU minutes  Wall time
-============ ==================================== ============ ===========
-respair      3 corners and 30 samples at tt       3.3          30 s
-mirror       3 corners and 30 samples at tt       0.40         8 s
-============ ==================================== ============ ===========
-
-A whole ``.ci/run`` on a clean clone took 57 s of wall time and 5.5 CPU
-minutes.
-
-4 Geometry check
-=========
 ``geometry/check.py`` reads each built GDS beside its matched-group
 description (``build/groups/CELL.json``), flattens the cell named in the
 description, traces its nets with KLayout and names them from the labels
@@ -272,25 +393,43 @@ each group and each ring, and exits non-zero when any line is not a
 that the description names but the cell lacks, and an unknown device kind
 each give a ``FAIL`` line.
 
-4.1 Units and members
+5.1 Units and members
 ---------------------
 
 The unit devices are found from the device layers alone, as listed below.
 
-================= =========================================== ================================= ========================
-Device            Unit                                        w and l                           Terminals
-================= =========================================== ================================= ========================
-rsil              rectangular poly body under RES              width across, length between     GatPoly head at each end
-                                                              the heads
-rppd              body under PolyRes, pSD and SalBlock,        as rsil                           as rsil
-                  without nSD
-rhigh             body under PolyRes, pSD, nSD and SalBlock    as rsil                           as rsil
-cap_cmim          MIM rectangle wholly over one Metal5 plate   x extent, y extent                top plate through Vmim,
-                                                                                                Metal5 plate
-sg13_lv_pmos      gate (GatPoly over Activ) inside NWell,      width along the diffusion edges,  gate, both diffusions
-                  without ThickGateOx                         length between them
-sg13_lv_nmos      gate outside NWell, without ThickGateOx      as sg13_lv_pmos                   as sg13_lv_pmos
-================= =========================================== ================================= ========================
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 26 26
+
+   * - Device
+     - Unit
+     - w and l
+     - Terminals
+   * - rsil
+     - rectangular poly body under RES
+     - width across, length between the heads
+     - GatPoly head at each end
+   * - rppd
+     - body under PolyRes, pSD and SalBlock, without nSD
+     - as rsil
+     - as rsil
+   * - rhigh
+     - body under PolyRes, pSD, nSD and SalBlock
+     - as rsil
+     - as rsil
+   * - cap_cmim
+     - MIM rectangle wholly over one Metal5 plate
+     - x extent, y extent
+     - top plate through Vmim, Metal5 plate
+   * - sg13_lv_pmos
+     - gate (GatPoly over Activ) inside NWell, without ThickGateOx
+     - width along the diffusion edges, length between them
+     - gate, both diffusions
+   * - sg13_lv_nmos
+     - gate outside NWell, without ThickGateOx
+     - as sg13_lv_pmos
+     - as sg13_lv_pmos
 
 A resistor member holds the bodies of the series chain from its first net
 to its second, and every step of the chain must find exactly one unused
@@ -302,7 +441,7 @@ a diode-connected reference does not claim the other fingers through
 their gates. A dummy is a unit outside every member whose terminals, the
 gate included, all lie on the dummy nets.
 
-4.2 Limits
+5.2 Limits
 ----------
 
 The limits of a group are listed below. The grid step is 0.005 µm, the
@@ -325,7 +464,7 @@ The unit pitch is the least distance between the centres of two member
 units in the layout. Note that two blocks of two units each (A A B B) also
 meet the interdigitated limit, at exactly one pitch.
 
-4.3 Guard rings
+5.3 Guard rings
 ---------------
 
 The band of a ring is the area between its opening and the opening grown
@@ -348,21 +487,35 @@ last stretch. That stretch reaches twice the pitch less one grid step
 (0.995 µm at a pitch of 0.5 µm), and one missing contact makes a stretch
 of two pitches, which fails.
 
-4.4 Results
+5.4 Results
 -----------
 
-The lines of ``make geometry`` for the cells of ``lib/`` are listed below
-(commit 7e284a3, under 0.5 s of wall time for all nine cells).
+The lines of ``make geometry`` for the cells of ``lib/`` are listed below,
+from the clean-clone run of ``.ci/run`` (under 0.5 s of wall time for all
+fifteen cells).
 
-==================================== ======== ===========================================
+==================================== ======== ====================================================
 Cell                                 Item     Figures
-==================================== ======== ===========================================
+==================================== ======== ====================================================
+cappair_200f_a2                      pair     A 2, B 2, dummies 0, centroid distance 0 µm
+cappair_200f_a2                      ring1    204 contacts, longest stretch 0.690 µm
+cappair_600f_a4_dm                   pair     A 8, B 8, dummies 20, centroid distance 0 µm
+cappair_600f_a4_dm                   ring1    478 contacts, longest stretch 0.970 µm
+cappair_500f_a2                      pair     A 2, B 2, dummies 0, centroid distance 0 µm
+cappair_500f_a2                      ring1    280 contacts, longest stretch 0.670 µm
 guardring_ptap_2x2_w0p5_p0p5         ring1    20 contacts, longest stretch 0.500 µm
 guardring_ptap_20x10_w0p5_p0p5       ring1    124 contacts, longest stretch 0.500 µm
 guardring_ptap_60x40_w1_p0p68        ring1    298 contacts, longest stretch 1.160 µm
 guardring_ntap_2x2_w0p5_p0p5         ring1    20 contacts, longest stretch 0.500 µm
 guardring_ntap_20x10_w0p5_p0p5_nw    ring1    124 contacts, longest stretch 0.500 µm
 guardring_ntap_60x40_w1_p0p68_nw     ring1    298 contacts, longest stretch 1.160 µm
+mirror_w1_l1_f4_r1x1_cc              mirror   D0 4, D1 4, dummies 2, centroid distance 0 µm
+mirror_w1_l1_f4_r1x1_cc              ring1    82 contacts, longest stretch 0.600 µm
+mirror_w1_l0p5_f4_r1x2x2_id          mirror   D0 4, D1 8, D2 8, dummies 2, centroid offset
+                                              0.880 µm at a pitch of 0.880 µm
+mirror_w1_l0p5_f4_r1x2x2_id          ring1    106 contacts, longest stretch 0.660 µm
+mirror_w2_l4_f4_r1x1x1_cc            mirror   D0 4, D1 4, D2 4, dummies 2, centroid distance 0 µm
+mirror_w2_l4_f4_r1x1x1_cc            ring1    278 contacts, longest stretch 0.650 µm
 respair_rppd_10k_w0p5_n4_cc          pair     A 4, B 4, dummies 2, centroid distance 0 µm
 respair_rppd_10k_w0p5_n4_cc          ring1    86 contacts, longest stretch 0.650 µm
 respair_rhigh_200k_w1_n6_id          pair     A 6, B 6, dummies 2, centroid offset
@@ -370,12 +523,34 @@ respair_rhigh_200k_w1_n6_id          pair     A 6, B 6, dummies 2, centroid offs
 respair_rhigh_200k_w1_n6_id          ring1    198 contacts, longest stretch 0.990 µm
 respair_rsil_60k_w0p5_n50_cc         pair     A 50, B 50, dummies 2, centroid distance 0 µm
 respair_rsil_60k_w0p5_n50_cc         ring1    646 contacts, longest stretch 0.980 µm
-==================================== ======== ===========================================
+==================================== ======== ====================================================
 
-Every line passes. The fault ``guardring_segment_gap`` of the primitives
-sign-off configuration draws each ring without its right side, and
-``make geometry`` then fails with "not one closed loop" on every ring.
-=======
-minutes before the mirrors were added. With them, ``make -j3`` and
-``make test`` after ``make clean`` took 50 s of wall time and 4.9 CPU
-minutes (``/usr/bin/time``).
+Every line passes. The primitives configuration holds two faults that only
+this check can catch. ``signoff`` plants each in a copy of the project,
+rebuilds the layouts and runs ``make geometry``:
+
+* ``guardring_segment_gap`` draws each ring without its right side, and
+  the check fails with "not one closed loop" on every ring,
+* ``cappair_centroid_swap`` trades the first A unit of every capacitor pair
+  with its B neighbour in the first row, which keeps the counts, DRC and
+  LVS clean, and the check fails with "centroids lie" on every pair.
+
+6 Bench cost
+============
+
+The cost of each bench is listed below. The respair figure comes from
+``signoff run signoff/primitives.toml --only spec``, and those of cappair
+and mirror from ``/usr/bin/time`` on ``signoff sim`` of the bench alone at
+the three corners and over the 30 samples, on this machine (8 cores).
+
+============ ==================================== ============ ===========
+Bench        Runs                                 CPU minutes  Wall time
+============ ==================================== ============ ===========
+respair      3 corners and 30 samples at tt       3.3          30 s
+cappair      3 corners and 30 samples at tt       0.48         10 s
+mirror       3 corners and 30 samples at tt       0.40         8 s
+============ ==================================== ============ ===========
+
+A whole ``.ci/run`` on a clean clone of step 2 took 87 s of wall time and
+5.8 CPU minutes. Its sign-off run spent 36 s on the benches, 15 s on DRC
+and 6 s on the two faults.

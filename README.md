@@ -6,7 +6,7 @@ Every layout, netlist and view is built from source. Each generator is one Tcl p
 
 ## 1 Status
 
-The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor pair and the PMOS current mirror are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
+The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror and the geometry check of matched groups and rings are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## 2 Tools
 
@@ -33,7 +33,7 @@ Two commands are needed.
 
 `make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It also netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
 
-`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, and ends with `signoff run signoff/primitives.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml` and the hand calculations that read its benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
 
 ## 4 Layout of the repository
 
