@@ -14,18 +14,14 @@ rm -rf "$work"
 mkdir -p "$work/unlabelled"
 failures=0
 
-# expect NAME pass|fail ARGS...
-expect() {
-    local name=$1 wanted=$2
-    shift 2
-    if "$check" "$work/$name" "$@" > "$work/$name.out" 2>&1; then got=pass; else got=fail; fi
-    if [ "$got" = "$wanted" ]; then
-        echo "PASS bare_lvs $name (the check says $got)"
-    else
-        echo "FAIL bare_lvs $name: the check says $got, wanted $wanted"
-        sed 's/^/    /' "$work/$name.out"
-        failures=$((failures + 1))
-    fi
+label=bare_lvs
+. "$top/tests/expect.sh"
+
+# case NAME pass|fail TEXT GDS SCHEMATIC ...
+case_of() {
+    local name=$1 wanted=$2 text=$3
+    shift 3
+    expect "$name" "$wanted" "$text" "$check" "$work/$name" "$@"
 }
 
 # ring drawn without its label
@@ -34,15 +30,24 @@ expect() {
     "$cases/ring_unlabelled.tcl" > magic.log 2>&1)
 [ -f "$work/unlabelled/gds/$ring.gds" ] || { echo "FAIL bare_lvs: the unlabelled ring was not drawn"; exit 1; }
 
-expect good         pass "$top/build/gds/$ring.gds" "$top/build/spice/$ring.spice"
-expect wrong_port   fail "$top/build/gds/$ring.gds" "$cases/wrong_port.spice"
-expect extra_port   fail "$top/build/gds/$ring.gds" "$cases/extra_port.spice"
-expect garbled      fail "$top/build/gds/$ring.gds" "$cases/garbled.spice"
-expect with_device  fail "$top/build/gds/$ring.gds" "$cases/with_device.spice"
-expect missing_gds  fail "$work/nothing/$ring.gds" "$top/build/spice/$ring.spice"
-expect missing_spice fail "$top/build/gds/$ring.gds" "$work/nothing.spice"
-expect device_cell  fail "$top/build/gds/$pair.gds" "$top/build/spice/$pair.spice"
-expect unlabelled   fail "$work/unlabelled/gds/$ring.gds" "$top/build/spice/$ring.spice"
-expect no_pairs     fail
+case_of good          pass "ports VSS match, no device in either" \
+    "$top/build/gds/$ring.gds" "$top/build/spice/$ring.spice"
+case_of wrong_port    fail "has ports VSS, the schematic GND" \
+    "$top/build/gds/$ring.gds" "$cases/wrong_port.spice"
+case_of extra_port    fail "has ports VSS, the schematic VSS VDD" \
+    "$top/build/gds/$ring.gds" "$cases/extra_port.spice"
+case_of garbled       fail "holds no .subckt $ring" \
+    "$top/build/gds/$ring.gds" "$cases/garbled.spice"
+case_of with_device   fail "holds 1 devices, so it is no bare cell" \
+    "$top/build/gds/$ring.gds" "$cases/with_device.spice"
+case_of missing_gds   fail "cannot read $work/nothing/$ring.gds" \
+    "$work/nothing/$ring.gds" "$top/build/spice/$ring.spice"
+case_of missing_spice fail "cannot read $work/nothing.spice" \
+    "$top/build/gds/$ring.gds" "$work/nothing.spice"
+case_of device_cell   fail "holds 10 devices, so it is no bare cell" \
+    "$top/build/gds/$pair.gds" "$top/build/spice/$pair.spice"
+case_of unlabelled    fail "$ring.extracted.spice holds no .subckt $ring" \
+    "$work/unlabelled/gds/$ring.gds" "$top/build/spice/$ring.spice"
+case_of no_pairs      fail "usage: bare_lvs.sh RUN_FOLDER GDS SCHEMATIC"
 
 [ "$failures" -eq 0 ] || exit 1

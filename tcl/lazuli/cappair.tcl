@@ -379,13 +379,5 @@ proc lazuli::cappair::draw_dummy_ties {p} {
 # ---- generator ---------------------------------------------------------
 
 proc lazuli::cappair {args} {
-    set p [lazuli::cappair::check $args]
-    set name [lazuli::cappair::name $p]
-    lazuli::cell::make $name [list lazuli::cappair::draw $p]
-    lazuli::cell::views $name {
-        lazuli::views::write $name \
-            spice [lazuli::cappair::spice $p] \
-            json  [lazuli::cappair::groups $p]
-    }
-    return $name
+    return [lazuli::cell::generate cappair $args]
 }

@@ -60,6 +60,20 @@ proc lazuli::cell::views {name script} {
     }
 }
 
+# Checks the parameters of one generator, draws its cell and writes its
+# views, and returns the cell's name.
+proc lazuli::cell::generate {generator arguments} {
+    set p [lazuli::${generator}::check $arguments]
+    set name [lazuli::${generator}::name $p]
+    make $name [list lazuli::${generator}::draw $p]
+    views $name {
+        lazuli::views::write $name \
+            spice [lazuli::${generator}::spice $p] \
+            json  [lazuli::${generator}::groups $p]
+    }
+    return $name
+}
+
 proc lazuli::cell::write_gds {name} {
     set path [file join $lazuli::views::outdir gds $name.gds]
     file mkdir [file dirname $path]

@@ -194,13 +194,5 @@ proc lazuli::guardring::draw {p {label 1}} {
 # ---- generator ---------------------------------------------------------
 
 proc lazuli::guardring {args} {
-    set p [lazuli::guardring::check $args]
-    set name [lazuli::guardring::name $p]
-    lazuli::cell::make $name [list lazuli::guardring::draw $p]
-    lazuli::cell::views $name {
-        lazuli::views::write $name \
-            spice [lazuli::guardring::spice $p] \
-            json  [lazuli::guardring::groups $p]
-    }
-    return $name
+    return [lazuli::cell::generate guardring $args]
 }

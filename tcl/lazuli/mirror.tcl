@@ -363,13 +363,5 @@ proc lazuli::mirror::draw {p} {
 # ---- generator ---------------------------------------------------------
 
 proc lazuli::mirror {args} {
-    set p [lazuli::mirror::check $args]
-    set name [lazuli::mirror::name $p]
-    lazuli::cell::make $name [list lazuli::mirror::draw $p]
-    lazuli::cell::views $name {
-        lazuli::views::write $name \
-            spice [lazuli::mirror::spice $p] \
-            json  [lazuli::mirror::groups $p]
-    }
-    return $name
+    return [lazuli::cell::generate mirror $args]
 }

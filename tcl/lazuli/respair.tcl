@@ -323,13 +323,5 @@ proc lazuli::respair::stub {p index end y} {
 # ---- generator ---------------------------------------------------------
 
 proc lazuli::respair {args} {
-    set p [lazuli::respair::check $args]
-    set name [lazuli::respair::name $p]
-    lazuli::cell::make $name [list lazuli::respair::draw $p]
-    lazuli::cell::views $name {
-        lazuli::views::write $name \
-            spice [lazuli::respair::spice $p] \
-            json  [lazuli::respair::groups $p]
-    }
-    return $name
+    return [lazuli::cell::generate respair $args]
 }

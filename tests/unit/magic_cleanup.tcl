@@ -166,6 +166,33 @@ proc expect_views {name before folder views} {
     return $problems
 }
 
+# Makes one step of a generator fail after the kit's devices have been
+# placed, and returns the problems found: anything left behind, and no
+# kit cell matching pattern at the failure.
+proc fails_after_kit {generator step call pattern} {
+    set folder [output_folder draw_$generator]
+    set ::cells_at_failure {}
+    set target lazuli::${generator}::$step
+    set message "simulated failure in $generator $step"
+    rename $target ${target}_kept
+    proc $target {args} [list apply {{message} {
+        set ::cells_at_failure [cellname list allcells]
+        error $message
+    }} $message]
+    set before [cells]
+    try {
+        set problems [expect_clean_stop $call $before $folder $message]
+    } finally {
+        rename $target {}
+        rename ${target}_kept $target
+    }
+    if {$problems eq "ok"} {set problems {}}
+    if {[lsearch -glob $::cells_at_failure $pattern] < 0} {
+        lappend problems "no kit cell $pattern existed at the failure: $::cells_at_failure"
+    }
+    expr {[llength $problems] ? $problems : "ok"}
+}
+
 # ---- cases -------------------------------------------------------------------------
 
 proc run_cases {} {
@@ -207,52 +234,13 @@ proc run_cases {} {
     # The pair fails at its first stub, after the kit's resistor row has
     # been placed, so a kit subcell exists when it stops.
     run_case magic-draw-fails-respair {
-        set folder [output_folder draw_respair]
-        set ::cells_at_failure {}
-        rename lazuli::respair::stub lazuli::respair::stub_kept
-        proc lazuli::respair::stub {args} {
-            set ::cells_at_failure [cellname list allcells]
-            error "simulated failure in respair stub"
-        }
-        set before [cells]
-        try {
-            set problems [expect_clean_stop \
-                {lazuli::respair type rppd r 10000 w 0.5 nseg 4} \
-                $before $folder "simulated failure in respair stub"]
-        } finally {
-            rename lazuli::respair::stub {}
-            rename lazuli::respair::stub_kept lazuli::respair::stub
-        }
-        if {$problems eq "ok"} {set problems {}}
-        if {[llength $::cells_at_failure] < [llength $before] + 2} {
-            lappend problems "no kit subcell existed at the failure: $::cells_at_failure"
-        }
-        expr {[llength $problems] ? $problems : "ok"}
+        fails_after_kit respair stub \
+            {lazuli::respair type rppd r 10000 w 0.5 nseg 4} rppd*
     }
 
-    # The capacitor pair fails at its first stripe, after the kit's units
-    # have been placed.
+    # The capacitor pair fails at its first stripe.
     run_case magic-draw-fails-cappair {
-        set folder [output_folder draw_cappair]
-        set ::cells_at_failure {}
-        rename lazuli::cappair::stripes lazuli::cappair::stripes_kept
-        proc lazuli::cappair::stripes {args} {
-            set ::cells_at_failure [cellname list allcells]
-            error "simulated failure in cappair stripes"
-        }
-        set before [cells]
-        try {
-            set problems [expect_clean_stop {lazuli::cappair c 200 array 2} \
-                $before $folder "simulated failure in cappair stripes"]
-        } finally {
-            rename lazuli::cappair::stripes {}
-            rename lazuli::cappair::stripes_kept lazuli::cappair::stripes
-        }
-        if {$problems eq "ok"} {set problems {}}
-        if {[lsearch -glob $::cells_at_failure cap_cmim*] < 0} {
-            lappend problems "no kit unit existed at the failure: $::cells_at_failure"
-        }
-        expr {[llength $problems] ? $problems : "ok"}
+        fails_after_kit cappair stripes {lazuli::cappair c 200 array 2} cap_cmim*
     }
 
     run_case magic-bad-parameter-mirror {
@@ -264,27 +252,8 @@ proc run_cases {} {
     # The mirror fails at its first rail, after the kit's transistor row
     # has been placed, so a kit subcell exists when it stops.
     run_case magic-draw-fails-mirror {
-        set folder [output_folder draw_mirror]
-        set ::cells_at_failure {}
-        rename lazuli::mirror::rail_y lazuli::mirror::rail_y_kept
-        proc lazuli::mirror::rail_y {args} {
-            set ::cells_at_failure [cellname list allcells]
-            error "simulated failure in mirror rail_y"
-        }
-        set before [cells]
-        try {
-            set problems [expect_clean_stop \
-                {lazuli::mirror w 1 l 1 fingers 4 ratio {1 1}} \
-                $before $folder "simulated failure in mirror rail_y"]
-        } finally {
-            rename lazuli::mirror::rail_y {}
-            rename lazuli::mirror::rail_y_kept lazuli::mirror::rail_y
-        }
-        if {$problems eq "ok"} {set problems {}}
-        if {[llength $::cells_at_failure] < [llength $before] + 2} {
-            lappend problems "no kit subcell existed at the failure: $::cells_at_failure"
-        }
-        expr {[llength $problems] ? $problems : "ok"}
+        fails_after_kit mirror rail_y \
+            {lazuli::mirror w 1 l 1 fingers 4 ratio {1 1}} sg13_lv_pmos*
     }
 
     # A kit generator that draws its row 0.01 um wider than the frame
