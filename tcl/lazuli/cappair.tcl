@@ -151,7 +151,11 @@ proc lazuli::cappair::spice {p} {
 proc lazuli::cappair::groups {p} {
     set s [side $p]
     set n [dict get $p array]
-    set dummies [expr {[dict get $p dummies] ? 4 * $n + 4 : 0}]
+    if {[dict get $p dummies]} {
+        set dummies [dict create units [expr {4 * $n + 4}] nets {SUB}]
+    } else {
+        set dummies [dict create units 0 nets {}]
+    }
     set group [dict create \
         name    pair \
         device  cap_cmim \
@@ -161,7 +165,7 @@ proc lazuli::cappair::groups {p} {
         members [list \
             [dict create name A units [units $p] nets {A1 A2}] \
             [dict create name B units [units $p] nets {B1 B2}]] \
-        dummies [dict create units $dummies nets {SUB}]]
+        dummies $dummies]
     set record [dict create cell [name $p] groups [list $group]]
     if {[dict get $p guard]} {
         dict set record rings [list [lazuli::guardring::ring_record [ring $p]]]

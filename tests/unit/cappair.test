@@ -310,7 +310,8 @@ test cappair-sub-for-xschem {the SUB connection follows the ports} -body {
 
 # ---- description ---------------------------------------------------------------
 
-foreach size {{c 500 array 2} {c 600 array 4 dummies 1} {c 500 array 2 guard 0}} {
+foreach size {{c 500 array 2} {c 600 array 4 dummies 1} {c 500 array 2 guard 0}
+        {c 600 array 4 dummies 1 guard 0}} {
     set p [lazuli::cappair::check $size]
     set label [join $size _]
     test cappair-json-$label "description of $size" -body {
@@ -327,7 +328,8 @@ foreach size {{c 500 array 2} {c 600 array 4 dummies 1} {c 500 array 2 guard 0}}
     } -result [list [lazuli::cappair::name $p] cap_cmim centroid \
         [lazuli::cappair::side $p] \
         [list A [lazuli::cappair::units $p] {A1 A2} B [lazuli::cappair::units $p] {B1 B2}] \
-        [dict create units [expr {[dict get $p dummies] ? 20 : 0}] nets SUB] \
+        [dict create units [expr {[dict get $p dummies] ? 20 : 0}] \
+            nets [expr {[dict get $p dummies] ? "SUB" : ""}]] \
         [dict get $p guard]]
 }
 
