@@ -280,8 +280,9 @@ least 2 x 2 pair, the largest 4 x 4 pair with dummies, and the least
 outside CI with ``signoff run --only drc,lvs,pex,spec`` and a bench of the
 same form. Every one passes DRC, LVS and extraction, every capacitance
 error lies between -0.093 % and +0.138 % at tt, and every systematic ratio
-is zero at all seven corners of the limits file. The results are listed
-below.
+is zero at all seven corners of the limits file. ``make geometry`` passes
+on all eleven, which found that a pair without SUB still named a dummy net
+in its description (mended). The results are listed below.
 
 ======================== ========== ============ ===============
 Cell                     Error      Area (µm²)   Drawn as
