@@ -552,6 +552,6 @@ cappair      3 corners and 30 samples at tt       0.48         10 s
 mirror       3 corners and 30 samples at tt       0.40         8 s
 ============ ==================================== ============ ===========
 
-A whole ``.ci/run`` on a clean clone of step 2 took 87 s of wall time and
-5.8 CPU minutes. Its sign-off run spent 36 s on the benches, 15 s on DRC
-and 6 s on the two faults.
+A whole ``.ci/run`` on a clean clone of step 2 took 76 s of wall time and
+5.2 CPU minutes. Its sign-off run spent 30 s on the benches, 10 s on DRC
+and 7 s on the two faults.
