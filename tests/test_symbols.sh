@@ -82,63 +82,30 @@ LINES
 
 # ---- sizes that the generators refuse ---------------------------------
 
-# Each failed name must show as xschem's ? mark with the generator's
-# message, and no cell of either generator may reach the netlist.
-check_symbols_bad() {
-    local case=symbols_bad
-    local folder=$top/build/run/xschem_$case
-    local deck=$folder/$case.spice
-
-    netlist $case
-    if [ ! -s "$deck" ]; then
-        fail $case "xschem wrote no netlist"
-        return
-    fi
-    if grep -Eq 'respair_|cappair_' "$deck"; then
-        fail $case "a cell name was netlisted for a refused size: $(grep -E 'respair_|cappair_' "$deck")"
-        return
-    fi
-    if [ "$(grep -c '^?' "$deck")" -ne 2 ]; then
-        fail $case "the netlist carries $(grep -c '^?' "$deck") ? marks for the two failed instances"
-        return
-    fi
-    if ! grep -q 'respair: parameter nseg = 3 is odd' "$folder/xschem.log"; then
-        fail $case "xschem did not report the nseg error"
-        return
-    fi
-    if ! grep -q 'cappair: parameter c = 300.0 gives units of' "$folder/xschem.log"; then
-        fail $case "xschem did not report the capacitance error"
-        return
-    fi
-    pass $case
-}
-
-# ---- mirrors that cannot be netlisted -------------------------------
-
-# A centroid 1:1 row of two-finger units and a wired spare pin must each
-# show as a ? mark with the generator's message.
-check_symbols_bad_mirror() {
-    local case=symbols_bad_mirror
+# check_refused CASE CELLS COUNT MESSAGE...
+# Each failed instance must show as xschem's ? mark with its generator's
+# message, and no cell name matching CELLS may reach the netlist.
+check_refused() {
+    local case=$1 cells=$2 count=$3
     local folder=$top/build/run/xschem_$case
     local deck=$folder/$case.spice
     local message
+    shift 3
 
     netlist $case
     if [ ! -s "$deck" ]; then
         fail $case "xschem wrote no netlist"
         return
     fi
-    if grep -q 'mirror_' "$deck"; then
-        fail $case "a cell name was netlisted: $(grep 'mirror_' "$deck")"
+    if grep -Eq "$cells" "$deck"; then
+        fail $case "a cell name was netlisted for a refused size: $(grep -E "$cells" "$deck")"
         return
     fi
-    if [ "$(grep -c '^?' "$deck")" -ne 2 ]; then
-        fail $case "the netlist carries $(grep -c '^?' "$deck") ? marks, not 2"
+    if [ "$(grep -c '^?' "$deck")" -ne "$count" ]; then
+        fail $case "the netlist carries $(grep -c '^?' "$deck") ? marks, not $count"
         return
     fi
-    for message in \
-            "mirror: parameter ratio = '1 1' with fingers = 2 gives D0, D1 an odd count" \
-            "mirror: pin D2 is wired to D2_wired, but ratio = '1 1' has only 2 devices"; do
+    for message in "$@"; do
         if ! grep -qF "$message" "$folder/xschem.log"; then
             fail $case "xschem did not report: $message"
             return
@@ -148,8 +115,14 @@ check_symbols_bad_mirror() {
 }
 
 check_symbols
-check_symbols_bad
-check_symbols_bad_mirror
+check_refused symbols_bad 'respair_|cappair_' 2 \
+    "respair: parameter nseg = 3 is odd" \
+    "cappair: parameter c = 300.0 gives units of"
+
+# A centroid 1:1 row of two-finger units and a wired spare pin.
+check_refused symbols_bad_mirror 'mirror_' 2 \
+    "mirror: parameter ratio = '1 1' with fingers = 2 gives D0, D1 an odd count" \
+    "mirror: pin D2 is wired to D2_wired, but ratio = '1 1' has only 2 devices"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

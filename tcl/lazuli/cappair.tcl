@@ -167,11 +167,7 @@ proc lazuli::cappair::groups {p} {
             [dict create name B units [units $p] nets {B1 B2}]] \
         dummies $dummies]
     set record [dict create cell [name $p] groups [list $group]]
-    if {[dict get $p guard]} {
-        dict set record rings [list [lazuli::guardring::ring_record [ring $p]]]
-    } else {
-        dict set record rings {}
-    }
+    dict set record rings [lazuli::guardring::records cappair $p]
     return [lazuli::views::json $record]
 }
 

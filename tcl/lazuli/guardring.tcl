@@ -120,6 +120,12 @@ proc lazuli::guardring::groups {p} {
         rings  [list [ring_record $p]]]]
 }
 
+# Ring records of a generator's cell: its ring when guard is set.
+proc lazuli::guardring::records {generator p} {
+    if {![dict get $p guard]} {return {}}
+    return [list [ring_record [lazuli::${generator}::ring $p]]]
+}
+
 proc lazuli::guardring::ring_record {p} {
     return [dict create \
         kind  [dict get $p kind] \

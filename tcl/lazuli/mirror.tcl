@@ -189,7 +189,7 @@ proc lazuli::mirror::groups {p} {
         lappend members [dict create \
             name  D$k \
             units [expr {[dict get $p fingers] * $count}] \
-            nets  "\{D$k\}"]
+            nets  [list D$k]]
         incr k
     }
     set record [dict create cell [name $p]]
@@ -200,12 +200,8 @@ proc lazuli::mirror::groups {p} {
         w       [dict get $p w] \
         l       [dict get $p l] \
         members $members \
-        dummies [dict create units 2 nets "\{VDD\}"]]]
-    if {[dict get $p guard]} {
-        dict set record rings [list [lazuli::guardring::ring_record [ring $p]]]
-    } else {
-        dict set record rings {}
-    }
+        dummies [dict create units 2 nets {VDD}]]]
+    dict set record rings [lazuli::guardring::records mirror $p]
     return [lazuli::views::json $record]
 }
 

@@ -169,11 +169,7 @@ proc lazuli::respair::groups {p} {
         l       [segment_length $p] \
         members $members \
         dummies [dict create units 2 nets $dummy_nets]]]
-    if {[dict get $p guard]} {
-        dict set record rings [list [lazuli::guardring::ring_record [ring $p]]]
-    } else {
-        dict set record rings {}
-    }
+    dict set record rings [lazuli::guardring::records respair $p]
     return [lazuli::views::json $record]
 }
 
