@@ -103,6 +103,35 @@ proc lazuli::dev::pmos_row {w l nf x y} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# One finger of sg13_lv_nmos or sg13_lv_pmos from the kit's generator, its
+# lower left corner at x y, laid out as lazuli::kit::mos_unit describes:
+# the gate contact faces the other row, and every via, strap and label is
+# left to the caller.
+proc lazuli::dev::mos_unit {type w l x y} {
+    set origin [list [format %.3fum $x] [format %.3fum $y]]
+    magic::box values {*}$origin {*}$origin
+    set device sg13_lv_$type
+    set instance [lazuli::cell::instance_name $device]
+    set top [expr {$type eq "nmos"}]
+    magic::gencell sg13g2::$device $instance w $w l $l nf 1 m 1 \
+        guard 0 doports 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0 \
+        viagate 0 conn_gates 0 gate_ring 0
+    magic::select cell $instance
+    lassign [magic::box values] x1 y1 x2 y2
+    magic::select clear
+
+    set frame [lazuli::kit::mos_unit $type $w $l]
+    set expected [list $x $y [expr {$x + [dict get $frame width]}] \
+        [expr {$y + [dict get $frame height]}]]
+    foreach got [list $x1 $y1 $x2 $y2] want $expected {
+        if {abs($got - $want) > 1e-3} {
+            error "lazuli: $device finger w $w l $l spans $x1 $y1 $x2 $y2,\
+                not $expected"
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc lazuli::dev::extra_box {layer datatype x1 y1 x2 y2} {
     variable extra
     variable current

@@ -170,3 +170,51 @@ proc lazuli::kit::mos_frame {w l nf} {
         width        [expr {0.92 + $nf * $pitch}] \
         height       [expr {$gate_y + 0.15}]]
 }
+
+# Figures of one sg13_lv_nmos or sg13_lv_pmos finger (nf 1, no vias) from
+# the kit's Magic generator, measured from its lower left corner. An NMOS
+# carries its gate contact on top (topc 1), a PMOS below (botc 1), so that
+# both face the space between the rows. The PMOS corner is the n-well edge.
+proc lazuli::kit::mos_unit {type w l} {
+    set small [expr {$w < 0.30 - 1e-9}]
+    set gate_to_contact [expr {$small ? 0.22 : 0.19}]
+    set gate_to_poly 0.22
+    if {$l < 0.30 - 1e-9} {
+        if {$small} {set gate_to_poly [expr {$gate_to_poly + (0.30 - $w) / 2.0}]}
+    } elseif {$w < 0.16 - 1e-9} {
+        set gate_to_poly [expr {$gate_to_poly + 0.01}]
+    }
+    set pitch [expr {$l + 2.0 * $gate_to_contact}]
+    set column_half [expr {max(0.08, $w / 2.0 - 0.07)}]
+    if {$type eq "nmos"} {
+        set first 0.15
+        set width [expr {0.30 + $pitch}]
+        set centre [expr {0.18 + $w / 2.0}]
+        set gate_y [expr {$centre + $w / 2.0 + $gate_to_poly}]
+        set height [expr {$gate_y + 0.15}]
+        set diffusion_low  [expr {$centre - max($w, 0.30) / 2.0}]
+        set diffusion_high [expr {$centre + max($w, 0.30) / 2.0}]
+    } elseif {$type eq "pmos"} {
+        set first 0.46
+        set width [expr {0.92 + $pitch}]
+        set gate_y 0.15
+        set centre [expr {$gate_y + $gate_to_poly + $w / 2.0}]
+        set diffusion_low  [expr {$centre - max($w, 0.30) / 2.0}]
+        set diffusion_high [expr {$centre + max($w, 0.30) / 2.0}]
+        set height [expr {$diffusion_high + 0.31}]
+    } else {
+        error "lazuli: unknown MOS type $type"
+    }
+    return [dict create \
+        pitch          $pitch \
+        first          $first \
+        gate_x         [expr {$first + $gate_to_contact + $l / 2.0}] \
+        column_low     [expr {$centre - $column_half}] \
+        column_high    [expr {$centre + $column_half}] \
+        diffusion_low  $diffusion_low \
+        diffusion_high $diffusion_high \
+        gate_y         $gate_y \
+        pad_half       [expr {max(0.13, ($l - 0.04) / 2.0)}] \
+        width          $width \
+        height         $height]
+}

@@ -97,6 +97,7 @@ proc lazuli::views::write {name args} {
     set landed {}
     set failed [catch {
         foreach {kind text} $args {
+            if {$text eq ""} continue
             switch -- $kind {
                 spice {set path [file join $outdir spice $name.spice]}
                 json  {set path [file join $outdir groups $name.json]}

@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------
+# preamp.tcl  inverter-pair preamplifier and cross-coupled latch
+# ----------------------------------------------------------------------
+
+namespace eval lazuli::preamp {}
+
+lazuli::param::define preamp {
+    {wn       real {} min 0.15 max 10.0 grid 0.01}
+    {wp       real {} min 0.15 max 10.0 grid 0.01}
+    {l        real {} min 0.13 max 10.0 grid 0.01}
+    {fingers  int  2  min 2 max 16}
+    {enable   bool 0}
+    {cross    bool 0}
+}
+
+# ---- parameters -------------------------------------------------------
+
+proc lazuli::preamp::check {arguments} {
+    set p [lazuli::param::parse preamp $arguments]
+    set fingers [dict get $p fingers]
+    if {$fingers % 2 != 0} {
+        lazuli::param::fail preamp "parameter fingers = $fingers is odd, and\
+            the two inverters' fingers alternate in pairs (ABBA) about one\
+            centre"
+    }
+    return $p
+}
+
+proc lazuli::preamp::name {p} {
+    set name preamp_wn[lazuli::param::tag [dict get $p wn]]
+    append name _wp[lazuli::param::tag [dict get $p wp]]
+    append name _l[lazuli::param::tag [dict get $p l]]
+    append name _f[dict get $p fingers]
+    if {[dict get $p enable]} {append name _en}
+    if {[dict get $p cross]} {append name _latch}
+    return $name
+}
+
+proc lazuli::preamp::ports {p} {
+    set ports {}
+    if {![dict get $p cross]} {lappend ports INP INN}
+    lappend ports OUTP OUTN
+    if {[dict get $p enable]} {lappend ports EN ENB}
+    return [concat $ports VDD VSS]
+}
+
+# ---- circuit -----------------------------------------------------------
+
+# Inverter A drives OUTN and inverter B drives OUTP. Cross-coupled, each
+# takes the other's output as its input. The enable devices cut both
+# sources from the rails.
+proc lazuli::preamp::devices {p} {
+    set wn [dict get $p wn]
+    set wp [dict get $p wp]
+    set l [dict get $p l]
+    set m [dict get $p fingers]
+    if {[dict get $p cross]} {
+        set in_a OUTP
+        set in_b OUTN
+    } else {
+        set in_a INP
+        set in_b INN
+    }
+    set enable [dict get $p enable]
+    set sn [expr {$enable ? "SN" : "VSS"}]
+    set sp [expr {$enable ? "SP" : "VDD"}]
+    set devices [list \
+        [list MNA nmos OUTN $in_a $sn $wn $l $m] \
+        [list MNB nmos OUTP $in_b $sn $wn $l $m] \
+        [list MPA pmos OUTN $in_a $sp $wp $l $m] \
+        [list MPB pmos OUTP $in_b $sp $wp $l $m]]
+    if {$enable} {
+        lappend devices [list MNE nmos SN EN VSS $wn $l $m] \
+            [list MPE pmos SP ENB VDD $wp $l $m]
+    }
+    return $devices
+}
+
+# Fingers of A and B alternate in pairs about the row's centre, and the
+# enable fingers take both ends, half at each.
+proc lazuli::preamp::order {p type} {
+    set m [dict get $p fingers]
+    set names [expr {$type eq "nmos" ? {MNA MNB MNE} : {MPA MPB MPE}}]
+    set middle [lmap index [lazuli::cmos::centroid_order [list $m $m]] {
+        lindex $names $index
+    }]
+    if {![dict get $p enable]} {return $middle}
+    set end [lrepeat [expr {$m / 2}] [lindex $names 2]]
+    return [concat $end $middle $end]
+}
+
+# ---- views -------------------------------------------------------------
+
+proc lazuli::preamp::spice {p} {
+    return [lazuli::spice::subckt [name $p] [ports $p] \
+        [lazuli::cmos::spice_lines [devices $p]] \
+        "lazuli preamp [lazuli::spice::params_line $p]"]
+}
+
+# Each member is named by its drain and source, which tell the two halves
+# of a latch apart where the gate nets would not.
+proc lazuli::preamp::groups {p} {
+    set m [dict get $p fingers]
+    set sn [expr {[dict get $p enable] ? "SN" : "VSS"}]
+    set sp [expr {[dict get $p enable] ? "SP" : "VDD"}]
+    set record [dict create cell [name $p]]
+    set groups {}
+    foreach type {nmos pmos} source [list $sn $sp] w [list [dict get $p wn] [dict get $p wp]] {
+        set members [list \
+            [dict create name A units $m nets [list OUTN $source]] \
+            [dict create name B units $m nets [list OUTP $source]]]
+        if {[dict get $p enable]} {
+            set gate [expr {$type eq "nmos" ? "EN" : "ENB"}]
+            lappend members [dict create name E units $m nets [list $gate]]
+        }
+        lappend groups [dict create \
+            name    $type \
+            device  sg13_lv_$type \
+            pattern centroid \
+            w       $w \
+            l       [dict get $p l] \
+            members $members \
+            dummies [dict create units 0 nets {}]]
+    }
+    dict set record groups $groups
+    dict set record rings {}
+    return [lazuli::views::json $record]
+}
+
+# ---- drawing -----------------------------------------------------------
+
+proc lazuli::preamp::rows {p} {
+    set devices [devices $p]
+    return [dict create \
+        nmos [lazuli::cmos::row $devices nmos [order $p nmos]] \
+        pmos [lazuli::cmos::row $devices pmos [order $p pmos]]]
+}
+
+proc lazuli::preamp::draw {p} {
+    lazuli::cmos::draw [rows $p] [ports $p]
+}
+
+# ---- generator ---------------------------------------------------------
+
+proc lazuli::preamp {args} {
+    return [lazuli::cell::generate preamp $args]
+}

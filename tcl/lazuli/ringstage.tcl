@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------
+# ringstage.tcl  current-starved pseudo-differential ring stage
+# ----------------------------------------------------------------------
+
+namespace eval lazuli::ringstage {}
+
+lazuli::param::define ringstage {
+    {wn        real {} min 0.15 max 10.0 grid 0.01}
+    {wp        real {} min 0.15 max 10.0 grid 0.01}
+    {l         real {} min 0.13 max 10.0 grid 0.01}
+    {fingers   int  2  min 2 max 16}
+    {coupling  int  2  min 2 max 16}
+}
+
+# ---- parameters -------------------------------------------------------
+
+proc lazuli::ringstage::check {arguments} {
+    set p [lazuli::param::parse ringstage $arguments]
+    foreach key {fingers coupling} {
+        set value [dict get $p $key]
+        if {$value % 2 != 0} {
+            lazuli::param::fail ringstage "parameter $key = $value is odd,\
+                and each device's fingers lie in pairs about the row's centre"
+        }
+    }
+    return $p
+}
+
+proc lazuli::ringstage::name {p} {
+    set name ringstage_wn[lazuli::param::tag [dict get $p wn]]
+    append name _wp[lazuli::param::tag [dict get $p wp]]
+    append name _l[lazuli::param::tag [dict get $p l]]
+    append name _f[dict get $p fingers]
+    append name _c[dict get $p coupling]
+    return $name
+}
+
+proc lazuli::ringstage::ports {p} {
+    return {INP INN OUTP OUTN VS VDD VSS}
+}
+
+# ---- circuit -----------------------------------------------------------
+
+# Inverter P takes INP to OUTP and inverter N takes INN to OUTN, both
+# powered from the starved node VS. Each transmission gate, always on,
+# joins one inverter's input to the other's output, which carries the same
+# phase in differential operation and the opposite one in common mode, so
+# the stage passes differential signals and damps common-mode ones.
+proc lazuli::ringstage::devices {p} {
+    set wn [dict get $p wn]
+    set wp [dict get $p wp]
+    set l [dict get $p l]
+    set m [dict get $p fingers]
+    set c [dict get $p coupling]
+    return [list \
+        [list MNP nmos OUTP INP VSS  $wn $l $m] \
+        [list MNN nmos OUTN INN VSS  $wn $l $m] \
+        [list MPP pmos OUTP INP VS   $wp $l $m] \
+        [list MPN pmos OUTN INN VS   $wp $l $m] \
+        [list TNP nmos OUTN VDD INP  $wn $l $c] \
+        [list TNN nmos OUTP VDD INN  $wn $l $c] \
+        [list TPP pmos OUTN VSS INP  $wp $l $c] \
+        [list TPN pmos OUTP VSS INN  $wp $l $c]]
+}
+
+proc lazuli::ringstage::order {p type} {
+    set m [dict get $p fingers]
+    set c [dict get $p coupling]
+    set names [expr {$type eq "nmos" ? {MNP MNN TNP TNN} : {MPP MPN TPP TPN}}]
+    return [lmap index [lazuli::cmos::centroid_order [list $m $m $c $c]] {
+        lindex $names $index
+    }]
+}
+
+# ---- views -------------------------------------------------------------
+
+proc lazuli::ringstage::spice {p} {
+    return [lazuli::spice::subckt [name $p] [ports $p] \
+        [lazuli::cmos::spice_lines [devices $p]] \
+        "lazuli ringstage [lazuli::spice::params_line $p]"]
+}
+
+proc lazuli::ringstage::groups {p} {
+    set m [dict get $p fingers]
+    set c [dict get $p coupling]
+    set groups {}
+    foreach type {nmos pmos} source {VSS VS} w [list [dict get $p wn] [dict get $p wp]] {
+        lappend groups [dict create \
+            name    $type \
+            device  sg13_lv_$type \
+            pattern centroid \
+            w       $w \
+            l       [dict get $p l] \
+            members [list \
+                [dict create name P  units $m nets [list OUTP $source]] \
+                [dict create name N  units $m nets [list OUTN $source]] \
+                [dict create name TP units $c nets {INP OUTN}] \
+                [dict create name TN units $c nets {INN OUTP}]] \
+            dummies [dict create units 0 nets {}]]
+    }
+    return [lazuli::views::json [dict create cell [name $p] groups $groups rings {}]]
+}
+
+# ---- drawing -----------------------------------------------------------
+
+proc lazuli::ringstage::draw {p} {
+    set devices [devices $p]
+    lazuli::cmos::draw [dict create \
+        nmos [lazuli::cmos::row $devices nmos [order $p nmos]] \
+        pmos [lazuli::cmos::row $devices pmos [order $p pmos]]] [ports $p]
+}
+
+# ---- generator ---------------------------------------------------------
+
+proc lazuli::ringstage {args} {
+    return [lazuli::cell::generate ringstage $args]
+}
