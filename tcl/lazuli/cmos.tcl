@@ -253,8 +253,10 @@ proc lazuli::cmos::draw {rows ports} {
     set half [expr {$track_width / 2.0}]
 
     # strips and well
-    draw_strip psd psc 0 $width 0 $strip
-    draw_strip nsd nsc 0 $width $top_strip $height
+    set inset $lazuli::kit::nwell_enclose
+    set x2 [expr {$width - $inset}]
+    draw_strip psd psc $inset $x2 0 $strip
+    draw_strip nsd nsc $inset $x2 $top_strip $height
     lazuli::dev::rect nwell {*}[dict get $plan well]
 
     # units, their rail drops and their stubs
@@ -301,9 +303,9 @@ proc lazuli::cmos::draw {rows ports} {
     # ports: rails on their strips, signals on their lowest track
     foreach net $ports {
         if {$net eq "VSS"} {
-            lazuli::dev::port VSS m1 0.2 0 0.6 $strip
+            lazuli::dev::port VSS m1 $inset 0 [expr {$inset + 0.4}] $strip
         } elseif {$net eq "VDD"} {
-            lazuli::dev::port VDD m1 0.2 $top_strip 0.6 $height
+            lazuli::dev::port VDD m1 $inset $top_strip [expr {$inset + 0.4}] $height
         } else {
             set found [tracks_of $plan $net]
             if {![llength $found]} {
