@@ -197,7 +197,10 @@ proc lazuli::kit::mos_unit {type w l} {
     } elseif {$type eq "pmos"} {
         set first 0.46
         set width [expr {0.92 + $pitch}]
-        set gate_y 0.15
+        # the n-well reaches 0.31 um below the diffusion, and where that
+        # passes the gate contact's poly the whole finger moves up
+        set lift [expr {max(0.0, 0.31 - (0.15 + $gate_to_poly + $w / 2.0 - max($w, 0.30) / 2.0))}]
+        set gate_y [expr {0.15 + $lift}]
         set centre [expr {$gate_y + $gate_to_poly + $w / 2.0}]
         set diffusion_low  [expr {$centre - max($w, 0.30) / 2.0}]
         set diffusion_high [expr {$centre + max($w, 0.30) / 2.0}]
