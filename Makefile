@@ -66,8 +66,11 @@ clean:
 RINGS      := $(filter guardring_%,$(CELLS))
 RING_PAIRS := $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
+# Gates hold no matched group and no ring, so they have no description.
+DESCRIBED  := $(filter-out gate_%,$(CELLS))
+
 geometry: $(GDS)
-	$(PYTHON_EXE) geometry/check.py $(foreach cell,$(CELLS),\
+	$(PYTHON_EXE) geometry/check.py $(foreach cell,$(DESCRIBED),\
 	    $(BUILD)/gds/$(cell).gds $(BUILD)/groups/$(cell).json)
 
 test: all
