@@ -175,7 +175,8 @@ parameter and the bound.
 ============ ================================ ==================================
 Parameter    Range                            Note
 ============ ================================ ==================================
-w            0.15 to 10 µm on a 0.01 µm grid  finger width
+w            0.15 to 10 µm on a 0.01 µm grid  finger width, 0.24 µm or more
+                                              where l is 0.3 µm or more
 l            0.13 to 10 µm on a 0.01 µm grid  gate length
 fingers      2 to 16, even                    fingers of one unit
 ratio        2 to 6 entries of 1 to 16        units of each device, reference first
@@ -196,6 +197,83 @@ own) and DRC (LU.a). No size in ``lib/`` uses it.
 The symbol ``xschem/lazuli/mirror.sym`` has the pins D0 to D5, G and VDD.
 The pins past the last entry of ratio must stay unconnected, and they are
 left out of the netlist.
+
+1.5 Row layout of the preamplifier, ring stage and gates
+---------------------------------------------------------
+
+``preamp``, ``ringstage`` and ``gate`` share one layout, drawn by
+``tcl/lazuli/cmos.tcl``. Each generator defines its circuit once as a
+table of devices, and writes the subcircuit and the layout from that table
+by separate code. Every finger is one sg13_lv_nmos or sg13_lv_pmos device
+of one gate (nf 1) from the kit's Magic generator. The NMOS fingers form
+one row over a ptap strip on VSS, with their gate contacts on top, and the
+PMOS fingers form one row under an ntap strip on VDD, with their gate
+contacts below, in one n-well that holds the PMOS row and the ntap strip.
+Both strips are 0.5 µm high and contacted every 0.5 µm.
+
+A source or drain on its row's rail is joined to the strip by Metal1. Every
+other terminal leaves its finger on a Metal2 stub, with a Via1 at the
+contact column or on a landing over the gate contact, and reaches a Metal3
+track of its net through a Via2. The tracks lie in four channels, listed
+below from the bottom.
+
+======= ============================================= ======================
+Channel Stubs                                         Between
+======= ============================================= ======================
+A       NMOS sources and drains off VSS               ptap strip, NMOS row
+Bn      NMOS gates                                    NMOS row, Bp
+Bp      PMOS gates                                    Bn, PMOS row
+C       PMOS sources and drains off VDD               PMOS row, ntap strip
+======= ============================================= ======================
+
+A stub never leaves its channel, so the stubs of the two rows never meet,
+and the stubs within one channel are at least 0.51 µm apart because they
+come from distinct contact columns or gates. A channel's tracks are packed
+left edge first, one net a track, 0.5 µm apart. A net with tracks in two or
+more channels is joined by one Metal4 connector with a Via3 at each of its
+tracks, and VDD or VSS with a track has a connector down or up to its strip
+through a via stack. Connectors are placed near the middle of their net's
+pins and kept 0.42 µm apart, which is the only rule that Metal4 has to
+meet. Ports are labelled on the strips (VDD, VSS) and on each net's lowest
+track, and every other net carries a plain label there for the geometry
+check.
+
+The finger figures (contact columns, gate contact, box) come from
+``lazuli::kit::mos_unit``, which reproduces the kit's generator at every
+width and length of the parameter ranges: below a width of 0.30 µm the
+diffusion widens at the contacts, and a PMOS finger below 0.18 µm with a
+length of 0.30 µm or more is lifted by up to 0.01 µm so that its n-well
+clears the gate contact. Each finger's box is compared with the figures as
+it is drawn, and the generator stops when they differ. The kit's generator
+draws a finger of w 0.16 µm and l 0.3 µm or more with its gate contact's
+Metal1 too close to the contact columns (M1.b, seen on the lone finger), so
+``preamp`` and ``ringstage`` refuse that width at those lengths. The
+mirror's gate strap runs over the contact columns, and below w 0.24 µm at
+l 0.3 µm or more, where the diffusion has no dogbone, the columns come
+closer than 0.18 µm to it, so ``mirror`` refuses those widths.
+``tests/unit/cmos.test`` compares the figures with fingers measured on the
+kit's generator, and checks the channel plan of 50 preamplifier and ring
+sizes drawn at random over the parameter ranges (seed 20261220) and of
+every gate at drive 1 and 8.
+
+The sizes of ``tests/cases/random/step3.tcl`` (twelve of each generator,
+drawn by ``tests/cases/random/draw.py 2 12``) were built with ``lib/``
+replaced by that file, together with four mirrors at the edges of the new
+width rule (w 0.24 µm and l 0.3 µm, w 0.23 µm and l 0.29 µm, w 0.15 µm and
+l 0.29 µm, w 0.24 µm and l 2 µm). All 39 cells passed DRC, LVS and
+extraction in ``signoff run --only drc,lvs,pex``, and the geometry check
+passed on every preamplifier, ring stage and mirror among them (run of
+2026-12-20). Before the rules above, the same review had found the
+M1.b violations of a ring stage of wp 0.16 µm and l 4.06 µm and of two
+mirrors.
+
+The preamplifier's and the ring stage's rows are palindromes, so every
+member of a row has its centroid on the row's centre (section 5). The
+preamplifier alternates the fingers of inverters A and B as ABBA, with
+half of the enable fingers at each end. The ring stage spreads the halves
+of its four members (the inverters P and N and the transmission gates TP
+and TN) over the left half and mirrors them. The gates place each device's
+fingers side by side, in the order of the circuit table.
 
 2 Resistor-pair characterisation
 ================================

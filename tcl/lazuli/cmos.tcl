@@ -385,7 +385,7 @@ proc lazuli::cmos::draw_unit {unit tracks strip top_strip} {
 
     # gate: a landing over the kit's pad, then a stub into the gate channel
     set net [dict get $unit gate]
-    set halfwidth [expr {max($pad, 0.15)}]
+    set halfwidth $pad
     if {$type eq "nmos"} {
         set track [dict get $tracks $net,Bn]
         lazuli::dev::rect m1 [expr {$gate_x - $halfwidth}] [expr {$gate_y - 0.08}] \

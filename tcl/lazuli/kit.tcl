@@ -144,7 +144,8 @@ proc lazuli::kit::on_grid {value {step 0}} {
 # botc 0 and no vias, measured from its lower left corner (the n-well
 # edge). Below 0.30 um the diffusion widens to a 0.30 um dogbone at each
 # contact, which moves the contacts out from the gate and the gate contact
-# up.
+# up. A narrow finger of 0.30 um or longer ends at its n-well, 0.31 um
+# above the diffusion, rather than at the gate contact.
 proc lazuli::kit::mos_frame {w l nf} {
     set small [expr {$w < 0.30 - 1e-9}]
     set gate_to_contact [expr {$small ? 0.22 : 0.19}]
@@ -168,7 +169,7 @@ proc lazuli::kit::mos_frame {w l nf} {
         pad_half     [expr {max(0.13, ($l - 0.04) / 2.0)}] \
         poly_high    [expr {$gate_y + 0.15}] \
         width        [expr {0.92 + $nf * $pitch}] \
-        height       [expr {$gate_y + 0.15}]]
+        height       [expr {max($gate_y + 0.15, $centre + max($w, 0.30) / 2.0 + 0.31)}]]
 }
 
 # Figures of one sg13_lv_nmos or sg13_lv_pmos finger (nf 1, no vias) from
@@ -220,4 +221,15 @@ proc lazuli::kit::mos_unit {type w l} {
         pad_half       [expr {max(0.13, ($l - 0.04) / 2.0)}] \
         width          $width \
         height         $height]
+}
+
+# The kit's generator draws a finger of w 0.16 um and l 0.30 um or longer
+# with its gate contact's Metal1 closer than 0.18 um to the contact
+# columns (M1.b), so a generator refuses that finger.
+proc lazuli::kit::mos_refused {w l} {
+    if {abs($w - 0.16) < 1e-6 && $l >= 0.30 - 1e-9} {
+        return "the kit's generator draws a finger of w 0.16 um with l of\
+            0.3 um or more against M1.b"
+    }
+    return ""
 }

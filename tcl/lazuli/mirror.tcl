@@ -33,6 +33,13 @@ proc lazuli::mirror::check {arguments} {
     set fingers [dict get $p fingers]
     set ratio [dict get $p ratio]
 
+    # A narrow finger without the dogbone leaves its contact columns less
+    # than 0.18 um below the gate strap (M1.b).
+    if {[dict get $p w] < 0.24 - 1e-9 && [dict get $p l] >= 0.30 - 1e-9} {
+        lazuli::param::fail mirror "parameter w = [dict get $p w] with\
+            l = [dict get $p l] is below 0.24 um, the least width whose\
+            contact columns clear the gate strap at a length of 0.3 um or more"
+    }
     if {$fingers % 2 != 0} {
         lazuli::param::fail mirror "parameter fingers = $fingers is odd, and\
             a unit needs an even count to start and end on a source column"

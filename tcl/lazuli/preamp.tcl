@@ -17,6 +17,13 @@ lazuli::param::define preamp {
 
 proc lazuli::preamp::check {arguments} {
     set p [lazuli::param::parse preamp $arguments]
+    foreach key {wn wp} {
+        set problem [lazuli::kit::mos_refused [dict get $p $key] [dict get $p l]]
+        if {$problem ne ""} {
+            lazuli::param::fail preamp "parameter $key = [dict get $p $key] with\
+                l = [dict get $p l]: $problem"
+        }
+    }
     set fingers [dict get $p fingers]
     if {$fingers % 2 != 0} {
         lazuli::param::fail preamp "parameter fingers = $fingers is odd, and\

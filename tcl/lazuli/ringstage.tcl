@@ -16,6 +16,13 @@ lazuli::param::define ringstage {
 
 proc lazuli::ringstage::check {arguments} {
     set p [lazuli::param::parse ringstage $arguments]
+    foreach key {wn wp} {
+        set problem [lazuli::kit::mos_refused [dict get $p $key] [dict get $p l]]
+        if {$problem ne ""} {
+            lazuli::param::fail ringstage "parameter $key = [dict get $p $key] with\
+                l = [dict get $p l]: $problem"
+        }
+    }
     foreach key {fingers coupling} {
         set value [dict get $p $key]
         if {$value % 2 != 0} {

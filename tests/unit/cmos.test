@@ -248,15 +248,23 @@ proc pick {low high {step 0.01}} {
     set count [expr {int(round(($high - $low) / $step))}]
     return [format %.2f [expr {$low + int(rand() * ($count + 1)) * $step}]]
 }
+# A size that the parameter check refuses is drawn again.
+proc accepted_size {generator draw} {
+    while 1 {
+        set arguments [uplevel 1 $draw]
+        if {![catch {lazuli::${generator}::check $arguments}]} {return $arguments}
+    }
+}
 for {set k 0} {$k < 25} {incr k} {
-    set arguments [list wn [pick 0.15 10] wp [pick 0.15 10] l [pick 0.13 10] \
-        fingers [expr {2 * (1 + int(rand() * 8))}] enable [expr {int(rand() * 2)}] \
-        cross [expr {int(rand() * 2)}]]
+    set arguments [accepted_size preamp {list wn [pick 0.15 10] wp [pick 0.15 10] \
+        l [pick 0.13 10] fingers [expr {2 * (1 + int(rand() * 8))}] \
+        enable [expr {int(rand() * 2)}] cross [expr {int(rand() * 2)}]}]
     test cmos-plan-preamp-$k "preamp $arguments" -body {
         plan_faults [plan_of preamp $arguments]
     } -result {}
-    set arguments [list wn [pick 0.15 10] wp [pick 0.15 10] l [pick 0.13 10] \
-        fingers [expr {2 * (1 + int(rand() * 8))}] coupling [expr {2 * (1 + int(rand() * 8))}]]
+    set arguments [accepted_size ringstage {list wn [pick 0.15 10] wp [pick 0.15 10] \
+        l [pick 0.13 10] fingers [expr {2 * (1 + int(rand() * 8))}] \
+        coupling [expr {2 * (1 + int(rand() * 8))}]}]
     test cmos-plan-ringstage-$k "ringstage $arguments" -body {
         plan_faults [plan_of ringstage $arguments]
     } -result {}

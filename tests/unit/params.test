@@ -540,9 +540,18 @@ test params-mirror-w-above-maximum {w of 10.01} -body {
     refused mirror [with $mirror w 10.01] w {10.0 maximum}
 } -result ok
 
-test params-mirror-w-at-minimum {w of exactly 0.15} -body {
-    accepted mirror [with $mirror w 0.15]
+test params-mirror-w-at-minimum {w of exactly 0.15 at a short length} -body {
+    accepted mirror [with $mirror w 0.15 l 0.29]
 } -result ok
+
+test params-mirror-narrow-long {w 0.23 at l 0.3, just inside the strap rule} -body {
+    refused mirror [with $mirror w 0.23 l 0.3] w {0.24 0.3}
+} -result ok
+
+test params-mirror-narrow-long-edge {w 0.24 at l 0.3 and w 0.23 at l 0.29 are drawn} -body {
+    list [accepted mirror [with $mirror w 0.24 l 0.3]] \
+        [accepted mirror [with $mirror w 0.23 l 0.29]]
+} -result {ok ok}
 
 test params-mirror-w-at-maximum {w of exactly 10.0} -body {
     accepted mirror [with $mirror w 10.0]
