@@ -6,7 +6,7 @@ Every layout, netlist and view is built from source. Each generator is one Tcl p
 
 ## 1 Status
 
-The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror and the geometry check of matched groups and rings are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
+The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror, the inverter-pair preamplifier and latch, the current-starved ring stage, the logic gates with the D flip-flop, and the geometry check of matched groups and rings are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## 2 Tools
 
