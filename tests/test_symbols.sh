@@ -76,8 +76,41 @@ check_symbols() {
 XM1 D0_pair D1_pair G_pair VDD mirror_w1_l1_f4_r1x1_cc
 XM2 D0_split D1_split D2_split G_split VDD mirror_w1_l0p5_f4_r1x2x2_id
 XM3 D0_pump D1_pump D2_pump G_pump VDD mirror_w2_l4_f4_r1x1x1_cc
+XU1 A_inv1 Y_inv1 VDD VSS gate_inv_x1
+XU2 A_inv4 Y_inv4 VDD VSS gate_inv_x4
+XU3 A_nand2 B_nand2 Y_nand2 VDD VSS gate_nand2_x1
+XU4 A_nor2 B_nor2 Y_nor2 VDD VSS gate_nor2_x1
+XU5 A_tg B_tg C_tg CB_tg VDD VSS gate_tg_x1
+XU6 D_dff CK_dff R_dff Q_dff QN_dff VDD VSS gate_dff_x1
 LINES
     pass $case
+}
+
+# ---- gate symbols against the generator's ports ----------------------
+
+# @pinlist follows the order of the pin boxes in the file, so each gate
+# symbol must list its pins in the subcircuit's port order.
+check_gate_pins() {
+    local kind symbol pins ports
+    for kind in inv nand2 nor2 tg dff; do
+        symbol=$top/xschem/lazuli/gate_$kind.sym
+        if [ ! -f "$symbol" ]; then
+            fail gate_pins_$kind "no symbol $symbol"
+            continue
+        fi
+        if ! grep -qF "[list kind $kind drive @drive ]" "$symbol"; then
+            fail gate_pins_$kind "the format does not fix kind $kind"
+            continue
+        fi
+        pins=$(sed -n 's/^B 5 .*{name=\([A-Z]*\) .*/\1/p' "$symbol" | tr '\n' ' ')
+        ports=$(echo "lappend auto_path {$top/tcl}; package require lazuli;
+            puts [lazuli::gate::ports [lazuli::gate::check {kind $kind}]]" | tclsh)
+        if [ -z "$ports" ] || [ "${pins% }" != "$ports" ]; then
+            fail gate_pins_$kind "symbol pins '${pins% }', subcircuit ports '$ports'"
+            continue
+        fi
+        pass gate_pins_$kind
+    done
 }
 
 # ---- sizes that the generators refuse ---------------------------------
@@ -115,6 +148,7 @@ check_refused() {
 }
 
 check_symbols
+check_gate_pins
 check_refused symbols_bad 'respair_|cappair_' 2 \
     "respair: parameter nseg = 3 is odd" \
     "cappair: parameter c = 300.0 gives units of"
@@ -123,6 +157,12 @@ check_refused symbols_bad 'respair_|cappair_' 2 \
 check_refused symbols_bad_mirror 'mirror_' 2 \
     "mirror: parameter ratio = '1 1' with fingers = 2 gives D0, D1 an odd count" \
     "mirror: pin D2 is wired to D2_wired, but ratio = '1 1' has only 2 devices"
+
+# A drive just past each bound and a garbled one.
+check_refused symbols_bad_gate 'gate_' 3 \
+    "gate: parameter drive = 9 is above its maximum 8" \
+    "gate: parameter drive = 0 is below its minimum 1" \
+    "gate: parameter drive = 'x2' is not an integer"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

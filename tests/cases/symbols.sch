@@ -72,3 +72,40 @@ C {lab_pin.sym} 740 1170 0 0 {name=l47 sig_type=std_logic lab=D1_pump}
 C {lab_pin.sym} 740 1190 0 0 {name=l48 sig_type=std_logic lab=D2_pump}
 C {lab_pin.sym} 860 1200 0 1 {name=l49 sig_type=std_logic lab=G_pump}
 C {lab_pin.sym} 800 1110 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lazuli/gate_inv.sym} 0 1600 0 0 {name=U1 drive=1}
+C {lab_pin.sym} -60 1600 0 0 {name=l51 sig_type=std_logic lab=A_inv1}
+C {lab_pin.sym} 60 1600 0 1 {name=l52 sig_type=std_logic lab=Y_inv1}
+C {lab_pin.sym} 0 1560 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1640 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lazuli/gate_inv.sym} 300 1600 0 0 {name=U2 drive=4}
+C {lab_pin.sym} 240 1600 0 0 {name=l55 sig_type=std_logic lab=A_inv4}
+C {lab_pin.sym} 360 1600 0 1 {name=l56 sig_type=std_logic lab=Y_inv4}
+C {lab_pin.sym} 300 1560 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 1640 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {lazuli/gate_nand2.sym} 600 1600 0 0 {name=U3 drive=1}
+C {lab_pin.sym} 540 1590 0 0 {name=l59 sig_type=std_logic lab=A_nand2}
+C {lab_pin.sym} 540 1610 0 0 {name=l60 sig_type=std_logic lab=B_nand2}
+C {lab_pin.sym} 660 1600 0 1 {name=l61 sig_type=std_logic lab=Y_nand2}
+C {lab_pin.sym} 590 1560 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 1640 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lazuli/gate_nor2.sym} 900 1600 0 0 {name=U4 drive=1}
+C {lab_pin.sym} 840 1590 0 0 {name=l64 sig_type=std_logic lab=A_nor2}
+C {lab_pin.sym} 840 1610 0 0 {name=l65 sig_type=std_logic lab=B_nor2}
+C {lab_pin.sym} 960 1600 0 1 {name=l66 sig_type=std_logic lab=Y_nor2}
+C {lab_pin.sym} 890 1560 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 890 1640 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lazuli/gate_tg.sym} 1200 1600 0 0 {name=U5 drive=1}
+C {lab_pin.sym} 1140 1600 0 0 {name=l69 sig_type=std_logic lab=A_tg}
+C {lab_pin.sym} 1260 1600 0 1 {name=l70 sig_type=std_logic lab=B_tg}
+C {lab_pin.sym} 1200 1560 0 0 {name=l71 sig_type=std_logic lab=C_tg}
+C {lab_pin.sym} 1200 1640 0 0 {name=l72 sig_type=std_logic lab=CB_tg}
+C {lab_pin.sym} 1240 1560 0 1 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 1640 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {lazuli/gate_dff.sym} 1500 1600 0 0 {name=U6 drive=1}
+C {lab_pin.sym} 1440 1570 0 0 {name=l75 sig_type=std_logic lab=D_dff}
+C {lab_pin.sym} 1440 1600 0 0 {name=l76 sig_type=std_logic lab=CK_dff}
+C {lab_pin.sym} 1440 1630 0 0 {name=l77 sig_type=std_logic lab=R_dff}
+C {lab_pin.sym} 1560 1570 0 1 {name=l78 sig_type=std_logic lab=Q_dff}
+C {lab_pin.sym} 1560 1630 0 1 {name=l79 sig_type=std_logic lab=QN_dff}
+C {lab_pin.sym} 1500 1530 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 1670 0 0 {name=l81 sig_type=std_logic lab=VSS}

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="tcleval(X@name @pinlist [lazuli::gate::name [lazuli::gate::check [list kind inv drive @drive ]]] )"
+template="name=U1
+drive=1"}
+V {}
+S {}
+E {}
+L 4 -60 0 -20 0 {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 20 0 {}
+L 4 -20 20 20 0 {}
+L 4 30 0 60 0 {}
+L 4 0 -40 0 -10 {}
+L 4 0 10 0 40 {}
+A 4 25 0 5 180 360 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=inout}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=inout}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VDD dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=VSS dir=inout}
+T {A} -57.5 -15 0 0 0.15 0.15 {}
+T {Y} 57.5 -15 0 1 0.15 0.15 {}
+T {VDD} 5 -40 0 0 0.15 0.15 {}
+T {VSS} 5 30 0 0 0.15 0.15 {}
+T {@name} -40 -90 0 0 0.2 0.2 {}
+T {inv x@drive} -40 -75 0 0 0.2 0.2 {layer=13}
+T {Every @token in the format is followed by a space, because xschem
+reads a following ] or \} as part of the token name.} -60 -140 0 0 0.15 0.15 {hide=instance}
+T {----------------------------------------------------------------------
+gate_inv.sym  symbol of the static CMOS inverter
+----------------------------------------------------------------------} -60 -180 0 0 0.2 0.2 {hide=instance}
