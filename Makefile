@@ -63,11 +63,17 @@ clean:
 
 # ---- tests and sign-off ----------------------------------------------
 
+GROUPED    := $(shell tclsh tcl/cells.tcl grouped || echo CELLS_FAILED)
+ifneq ($(filter CELLS_FAILED,$(GROUPED)),)
+$(error tcl/cells.tcl could not list the cells with matched groups)
+endif
 RINGS      := $(filter guardring_%,$(CELLS))
 RING_PAIRS := $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
+# A gate holds no matched group and writes no description, so only the
+# cells of GROUPED are checked.
 geometry: $(GDS)
-	$(PYTHON_EXE) geometry/check.py $(foreach cell,$(CELLS),\
+	$(PYTHON_EXE) geometry/check.py $(foreach cell,$(GROUPED),\
 	    $(BUILD)/gds/$(cell).gds $(BUILD)/groups/$(cell).json)
 
 test: all

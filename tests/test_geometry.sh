@@ -53,7 +53,7 @@ expect() {
 
 # ---- built cells -----------------------------------------------------
 
-cells=$(tclsh "$top/tcl/cells.tcl") || { echo "FAIL geometry: tcl/cells.tcl failed"; exit 1; }
+cells=$(tclsh "$top/tcl/cells.tcl" grouped) || { echo "FAIL geometry: tcl/cells.tcl failed"; exit 1; }
 for cell in $cells; do
     expect "built_$cell" pass "" "$built_gds/$cell.gds" "$built_groups/$cell.json"
 done
