@@ -542,7 +542,8 @@ rebuilds the layouts and runs ``make geometry``:
 The cost of each bench is listed below. The respair figure comes from
 ``signoff run signoff/primitives.toml --only spec``, and those of cappair
 and mirror from ``/usr/bin/time`` on ``signoff sim`` of the bench alone at
-the three corners and over the 30 samples, on this machine (8 cores).
+the three corners and over the 30 samples, and that of gate in the same
+way at the three corners, on this machine (8 cores).
 
 ============ ==================================== ============ ===========
 Bench        Runs                                 CPU minutes  Wall time
@@ -550,8 +551,214 @@ Bench        Runs                                 CPU minutes  Wall time
 respair      3 corners and 30 samples at tt       3.3          30 s
 cappair      3 corners and 30 samples at tt       0.48         10 s
 mirror       3 corners and 30 samples at tt       0.40         8 s
+gate         3 corners                            0.45         14 s
 ============ ==================================== ============ ===========
 
 A whole ``.ci/run`` on a clean clone of step 2 took 76 s of wall time and
 5.2 CPU minutes. Its sign-off run spent 30 s on the benches, 10 s on DRC
 and 7 s on the two faults.
+
+7 Gate characterisation
+=======================
+
+The generator ``gate`` draws five kinds of static CMOS cell on the shared
+row engine, an NMOS finger row over a ptap strip and a PMOS finger row
+under an ntap strip. Every device is built of unit fingers, an
+sg13_lv_nmos of w 0.5 µm and an sg13_lv_pmos of w 1.0 µm, both of l
+0.13 µm, and ``drive`` sets the fingers of each device. In the flip-flop
+it sets only the two output inverters, and every other device has one
+finger. Every NMOS stays at the kit's minimum length, because an NMOS that
+is off in power-down leaks more at a longer channel in this kit (3.7 nA/µm
+at 0.13 µm against 25.7 nA/µm at 0.5 µm, at ff, 85 °C and 1.32 V, from
+the lazuli-therm architecture, section 2.4).
+
+The kinds and their ports, in subcircuit order, are listed below.
+
+======= ======================== =============================================
+Kind    Ports                    Function
+======= ======================== =============================================
+inv     A Y VDD VSS              Y = not A
+nand2   A B Y VDD VSS            Y = not (A and B), NMOS in series
+nor2    A B Y VDD VSS            Y = not (A or B), PMOS in series with that of
+                                 A on the VDD side
+tg      A B C CB VDD VSS         A joined to B while C is high and CB low
+                                 (NMOS gate C, PMOS gate CB)
+dff     D CK R Q QN VDD VSS      Q takes D on the rising edge of CK, and R high
+                                 forces Q low and QN high at once
+======= ======================== =============================================
+
+The flip-flop is a master and a slave latch of transmission gates. Each
+latch holds its state through a NOR2 with R and an inverter, so that R
+high forces the output of each NOR2 low whatever the clock. The master is open while CK
+is low and the slave while CK is high, and one inverter of one finger
+makes CKB. QN and Q come from two inverters of ``drive`` fingers, so the
+cell holds 26 devices.
+
+The parameters are listed below. An illegal value stops the generator
+before anything is drawn, with a message that names the parameter and the
+bound.
+
+============ ================================ ==================================
+Parameter    Range                            Note
+============ ================================ ==================================
+kind         inv, nand2, nor2, tg or dff      required
+drive        1 to 8, whole numbers            default 1
+============ ================================ ==================================
+
+Each kind has its own symbol, ``xschem/lazuli/gate_KIND.sym``, with the
+attribute ``drive``. The kind is fixed in the symbol's format, which
+netlists the cell that the generator names for that kind and drive. The
+pins are listed in the subcircuit's port order, and ``tests/test_symbols.sh``
+compares them with the generator's ports. A gate holds no matched group,
+so it writes no description, and ``make geometry`` checks only the cells
+that ``tcl/cells.tcl grouped`` lists.
+
+7.1 Cells
+---------
+
+The cells of ``lib/gate.tcl`` are listed below with their drawn area
+(``CELL.area_um2``) and the wiring capacitance that the extraction adds
+(``CELL.wiring_fF``), both from the sign-off run of section 7.3. Every
+cell passes DRC, LVS and extraction.
+
+============== ======= ======= ============ ============
+Cell           Kind    Drive   Area (µm²)   Wiring (fF)
+============== ======= ======= ============ ============
+gate_inv_x1    inv     1             17.956         1.81
+gate_inv_x4    inv     4             45.158         5.04
+gate_nand2_x1  nand2   1             27.936         3.60
+gate_nor2_x1   nor2    1             27.936         3.47
+gate_tg_x1     tg      1             18.865         3.19
+gate_dff_x1    dff     1             249.05        40.38
+============== ======= ======= ============ ============
+
+7.2 Testbench
+-------------
+
+The testbench ``xschem/benches/gate_tb.sch`` runs one transient of 23 ns
+and one DC sweep at each corner, on the extracted cells. Every source edge
+takes 50 ps. A logic figure counts 1 when each of its sampled outputs lies
+within 10 % of VDD of the expected rail, and 0 otherwise.
+
+The inputs A and B of the static gates step through ten windows of 1 ns,
+with A B equal to 11, 00, 11, 01, 00, 01, 11, 10, 00 and 10. An inverter,
+a NAND2 and a NOR2, each of drive 1, take them. One transmission gate of
+drive 1 is driven from A at its A side and read at B, and a second one is
+driven from A at its B side and read at A, both with C on VDD and CB on
+VSS. Each entry is sampled 0.2 ns before the end of a window whose
+previous window drove the output to the other rail, so that an output
+left floating by a missing or misplaced device keeps the wrong level. The
+samples are listed below.
+
+============= ====== ============ ========
+Figure        A B    Sampled at   Output
+============= ====== ============ ========
+inv_a0        0 -    1.8 ns       high
+inv_a1        1 -    2.8 ns       low
+nand2_ab00    0 0    1.8 ns       high
+nand2_ab11    1 1    2.8 ns       low
+nand2_ab01    0 1    3.8 ns       high
+nand2_ab10    1 0    7.8 ns       high
+nor2_ab00     0 0    1.8 ns       high
+nor2_ab11     1 1    2.8 ns       low
+nor2_ab01     0 1    5.8 ns       low
+nor2_ab10     1 0    9.8 ns       low
+tg_ab_0       0 -    1.8 ns       low at B
+tg_ab_1       1 -    2.8 ns       high at B
+tg_ba_0       0 -    1.8 ns       low at A
+tg_ba_1       1 -    2.8 ns       high at A
+============= ====== ============ ========
+
+The bench prints each entry and one figure for each table (``inv_table``,
+``nand2_table``, ``nor2_table``, ``tg_ab`` and ``tg_ba``), which is 1 only
+when every entry of that table is 1. Note that an inverter or a
+transmission gate made of one device type alone passes one level only to
+within a threshold voltage of the rail, so it fails the 10 % margin.
+
+The flip-flop has drive 1, and each of Q and QN drives the input of one
+inverter of drive 4. CK has a period of 4 ns and rises at 1, 5, 9, 13, 17
+and 21 ns. R is high until 7.5 ns and again from 19.3 ns. D is high until
+10 ns, low from 10 ns to 14 ns and high after. Q and QN are sampled as
+listed below.
+
+================ ============================= ================================
+Figure           Sampled at                    Condition
+================ ============================= ================================
+dff_reset        2.5, 4.5, 6.5, 20.8, 22.8 ns  Q low and QN high
+dff_capture_1    10.8, 12.8, 18.8 ns           Q high and QN low
+dff_capture_0    14.8, 16.8 ns                 Q low and QN high
+dff_complement   8.8 to 18.8 ns, every 2 ns    Q and QN at opposite rails
+================ ============================= ================================
+
+The samples of dff_reset fall after CK edges with D high, on both phases
+of CK, and at 20.8 ns, 1.5 ns after R rose with no CK edge between. Those
+of dff_capture_1 include 10.8 ns, after D fell while CK was high, and
+12.8 ns, while D is low and CK is low, so a latch that is transparent at
+either phase fails. dff_capture_0 samples the same two cases with D
+rising. dff_complement starts at 8.8 ns, after R fell at 7.5 ns and before
+the next CK edge.
+
+The clock-to-output delays are taken from CK rising through 50 % of VDD to
+Q crossing 50 % of VDD, rising at the CK edge of 9 ns and falling at the
+edge of 13 ns. The trip point is the input voltage at which the output of
+a further inverter of drive 1 equals its input, from a DC sweep of its
+input from 0 V to VDD in 1 mV steps.
+
+7.3 Results
+-----------
+
+The results of ``signoff run signoff/primitives.toml`` on this worktree,
+with verdict ``SIGNOFF OPEN`` (only the guard rings' LVS rows of
+``signoff/pending`` open), are listed below. Every row is judged at tt,
+ss_hot and ff_cold, and the result is the worst of the three.
+
+============================== ============== ================ ==============
+Row                            Limit          Result           Where
+============================== ============== ================ ==============
+inverter table                 1              1                all three
+NAND2 table                    1              1                all three
+NOR2 table                     1              1                all three
+transmission gate, A to B      1              1                all three
+transmission gate, B to A      1              1                all three
+flip-flop reset                1              1                all three
+flip-flop captures 1           1              1                all three
+flip-flop captures 0           1              1                all three
+flip-flop Q and QN opposite    1              1                all three
+CK to Q rising                 1000 ps        688 ps           ss_hot
+CK to Q falling                1000 ps        806 ps           ss_hot
+============================== ============== ================ ==============
+
+The delays and trip points at each corner are listed below. The
+schematic delays come from ``signoff sim signoff/primitives.toml gate
+--schematic`` on the same bench, and the extraction adds 38 % to 63 % to
+them. The trip point is a DC figure, so the schematic gives the same
+value.
+
+========= ============== ============== ============== ============== ==================
+Corner    CK to Q rise   CK to Q fall   Schematic      Schematic      Inverter trip point
+          (ps)           (ps)           rise (ps)      fall (ps)
+========= ============== ============== ============== ============== ==================
+tt        425            495            295            317            0.621 V (51.8 %)
+ss_hot    688            806            462            494            0.557 V (51.6 %)
+ff_cold   277            320            200            213            0.686 V (52.0 %)
+========= ============== ============== ============== ============== ==================
+
+The delay limit follows from the sensor's fastest clock. The CCO runs at
+most at 41 MHz (a 24 ns period at ff_cold), and the quadrature divider and
+the PFD hold four flip-flops. Even if all four lay in one chain and each
+needed a setup time equal to its delay, 1 ns each would use 8 ns of the
+period, a margin of three. The same limit holds at the slower corners,
+where the CCO runs slower. The fall delay at ss_hot leaves 19 % to the
+limit with this load, so a flip-flop of drive 1 must not drive more than
+one inverter of drive 4 from each output.
+
+On copies of the schematic cells at tt, each of the following changes
+turned its figures to 0 in this bench: the PMOS of the transmission gate
+removed (tg_ab and tg_ba), the PMOS of B in the NAND2 gated by A
+(nand2_table), the NMOS of B in the NOR2 removed (nor2_table), the PMOS
+of the inverter removed (inv_table), the R NMOS of the slave NOR2 removed
+(dff_reset), and the master latch opened while CK is high
+(dff_capture_1 and dff_capture_0).
+
+The bench takes 0.45 CPU minutes and 14 s of wall time for the three
+corners (section 6).
