@@ -551,7 +551,7 @@ Bench        Runs                                 CPU minutes  Wall time
 respair      3 corners and 30 samples at tt       3.3          30 s
 cappair      3 corners and 30 samples at tt       0.48         10 s
 mirror       3 corners and 30 samples at tt       0.40         8 s
-gate         3 corners                            0.45         14 s
+gate         3 corners                            0.57         15 s
 ============ ==================================== ============ ===========
 
 A whole ``.ci/run`` on a clean clone of step 2 took 76 s of wall time and
@@ -676,7 +676,8 @@ transmission gate made of one device type alone passes one level only to
 within a threshold voltage of the rail, so it fails the 10 % margin.
 
 The flip-flop has drive 1, and each of Q and QN drives the input of one
-inverter of drive 4. CK has a period of 4 ns and rises at 1, 5, 9, 13, 17
+inverter of drive 4. A second flip-flop of drive 1 without load shares D
+and CK, and only its reset (R2) differs. CK has a period of 4 ns and rises at 1, 5, 9, 13, 17
 and 21 ns. R is high until 7.5 ns and again from 19.3 ns. D is high until
 10 ns, low from 10 ns to 14 ns and high after. Q and QN are sampled as
 listed below.
@@ -688,6 +689,7 @@ dff_reset        2.5, 4.5, 6.5, 20.8, 22.8 ns  Q low and QN high
 dff_capture_1    10.8, 12.8, 18.8 ns           Q high and QN low
 dff_capture_0    14.8, 16.8 ns                 Q low and QN high
 dff_complement   8.8 to 18.8 ns, every 2 ns    Q and QN at opposite rails
+dff_release      10.8, 12.8, 14.8 ns           Q2 low and QN2 high
 ================ ============================= ================================
 
 The samples of dff_reset fall after CK edges with D high, on both phases
@@ -696,7 +698,9 @@ of dff_capture_1 include 10.8 ns, after D fell while CK was high, and
 12.8 ns, while D is low and CK is low, so a latch that is transparent at
 either phase fails. dff_capture_0 samples the same two cases with D
 rising. dff_complement starts at 8.8 ns, after R fell at 7.5 ns and before
-the next CK edge.
+the next CK edge. R2 is high until 10.5 ns and so falls while CK is high,
+as the reset of a PFD does. Q2 must then stay low until a rising edge of
+CK finds D high, and the edge of 13 ns finds D low.
 
 The clock-to-output delays are taken from CK rising through 50 % of VDD to
 Q crossing 50 % of VDD, rising at the CK edge of 9 ns and falling at the
@@ -708,8 +712,9 @@ input from 0 V to VDD in 1 mV steps.
 -----------
 
 The results of ``signoff run signoff/primitives.toml`` on this worktree,
-with verdict ``SIGNOFF OPEN`` (only the guard rings' LVS rows of
-``signoff/pending`` open), are listed below. Every row is judged at tt,
+with verdict ``SIGNOFF OPEN``, are listed below. The open items are the
+guard rings' LVS rows and the release row, each listed with its reason in
+``signoff/pending``. Every row is judged at tt,
 ss_hot and ff_cold, and the result is the worst of the three.
 
 ============================== ============== ================ ==============
@@ -724,6 +729,7 @@ flip-flop reset                1              1                all three
 flip-flop captures 1           1              1                all three
 flip-flop captures 0           1              1                all three
 flip-flop Q and QN opposite    1              1                all three
+flip-flop release, CK high     1              0                all three
 CK to Q rising                 1000 ps        688 ps           ss_hot
 CK to Q falling                1000 ps        806 ps           ss_hot
 ============================== ============== ================ ==============
@@ -760,5 +766,24 @@ of the inverter removed (inv_table), the R NMOS of the slave NOR2 removed
 (dff_reset), and the master latch opened while CK is high
 (dff_capture_1 and dff_capture_0).
 
-The bench takes 0.45 CPU minutes and 14 s of wall time for the three
+The bench takes 0.57 CPU minutes and 15 s of wall time for the three
 corners (section 6).
+
+7.4 Reset released while CK is high
+-----------------------------------
+
+The release row fails at every corner, because the master latch resets
+to the state that sets Q. Its NOR2 with R lies in the forward path, so R
+high forces MB low, and while CK is high the feedback gate then drives
+MA high. When R falls while CK is still high, the open slave passes MB
+low to SA, SB rises and Q follows at once. At tt Q2 reaches 1.19 V by
+10.8 ns, 0.3 ns after R2 fell, and it stays high until the edge of 13 ns
+takes D low. A PFD built from this flip-flop would set again as soon as
+its reset falls.
+
+With the master's NOR2 and inverter exchanged (the inverter forward from
+MA to MB, and the NOR2 of MB and R in the feedback to MF), R forces MA
+low. A trial of that circuit on the schematic at tt gave 1 for every
+figure of this bench, and 295 ps and 288 ps of CK to Q rising and falling.
+The circuit is kept as drawn until the change is decided, and the row
+stays open in ``signoff/pending``.

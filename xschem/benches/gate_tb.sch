@@ -9,7 +9,7 @@ gate_tb.sch  function and clock-to-output testbench of the gates
 ----------------------------------------------------------------------} -900 -400 0 0 0.3 0.3 {}
 T {Each entry of a static gate is sampled after the previous input pair
 drove its output to the other rail, so that a floating output fails.
-Q and QN each drive one inverter of drive 4.} -900 -300 0 0 0.25 0.25 {}
+Q and QN each drive one inverter of drive 4. R2 falls while CK is high.} -900 -300 0 0 0.25 0.25 {}
 C {vsource.sym} -900 0 0 0 {name=VSUP value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -900 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} -900 30 0 0 {name=l2 lab=0}
@@ -34,60 +34,71 @@ C {gnd.sym} -300 30 0 0 {name=l14 lab=0}
 C {vsource.sym} -200 0 0 0 {name=VTRIP value=0 savecurrent=false}
 C {lab_pin.sym} -200 -30 0 0 {name=l15 sig_type=std_logic lab=AT}
 C {gnd.sym} -200 30 0 0 {name=l16 lab=0}
+C {vsource.sym} -100 0 0 0 {name=VR2 value="pwl(0 \{vdd\} 10.5n \{vdd\} 10.55n 0)" savecurrent=false}
+C {lab_pin.sym} -100 -30 0 0 {name=l17 sig_type=std_logic lab=R2}
+C {gnd.sym} -100 30 0 0 {name=l18 lab=0}
 C {lazuli/gate_inv.sym} 0 300 0 0 {name=INV drive=1}
-C {lab_pin.sym} -60 300 0 0 {name=l17 sig_type=std_logic lab=A}
-C {lab_pin.sym} 60 300 0 1 {name=l18 sig_type=std_logic lab=YINV}
-C {lab_pin.sym} 0 260 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 340 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 300 0 0 {name=l19 sig_type=std_logic lab=A}
+C {lab_pin.sym} 60 300 0 1 {name=l20 sig_type=std_logic lab=YINV}
+C {lab_pin.sym} 0 260 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 340 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lazuli/gate_nand2.sym} 300 300 0 0 {name=NAND drive=1}
-C {lab_pin.sym} 240 290 0 0 {name=l21 sig_type=std_logic lab=A}
-C {lab_pin.sym} 240 310 0 0 {name=l22 sig_type=std_logic lab=B}
-C {lab_pin.sym} 360 300 0 1 {name=l23 sig_type=std_logic lab=YNAND}
-C {lab_pin.sym} 290 260 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 290 340 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 290 0 0 {name=l23 sig_type=std_logic lab=A}
+C {lab_pin.sym} 240 310 0 0 {name=l24 sig_type=std_logic lab=B}
+C {lab_pin.sym} 360 300 0 1 {name=l25 sig_type=std_logic lab=YNAND}
+C {lab_pin.sym} 290 260 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 290 340 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lazuli/gate_nor2.sym} 600 300 0 0 {name=NOR drive=1}
-C {lab_pin.sym} 540 290 0 0 {name=l26 sig_type=std_logic lab=A}
-C {lab_pin.sym} 540 310 0 0 {name=l27 sig_type=std_logic lab=B}
-C {lab_pin.sym} 660 300 0 1 {name=l28 sig_type=std_logic lab=YNOR}
-C {lab_pin.sym} 590 260 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 590 340 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 290 0 0 {name=l28 sig_type=std_logic lab=A}
+C {lab_pin.sym} 540 310 0 0 {name=l29 sig_type=std_logic lab=B}
+C {lab_pin.sym} 660 300 0 1 {name=l30 sig_type=std_logic lab=YNOR}
+C {lab_pin.sym} 590 260 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 590 340 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lazuli/gate_tg.sym} 900 300 0 0 {name=TGF drive=1}
-C {lab_pin.sym} 840 300 0 0 {name=l31 sig_type=std_logic lab=A}
-C {lab_pin.sym} 960 300 0 1 {name=l32 sig_type=std_logic lab=TGF}
-C {lab_pin.sym} 900 260 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 340 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 260 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 340 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 300 0 0 {name=l33 sig_type=std_logic lab=A}
+C {lab_pin.sym} 960 300 0 1 {name=l34 sig_type=std_logic lab=TGF}
+C {lab_pin.sym} 900 260 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 340 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 260 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 340 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lazuli/gate_tg.sym} 1200 300 0 0 {name=TGR drive=1}
-C {lab_pin.sym} 1140 300 0 0 {name=l37 sig_type=std_logic lab=TGR}
-C {lab_pin.sym} 1260 300 0 1 {name=l38 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1200 260 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 340 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1240 260 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1240 340 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 300 0 0 {name=l39 sig_type=std_logic lab=TGR}
+C {lab_pin.sym} 1260 300 0 1 {name=l40 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1200 260 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 340 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 260 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 340 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lazuli/gate_inv.sym} 1500 300 0 0 {name=INVT drive=1}
-C {lab_pin.sym} 1440 300 0 0 {name=l43 sig_type=std_logic lab=AT}
-C {lab_pin.sym} 1560 300 0 1 {name=l44 sig_type=std_logic lab=YT}
-C {lab_pin.sym} 1500 260 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 340 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 300 0 0 {name=l45 sig_type=std_logic lab=AT}
+C {lab_pin.sym} 1560 300 0 1 {name=l46 sig_type=std_logic lab=YT}
+C {lab_pin.sym} 1500 260 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 340 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lazuli/gate_dff.sym} 0 700 0 0 {name=DFF drive=1}
-C {lab_pin.sym} -60 670 0 0 {name=l47 sig_type=std_logic lab=D}
-C {lab_pin.sym} -60 700 0 0 {name=l48 sig_type=std_logic lab=CK}
-C {lab_pin.sym} -60 730 0 0 {name=l49 sig_type=std_logic lab=R}
-C {lab_pin.sym} 60 670 0 1 {name=l50 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 60 730 0 1 {name=l51 sig_type=std_logic lab=QN}
-C {lab_pin.sym} 0 630 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -60 670 0 0 {name=l49 sig_type=std_logic lab=D}
+C {lab_pin.sym} -60 700 0 0 {name=l50 sig_type=std_logic lab=CK}
+C {lab_pin.sym} -60 730 0 0 {name=l51 sig_type=std_logic lab=R}
+C {lab_pin.sym} 60 670 0 1 {name=l52 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 60 730 0 1 {name=l53 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 0 630 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 770 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lazuli/gate_inv.sym} 300 650 0 0 {name=LOADQ drive=4}
-C {lab_pin.sym} 240 650 0 0 {name=l54 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 360 650 0 1 {name=l55 sig_type=std_logic lab=QL}
-C {lab_pin.sym} 300 610 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 690 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 650 0 0 {name=l56 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 360 650 0 1 {name=l57 sig_type=std_logic lab=QL}
+C {lab_pin.sym} 300 610 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 690 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lazuli/gate_inv.sym} 300 800 0 0 {name=LOADQN drive=4}
-C {lab_pin.sym} 240 800 0 0 {name=l58 sig_type=std_logic lab=QN}
-C {lab_pin.sym} 360 800 0 1 {name=l59 sig_type=std_logic lab=QNL}
-C {lab_pin.sym} 300 760 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 840 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 800 0 0 {name=l60 sig_type=std_logic lab=QN}
+C {lab_pin.sym} 360 800 0 1 {name=l61 sig_type=std_logic lab=QNL}
+C {lab_pin.sym} 300 760 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 840 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lazuli/gate_dff.sym} 700 700 0 0 {name=DFF2 drive=1}
+C {lab_pin.sym} 640 670 0 0 {name=l64 sig_type=std_logic lab=D}
+C {lab_pin.sym} 640 700 0 0 {name=l65 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 640 730 0 0 {name=l66 sig_type=std_logic lab=R2}
+C {lab_pin.sym} 760 670 0 1 {name=l67 sig_type=std_logic lab=Q2}
+C {lab_pin.sym} 760 730 0 1 {name=l68 sig_type=std_logic lab=QN2}
+C {lab_pin.sym} 700 630 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 770 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {code_shown.sym} -900 1100 0 0 {name=CONTROL only_toplevel=true value=".control
 tran 1p 23n 0 5p
 
@@ -187,6 +198,18 @@ let dff_capture_1 = one_10p8 and one_12p8 and one_18p8
 let dff_capture_0 = zero_14p8 and zero_16p8
 let dff_complement = (one_8p8 or zero_8p8) and (one_10p8 or zero_10p8) and (one_12p8 or zero_12p8) and (one_14p8 or zero_14p8) and (one_16p8 or zero_16p8) and (one_18p8 or zero_18p8)
 
+* reset released while CK is high
+meas tran q2_10p8 find v(q2) at=10.8n
+meas tran qn2_10p8 find v(qn2) at=10.8n
+let zero2_10p8 = (q2_10p8 lt low) and (qn2_10p8 gt high)
+meas tran q2_12p8 find v(q2) at=12.8n
+meas tran qn2_12p8 find v(qn2) at=12.8n
+let zero2_12p8 = (q2_12p8 lt low) and (qn2_12p8 gt high)
+meas tran q2_14p8 find v(q2) at=14.8n
+meas tran qn2_14p8 find v(qn2) at=14.8n
+let zero2_14p8 = (q2_14p8 lt low) and (qn2_14p8 gt high)
+let dff_release = zero2_10p8 and zero2_12p8 and zero2_14p8
+
 * clock to output
 meas tran tcq_rise trig v(ck) val=$&half td=8.9n rise=1 targ v(q) val=$&half td=8.9n rise=1
 meas tran tcq_fall trig v(ck) val=$&half td=12.9n rise=1 targ v(q) val=$&half td=12.9n fall=1
@@ -217,6 +240,7 @@ echo dff_reset = $&dff_reset
 echo dff_capture_1 = $&dff_capture_1
 echo dff_capture_0 = $&dff_capture_0
 echo dff_complement = $&dff_complement
+echo dff_release = $&dff_release
 echo dff_tcq_rise_ps = $&dff_tcq_rise_ps
 echo dff_tcq_fall_ps = $&dff_tcq_fall_ps
 
