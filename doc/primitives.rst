@@ -714,8 +714,8 @@ input from 0 V to VDD in 1 mV steps.
 The results of ``signoff run signoff/primitives.toml`` on this worktree,
 with verdict ``SIGNOFF OPEN``, are listed below. The open items are the
 guard rings' LVS rows and the release row, each listed with its reason in
-``signoff/pending``. Every row is judged at tt,
-ss_hot and ff_cold, and the result is the worst of the three.
+``signoff/pending``. Every row is judged at tt, ss_hot and ff_cold, and
+the result is the worst of the three.
 
 ============================== ============== ================ ==============
 Row                            Limit          Result           Where
