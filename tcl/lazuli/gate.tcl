@@ -71,9 +71,13 @@ proc lazuli::gate::nor {prefix a b out middle k} {
 }
 
 # The flip-flop is a master and a slave latch of transmission gates, each
-# holding its state through a NOR2 with R and an inverter, so that R high
-# forces Q low whatever the clock. The master is open while CK is low and
-# the slave while CK is high, so Q takes D on the rising edge of CK.
+# holding its state through an inverter and a NOR2 with R. The master is
+# open while CK is low and the slave while CK is high, so Q takes D on the
+# rising edge of CK. R high forces the slave's output low at once, and
+# forces the master's stored node low through its feedback, so that R
+# falling while CK is high still leaves Q low until the next rising edge.
+# With the master's NOR2 in the forward path instead, the slave would pass
+# a high level to Q as soon as R fell.
 proc lazuli::gate::devices {p} {
     variable wn
     variable wp
@@ -100,8 +104,8 @@ proc lazuli::gate::devices {p} {
             return [concat \
                 [inverter CK CK CKB 1] \
                 [transmission D D MA CKB CK 1] \
-                [nor M MA R MB MX 1] \
-                [inverter MI MB MF 1] \
+                [inverter MI MA MB 1] \
+                [nor M MB R MF MX 1] \
                 [transmission MF MF MA CK CKB 1] \
                 [transmission S MB SA CK CKB 1] \
                 [nor S SA R SB SX 1] \
