@@ -33,6 +33,7 @@ namespace eval lazuli::kit {
     variable diff_enclose  0.07
     variable metal1_width  0.16
     variable metal1_space  0.18
+    variable metal1_wide   0.22
     variable via1          0.20
     variable metal2_width  0.20
     variable metal2_space  0.21

@@ -8,6 +8,7 @@ namespace eval lazuli::mirror {
     variable rail_space    0.30
     variable rail_gap      0.30
     variable strap_height  0.30
+    variable tie_height    0.50
     variable margin        0.50
     variable fingers_max   128
     variable symbol_drains 6
@@ -272,6 +273,22 @@ proc lazuli::mirror::rail_y {f net} {
     return [list [expr {$y2 - $rail_width}] $y2]
 }
 
+# The n-well tie of a bare row, an ntap strip above the gate strap over
+# the length of the diffusion. Returns {x1 y1 x2 y2}. The strip keeps
+# 0.22 um from the strap, because both are wide Metal1 on a long parallel
+# run (M1.e).
+proc lazuli::mirror::tie {p} {
+    variable tie_height
+    set f [frame $p]
+    set x0 [dict get $f x0]
+    set low [expr {max([dict get $f y0] + [dict get $f height],
+        [dict get $f strap_top] + $lazuli::kit::metal1_wide)}]
+    set y1 [expr {ceil($low * 100.0 - 1e-6) / 100.0}]
+    return [list [hundredths [expr {$x0 + 0.31}]] $y1 \
+        [hundredths [expr {$x0 + [dict get $f width] - 0.31}]] \
+        [hundredths [expr {$y1 + $tie_height}]]]
+}
+
 proc lazuli::mirror::ring {p} {
     set f [frame $p]
     return [dict create kind ntap box [dict get $f opening] width 0.5 \
@@ -333,19 +350,25 @@ proc lazuli::mirror::draw {p} {
     lazuli::dev::port G m1 [expr {$xm - 0.1}] [expr {$gate_y - 0.08}] \
         [expr {$xm + 0.1}] [dict get $f strap_top]
 
-    # end dummies, gate tied to the outer source column
+    # end dummies, gate tied to the outer source column, which in a bare
+    # row reaches on up to the middle of the tie
     set high [expr {$y0 + [dict get $f column_high]}]
+    set reach [expr {$gate_y + 0.08}]
+    if {![dict get $p guard]} {
+        lassign [tie $p] tx1 ty1 tx2 ty2
+        set reach [expr {($ty1 + $ty2) / 2.0}]
+    }
     foreach column [list 0 $nf] finger [list 0 [expr {$nf - 1}]] {
         set x [column_x $f $column]
         set xg [gate_x $f $finger]
-        lazuli::dev::rect m1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] \
-            [expr {$gate_y + 0.08}]
+        lazuli::dev::rect m1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] $reach
         lazuli::dev::rect m1 [expr {min($x - 0.13, $xg - $half)}] \
             [expr {$gate_y - 0.08}] [expr {max($x + 0.13, $xg + $half)}] \
             [expr {$gate_y + 0.08}]
     }
 
-    # ring, tied to the VDD rail at both sides
+    # ring, tied to the VDD rail at both sides, or the tie of a bare row
+    # in its own n-well extension
     if {[dict get $p guard]} {
         set ring [ring $p]
         lazuli::guardring::draw $ring 0
@@ -360,6 +383,11 @@ proc lazuli::mirror::draw {p} {
             lazuli::dev::rect via2 [expr {$x - 0.1}] [expr {$yv - 0.1}] \
                 [expr {$x + 0.1}] [expr {$yv + 0.1}]
         }
+    } else {
+        lazuli::cmos::draw_strip nsd nsc $tx1 $tx2 $ty1 $ty2
+        lazuli::dev::rect nwell [dict get $f x0] $y0 \
+            [expr {[dict get $f x0] + [dict get $f width]}] \
+            [expr {$ty2 + $lazuli::kit::nwell_enclose}]
     }
 }
 

@@ -221,12 +221,18 @@ proc lazuli::respair::row_y {p end row} {
     return [expr {[dict get $f bottom] - $offset}]
 }
 
+# Space from the array to the ring's opening, 0.12 um more than the kit's
+# resistor-to-diffusion space.
+proc lazuli::respair::clearance {p} {
+    set space [lazuli::kit::res [dict get $p type] ring_space]
+    return [lazuli::kit::snap [expr {$space + 0.12}] 0.01]
+}
+
 # The guard ring's parameters, its opening clear of every shape by the
 # kit's resistor-to-diffusion space.
 proc lazuli::respair::ring {p} {
     set f [frame $p]
-    set space [lazuli::kit::res [dict get $p type] ring_space]
-    set margin [lazuli::kit::snap [expr {$space + 0.12}] 0.01]
+    set margin [clearance $p]
     set x1 [expr {-$margin}]
     set x2 [expr {[dict get $f width] + $margin}]
     set y1 [expr {[row_y $p bottom pin] - 0.25 - $margin}]
@@ -234,6 +240,17 @@ proc lazuli::respair::ring {p} {
     set box [list [lazuli::kit::snap $x1 0.01] [lazuli::kit::snap $y1 0.01] \
                   [lazuli::kit::snap $x2 0.01] [lazuli::kit::snap $y2 0.01]]
     return [dict create kind ptap box $box width 0.5 pitch 0.5 nwell 0 net SUB]
+}
+
+# The substrate tie of a bare pair, a ptap square under the left dummy
+# within the routing rows, as far below the array as the ring's opening
+# lies beside it.
+proc lazuli::respair::tie {p} {
+    set side [dict get [ring $p] width]
+    set x [column_x $p 0]
+    set top [expr {-[clearance $p]}]
+    return [list [expr {$x - $side / 2.0}] [expr {$top - $side}] \
+                 [expr {$x + $side / 2.0}] $top]
 }
 
 # ---- drawing -----------------------------------------------------------
@@ -298,7 +315,20 @@ proc lazuli::respair::draw {p} {
 
     if {[dict get $p guard]} {
         lazuli::guardring::draw $ring
+    } else {
+        draw_tie $p
     }
+}
+
+proc lazuli::respair::draw_tie {p} {
+    lassign [tie $p] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    set half [expr {$lazuli::kit::contact / 2.0}]
+    lazuli::dev::rect psd $x1 $y1 $x2 $y2
+    lazuli::dev::rect psc [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    lazuli::dev::port SUB m1 $x1 $y1 $x2 $y2
 }
 
 # Metal1 from a head's contact to a row, with a via at the row.

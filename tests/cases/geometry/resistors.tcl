@@ -88,7 +88,7 @@ foreach {label index} {moved 4 moved_first 1} {
     }
 }
 
-# ---- pair without its ring, dummies on their own nets ----------------
+# ---- pair without its ring, tied by its own ptap square --------------
 
 case res_bare {
     set name [lazuli::respair type rhigh r 200000 w 1.0 nseg 6 \
