@@ -29,12 +29,14 @@ guardring_ntap_60x40_w1_p0p68_nw     ntap with n-well, opening 60 x 40 µm      
 respair_rppd_10k_w0p5_n4_cc          rppd, 10 kΩ, w 0.5 µm, 4 segments                 129.81
 respair_rhigh_200k_w1_n6_id          rhigh, 200 kΩ, w 1 µm, 6 segments                 653.62
 respair_rsil_60k_w0p5_n50_cc         rsil, 60 kΩ, w 0.5 µm, 50 segments                6575.3
+respair_rppd_10k_w0p5_n4_id_bare     rppd, 10 kΩ, w 0.5 µm, 4 segments, bare            80.19
 cappair_200f_a2                      200 fF, 2 x 2 array                               672.84
 cappair_600f_a4_dm                   600 fF, 4 x 4 array, dummy ring                   3667.5
 cappair_500f_a2                      500 fF, 2 x 2 array, the PPF pair                 1260.6
 mirror_w1_l1_f4_r1x1_cc              pair, 1:1, w 1 µm, l 1 µm, 4 fingers              103.16
 mirror_w1_l0p5_f4_r1x2x2_id          split, 1:2:2, w 1 µm, l 0.5 µm, 4 fingers         150.84
 mirror_w2_l4_f4_r1x1x1_cc            pump, 1:1:1, w 2 µm, l 4 µm, 4 fingers            499.14
+mirror_w0p5_l0p5_f4_r1x2_cc_bare     bare, 1:2, w 0.5 µm, l 0.5 µm, 4 fingers           54.02
 ==================================== ============================================ ===========
 
 Every cell passes DRC and extraction. The resistor pairs, the capacitor
@@ -42,6 +44,8 @@ pairs and the mirrors pass LVS.
 The six lone rings hold no device, which ``signoff`` does not judge, so
 ``checks/bare_lvs.sh`` compares their extracted ports with the schematic in
 its place (open row in ``signoff/pending``).
+The two cells without a ring (``guard 0``) are described in section 1.6,
+which also names the run of their areas.
 
 1.2 Resistance arithmetic
 -------------------------
@@ -190,9 +194,15 @@ generator grows each gate by half of w and l from its centre, and Magic's
 0.005 µm grid then rounds a half step (w = 0.155 µm is drawn 0.16 µm wide),
 so w and l take the 0.01 µm grid.
 
-A cell drawn with guard 0 has no n-well tie of its own. It must be placed
-in a tapped n-well on VDD, and alone it fails LVS (its body is a net of its
-own) and DRC (LU.a). No size in ``lib/`` uses it.
+A cell drawn with guard 0 has no ring, and its n-well is tied to VDD by an
+ntap strip 0.5 µm high above the gate strap. The strip spans the
+diffusion, is contacted every 0.5 µm and keeps 0.22 µm from the strap,
+because both are wide Metal1 on a long parallel run (M1.e). The row's
+n-well is extended to enclose the strip by 0.31 µm. The outer source
+columns of the two end dummies reach up to the strip on Metal1, so the
+strip lies on the VDD rail through their Via1 and Via2. The farthest point
+of the diffusion lies 10.66 µm from the strip (at w = 10 µm), within the
+20 µm of LU.a at any length of row.
 
 The symbol ``xschem/lazuli/mirror.sym`` has the pins D0 to D5, G and VDD.
 The pins past the last entry of ratio must stay unconnected, and they are
@@ -274,6 +284,68 @@ half of the enable fingers at each end. The ring stage spreads the halves
 of its four members (the inverters P and N and the transmission gates TP
 and TN) over the left half and mirrors them. The gates place each device's
 fingers side by side, in the order of the circuit table.
+
+1.6 Cells without a guard ring
+------------------------------
+
+``respair`` and ``mirror`` take ``guard 0`` for a cell that is placed
+inside a larger ring. Such a cell has no ring, but carries the least tie
+that lets it pass DRC, LVS and extraction alone. A resistor pair gets one
+ptap square 0.5 µm wide with one contact, its Metal1 labelled as the port
+SUB. The square is placed under the left dummy within the routing rows,
+0.6 µm below the array, which is the space that the ring's opening keeps
+beside the array, so it adds no area to the cell. The dummies keep their
+own nets (DUMMYL and DUMMYR) in the layout, the subcircuit and the
+description. A mirror gets the ntap strip of section 1.4.
+
+Without these ties every size below failed alone. A pair stopped in LVS
+and extraction at the port SUB, which had no label, and a mirror failed
+LU.a in DRC and LVS, because its n-well was a net of its own.
+
+The eighteen sizes of ``tests/cases/random/bare.tcl`` (nine of each
+generator, picked to span the parameter ranges) were built with ``lib/``
+replaced by that file, signed off with ``signoff run --only drc,lvs,pex``
+and ``rc`` parasitics, and given to the geometry check. Each passes DRC,
+LVS and extraction. The areas (µm²) from that run, those from the same run
+on the generators without the ties, and the geometry check are listed
+below.
+
+======================================== ============== ============ ==============
+Cell                                        Without tie     With tie Geometry check
+======================================== ============== ============ ==============
+respair_rsil_2k_w0p5_n1_id_bare                  432.71       432.71 passes
+respair_rsil_60k_w0p5_n50_cc_bare                6194.6       6194.6 passes
+respair_rsil_380r_w10_n2_cc_bare                  15206        15206 passes
+respair_rppd_10k_w0p5_n4_cc_bare                  80.19        80.19 passes
+respair_rppd_500k_w2_n40_id_bare                  20324        20324 passes
+respair_rppd_3k3_w0p75_n3_id_bare                 70.76        70.76 passes
+respair_rhigh_20k_w0p5_n2_cc_bare                 38.51        38.51 passes
+respair_rhigh_200k_w1_n6_id_bare                 538.50       538.50 passes
+respair_rhigh_10M_w0p5_n40_cc_bare               6483.4       6483.4 passes
+mirror_w0p15_l0p13_f2_r2x2_cc_bare                18.87        25.69 passes
+mirror_w1_l1_f4_r1x1_cc_bare                      52.26        67.42 passes
+mirror_w10_l0p5_f4_r1x3_id_bare                  210.34       227.60 passes
+mirror_w0p5_l2_f16_r4x4_cc_bare                  946.48       1266.1 passes
+mirror_w0p3_l0p3_f2_r1x2x3x4x5x6_id_bare         161.91       193.68 fails
+mirror_w0p24_l0p3_f2_r2x1_cc_bare                 19.29        26.33 passes
+mirror_w2_l4_f4_r1x1x1_cc_bare                   320.54       384.64 passes
+mirror_w10_l10_f2_r1x1_id_bare                   793.16       858.26 passes
+mirror_w0p2_l0p2_f8_r1x4_cc_bare                  79.23       107.86 passes
+======================================== ============== ============ ==============
+
+The tie adds no area to a pair and 1.03 µm to the height of a mirror. The
+geometry check fails the interdigitated mirror of six devices (ratio
+1:2:3:4:5:6, 2 fingers), whose D0 lies one two-finger group left of the
+row's centre, a centroid offset of 1.36 µm at a pitch of 0.68 µm. D0, D2
+and D4 all want the middle place of the 21 groups, and the spread gives the
+first of their three places to the lowest device, D0. The same size with
+guard 1 fails in the same way, so the fault lies in the interdigitated
+spread and not in the tie. It is open in ``signoff/pending``.
+
+One bare size of each generator is in ``lib/`` and is signed off in CI
+with the other cells. Their areas in section 1.1 come from ``signoff run
+signoff/primitives.toml`` on the tree that added them, in which the other
+areas of section 1.1 came out unchanged.
 
 2 Resistor-pair characterisation
 ================================
