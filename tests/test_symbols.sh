@@ -76,6 +76,7 @@ check_symbols() {
 XM1 D0_pair D1_pair G_pair VDD mirror_w1_l1_f4_r1x1_cc
 XM2 D0_split D1_split D2_split G_split VDD mirror_w1_l0p5_f4_r1x2x2_id
 XM3 D0_pump D1_pump D2_pump G_pump VDD mirror_w2_l4_f4_r1x1x1_cc
+XM4 D0_bare D1_bare G_bare VDD mirror_w0p5_l0p5_f4_r1x2_cc_bare
 XU1 A_inv1 Y_inv1 VDD VSS gate_inv_x1
 XU2 A_inv4 Y_inv4 VDD VSS gate_inv_x4
 XU3 A_nand2 B_nand2 Y_nand2 VDD VSS gate_nand2_x1

@@ -25,6 +25,12 @@ C {lab_pin.sym} 740 30 0 0 {name=l12 sig_type=std_logic lab=A2_ppf}
 C {lab_pin.sym} 860 -30 0 1 {name=l13 sig_type=std_logic lab=B1_ppf}
 C {lab_pin.sym} 860 30 0 1 {name=l14 sig_type=std_logic lab=B2_ppf}
 C {lab_pin.sym} 800 70 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 1200 0 0 0 {name=R4 type=rppd r=10000 w=0.5 nseg=4 pattern=interdigitated guard=0}
+C {lab_pin.sym} 1140 -30 0 0 {name=l82 sig_type=std_logic lab=A1_bare}
+C {lab_pin.sym} 1140 30 0 0 {name=l83 sig_type=std_logic lab=A2_bare}
+C {lab_pin.sym} 1260 -30 0 1 {name=l84 sig_type=std_logic lab=B1_bare}
+C {lab_pin.sym} 1260 30 0 1 {name=l85 sig_type=std_logic lab=B2_bare}
+C {lab_pin.sym} 1200 70 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lazuli/guardring.sym} 0 400 0 0 {name=G1 kind=ptap box="0 0 2 2" width=0.5 pitch=0.5 nwell=0 net=auto}
 C {lab_pin.sym} 0 460 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lazuli/guardring.sym} 300 400 0 0 {name=G2 kind=ptap box="0 0 20 10" width=0.5 pitch=0.5 nwell=0 net=auto}
@@ -72,6 +78,11 @@ C {lab_pin.sym} 740 1170 0 0 {name=l47 sig_type=std_logic lab=D1_pump}
 C {lab_pin.sym} 740 1190 0 0 {name=l48 sig_type=std_logic lab=D2_pump}
 C {lab_pin.sym} 860 1200 0 1 {name=l49 sig_type=std_logic lab=G_pump}
 C {lab_pin.sym} 800 1110 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lazuli/mirror.sym} 1200 1200 0 0 {name=M4 w=0.5 l=0.5 fingers=4 ratio="1 2" pattern=centroid guard=0}
+C {lab_pin.sym} 1140 1150 0 0 {name=l87 sig_type=std_logic lab=D0_bare}
+C {lab_pin.sym} 1140 1170 0 0 {name=l88 sig_type=std_logic lab=D1_bare}
+C {lab_pin.sym} 1260 1200 0 1 {name=l89 sig_type=std_logic lab=G_bare}
+C {lab_pin.sym} 1200 1110 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lazuli/gate_inv.sym} 0 1600 0 0 {name=U1 drive=1}
 C {lab_pin.sym} -60 1600 0 0 {name=l51 sig_type=std_logic lab=A_inv1}
 C {lab_pin.sym} 60 1600 0 1 {name=l52 sig_type=std_logic lab=Y_inv1}
