@@ -140,17 +140,24 @@ each end has its gate, source and drain on VDD.
 
 A centroid row is a palindrome of groups. The one device with an odd count
 of groups, if there is one, takes the middle, so the centroid of every
-device lies on the centre of the row. An interdigitated row gives group i
-of a device with c groups the place (i + 1/2) n / c among the n groups of
-the row, and hands out the places in that order (ties to the lower
-device). The rows of the three sizes are listed below, one letter a group
+device lies on the centre of the row. An interdigitated row is filled one
+device at a time, the devices with fewer groups first, and group i of a
+device with c groups takes the free place nearest to (i + 1/2) n / c - 1/2
+of the n places (the lower one on a tie). Pairs of places are then
+swapped while a swap lowers the largest distance of a device's mean place
+from the row's centre. A size whose interdigitated row still leaves a
+device more than one finger pitch from the centre is refused (two lone
+groups in an odd count of places, for example). Handing out the places in
+the order of the wishes alone, as the first drawing did, left D0 of a
+1:2:3:4:5:6 row of two-finger units one group off the centre, which the
+geometry check failed. The rows of the three sizes are listed below, one letter a group
 (A for D0).
 
 ======= ====================== ==================================
 Size    Pattern                Groups, left to right
 ======= ====================== ==================================
 pair    centroid               A B B A
-split   interdigitated         B C A B C B C A B C
+split   interdigitated         C B A B C C B A B C
 pump    centroid               A B C C B A
 ======= ====================== ==================================
 

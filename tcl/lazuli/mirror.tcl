@@ -52,6 +52,23 @@ proc lazuli::mirror::check {arguments} {
             $fingers_max"
     }
 
+    if {[dict get $p pattern] eq "interdigitated"} {
+        set counts [group_counts $p]
+        set order [interleave $counts]
+        set centre [expr {([llength $order] - 1) / 2.0}]
+        set index 0
+        foreach count $counts {
+            set places [lsearch -all -exact $order $index]
+            set offset [expr {abs([tcl::mathop::+ {*}$places] / double($count) - $centre)}]
+            if {$offset > 0.5 + 1e-9} {
+                lazuli::param::fail mirror "parameter ratio = '$ratio' with\
+                    fingers = $fingers leaves D$index [format %.2f [expr {2.0 * $offset}]]\
+                    finger pitches from the row's centre in an interdigitated\
+                    row, more than one"
+            }
+            incr index
+        }
+    }
     if {[dict get $p pattern] eq "centroid"} {
         set odd {}
         set index 0
@@ -92,7 +109,7 @@ proc lazuli::mirror::group_counts {p} {
 proc lazuli::mirror::order {p} {
     set counts [group_counts $p]
     if {[dict get $p pattern] eq "interdigitated"} {
-        return [spread $counts]
+        return [interleave $counts]
     }
     set halves {}
     set middle {}
@@ -120,6 +137,93 @@ proc lazuli::mirror::spread {counts} {
         incr index
     }
     return [lmap wish [lsort -real -index 0 $wishes] {lindex $wish 1}]
+}
+
+# Interleaves each device's groups about the row's centre. Devices with
+# fewer groups go first, because one place off moves their centroid
+# furthest, and each group takes the free place nearest to (i + 1/2) n / c
+# of n, the lower one on a tie. Handing out places in the order of those
+# wishes instead can push a lone group off the centre when several devices
+# want the middle place.
+proc lazuli::mirror::interleave {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set order [lrepeat $total -1]
+    set devices {}
+    set index 0
+    foreach count $counts {
+        lappend devices [list $count $index]
+        incr index
+    }
+    foreach device [lsort -integer -index 0 $devices] {
+        lassign $device count index
+        for {set i 0} {$i < $count} {incr i} {
+            set wish [expr {($i + 0.5) * $total / double($count) - 0.5}]
+            set best -1
+            for {set place 0} {$place < $total} {incr place} {
+                if {[lindex $order $place] >= 0} continue
+                set distance [expr {abs($place - $wish)}]
+                if {$best < 0 || $distance < $nearest - 1e-9} {
+                    set best $place
+                    set nearest $distance
+                }
+            }
+            lset order $best $index
+        }
+    }
+    return [settle $order $counts]
+}
+
+# Swaps pairs of places while a swap lowers the largest distance of a
+# device's mean place from the row's centre, or keeps it and lowers the
+# sum of their squares.
+proc lazuli::mirror::settle {order counts} {
+    set total [llength $order]
+    set centre [expr {($total - 1) / 2.0}]
+    set sums [lrepeat [llength $counts] 0]
+    set place 0
+    foreach device $order {
+        lset sums $device [expr {[lindex $sums $device] + $place}]
+        incr place
+    }
+    set score [offsets $sums $counts $centre]
+    set improved 1
+    while {$improved} {
+        set improved 0
+        for {set p 0} {$p < $total - 1} {incr p} {
+            for {set q [expr {$p + 1}]} {$q < $total} {incr q} {
+                set a [lindex $order $p]
+                set b [lindex $order $q]
+                if {$a == $b} continue
+                set trial $sums
+                lset trial $a [expr {[lindex $trial $a] - $p + $q}]
+                lset trial $b [expr {[lindex $trial $b] - $q + $p}]
+                set new [offsets $trial $counts $centre]
+                if {[lindex $new 0] < [lindex $score 0] - 1e-9
+                        || ([lindex $new 0] < [lindex $score 0] + 1e-9
+                            && [lindex $new 1] < [lindex $score 1] - 1e-9)} {
+                    lset order $p $b
+                    lset order $q $a
+                    set sums $trial
+                    set score $new
+                    set improved 1
+                }
+            }
+        }
+    }
+    return $order
+}
+
+# The largest distance of a device's mean place from the centre, and the
+# sum of their squares.
+proc lazuli::mirror::offsets {sums counts centre} {
+    set worst 0.0
+    set squares 0.0
+    foreach sum $sums count $counts {
+        set offset [expr {abs($sum / double($count) - $centre)}]
+        set worst [expr {max($worst, $offset)}]
+        set squares [expr {$squares + $offset * $offset}]
+    }
+    return [list $worst $squares]
 }
 
 # Net of each source and drain column, end dummies included.

@@ -417,7 +417,7 @@ set mirrors {
     split_id  {w 1   l 0.5  fingers 4 ratio {1 2 2} pattern interdigitated}
     pump      {w 2   l 4    fingers 4 ratio {1 1 1}}
     odd_mid   {w 0.15 l 0.13 fingers 2 ratio {2 3 2}}
-    six_bare  {w 0.5 l 0.3  fingers 2 ratio {1 1 1 1 1 1} pattern interdigitated guard 0}
+    six_bare  {w 0.5 l 0.3  fingers 4 ratio {1 1 1 1 1 1} pattern interdigitated guard 0}
 }
 
 foreach {label parameters} $mirrors {
@@ -507,7 +507,61 @@ test netlist-mirror-order-odd-last {the odd member sits in the middle wherever i
 test netlist-mirror-order-interdigitated {a 1:2:2 row spread evenly} -body {
     lazuli::mirror::order [lazuli::mirror::check \
         {w 1 l 1 fingers 4 ratio {1 2 2} pattern interdigitated}]
-} -result {1 2 0 1 2 1 2 0 1 2}
+} -result {2 1 0 1 2 2 1 0 1 2}
+
+# Largest distance, in places, of a device's mean place from the row's
+# centre. A group is two finger pitches, and the geometry check allows
+# one finger pitch.
+proc worst_offset {order} {
+    set centre [expr {([llength $order] - 1) / 2.0}]
+    set worst 0.0
+    foreach device [lsort -unique $order] {
+        set places [lsearch -all -exact $order $device]
+        set mean [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]
+        set worst [expr {max($worst, abs($mean - $centre))}]
+    }
+    return $worst
+}
+
+test netlist-mirror-interleave-middle {three odd counts that all want the middle place} -body {
+    set order [lazuli::mirror::interleave {1 2 3 4 5 6}]
+    list [lindex $order 10] [expr {[worst_offset $order] <= 0.5}]
+} -result {0 1}
+
+test netlist-mirror-interleave-middle-reversed {the same counts listed from the largest} -body {
+    set order [lazuli::mirror::interleave {6 5 4 3 2 1}]
+    list [lindex $order 10] [expr {[worst_offset $order] <= 0.5}]
+} -result {5 1}
+
+test netlist-mirror-interleave-both-orders {a lone group takes the same place listed first or last} -body {
+    list [lazuli::mirror::interleave {1 3}] [lazuli::mirror::interleave {3 1}]
+} -result {{1 0 1 1} {0 1 0 0}}
+
+# Two lone groups in a row of an odd count of places cannot both lie
+# within half a place of its centre, and only such rows may miss.
+test netlist-mirror-interleave-offsets {every row of two or three devices of 1 to 8 groups} -body {
+    set missed {}
+    foreach a {1 2 3 4 5 6 7 8} {
+        foreach b {1 2 3 4 5 6 7 8} {
+            foreach c {0 1 3 8} {
+                set counts [list $a $b]
+                if {$c} {lappend counts $c}
+                set offset [worst_offset [lazuli::mirror::interleave $counts]]
+                set lone [llength [lsearch -all -exact $counts 1]]
+                set odd [expr {[tcl::mathop::+ {*}$counts] % 2}]
+                if {$offset > 0.5 + 1e-9 && !($lone >= 2 && $odd)} {
+                    lappend missed [list $counts $offset]
+                }
+            }
+        }
+    }
+    set missed
+} -result {}
+
+test netlist-mirror-interleave-refused {two lone groups in three places are refused} -body {
+    catch {lazuli::mirror::check {w 1 l 1 fingers 2 ratio {1 1 1} pattern interdigitated}} message
+    set message
+} -match glob -result {*leaves D* finger pitches from the row's centre*more than one*}
 
 test netlist-mirror-spread-both-orders {a large count spreads the same listed first or last} -body {
     list [lazuli::mirror::spread {1 3}] [lazuli::mirror::spread {3 1}]
