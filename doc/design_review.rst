@@ -12,9 +12,10 @@ findings are listed in the design review of the plan, and the fix of each is now
 requirement was eased. Hazards are numbered as in section 2.4 of the plan, and steps as in its
 work order (section 6).
 
-Steps 1 and 2 are built (generator package, device layer, guard rings, resistor, capacitor
-and PMOS mirror arrays, the geometry check and the primitives signoff configuration). No
-sensor block or sensor bench exists yet. Every covering test below is therefore named by the
+Steps 1 to 3 are built (generator package, device layer, guard rings, resistor, capacitor
+and PMOS mirror arrays, the inverter-pair preamplifier and latch, the current-starved ring
+stage, the logic gates with the D flip-flop, the geometry check and the primitives signoff
+configuration). No sensor block or sensor bench exists yet. Every covering test below is therefore named by the
 step that will add it, and none of the sensor's tests has run.
 
 The table below gives, for each finding, the failing case, the severity that the review
@@ -271,3 +272,60 @@ rule. All of them concern parts that are not built yet, and each is listed in
      - The relock bench steps the temperature by the datasheet's largest allowed change during
        sleep, sets the charge on C_INT alone, and prints the step beside the figure.
      - Not built yet (relock bench, step 9). Listed in ``signoff/pending``.
+
+4 Findings while building step 3
+================================
+
+The cases below were found while the preamplifier, ring stage and gate generators were built,
+by their benches, by the random sizes of section 1.5 of the cell document and by sign-off runs
+of sizes outside ``lib/``. Each is fixed in the generator, and the run that shows the fix is
+named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 36 26 18
+
+   * - No.
+     - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - Flip-flop set by the release of its reset
+     - The first flip-flop kept the master's NOR2 with R in the forward path. With R high and
+       CK high the master stored the level that sets Q, so R falling while CK was still high
+       made Q rise at once (1.19 V 0.3 ns after R fell, tt). A PFD resets while both clocks
+       are high and would set again at once.
+     - The master's inverter now runs forward and its NOR2 with R sits in the feedback, so R
+       forces the stored node low.
+     - Fixed. The release row of the gate bench gives 1 at every CI corner.
+   * - 2
+     - Kit fingers of w 0.16 µm against M1.b
+     - The kit's generator draws an NMOS or PMOS finger of w 0.16 µm and l 0.3 µm or more with
+       its gate contact's Metal1 0.14 µm below the contact columns. A lone finger fails M1.b,
+       and so did a random ring stage of wp 0.16 µm and l 4.06 µm.
+     - ``preamp`` and ``ringstage`` refuse that width at those lengths.
+     - Fixed. Parameter tests in ``tests/unit``.
+   * - 3
+     - Narrow long mirrors
+     - Below w 0.18 µm at l 0.3 µm or more the kit's PMOS finger ends at its n-well rather
+       than at its gate contact, so ``mirror`` stopped on its own frame check, and below
+       w 0.24 µm the mirror's gate strap lay less than 0.18 µm above the contact columns.
+     - The finger frames follow the n-well, and ``mirror`` refuses w below 0.24 µm at l 0.3 µm
+       or more.
+     - Fixed. Mirrors at the edges of the rule passed DRC, LVS and extraction.
+   * - 4
+     - Interdigitated mirror off its centre
+     - A 1:2:3:4:5:6 mirror of two-finger units placed D0 one group off the row's centre,
+       because three devices wanted the middle place, and the geometry check failed it.
+     - Devices with fewer groups are placed first, pairs of places are swapped toward the
+       centre, and a size left more than one finger pitch off is refused.
+     - Fixed. The size passes the geometry check, and ``tests/unit/netlist.test`` covers
+       every row of two or three devices of 1 to 8 groups.
+   * - 5
+     - Cells without a ring could not stand alone
+     - A resistor pair drawn with ``guard 0`` had no shape for its SUB port, and such a
+       mirror had an n-well without a tie (LU.a).
+     - A bare pair carries one ptap labelled SUB, and a bare mirror an ntap strip in its
+       n-well tied to VDD.
+     - Fixed. One bare size of each is in ``lib/``, and 18 more passed outside CI.
