@@ -64,18 +64,22 @@ check_symbols() {
         echo "$differences"
         return
     fi
-    # a mirror keeps the pins of its own devices, in port order
+    # a mirror keeps the pins of its own devices, and a ring stage all
+    # seven, in port order
     local line expected
     while read -r line; do
         expected=$line
         if ! grep -qxF "$expected" "$deck"; then
-            fail $case "no line '$expected' in the netlist: $(grep '^XM' "$deck")"
+            fail $case "no line '$expected' in the netlist: $(grep -E '^X(M|S)' "$deck")"
             return
         fi
     done <<'LINES'
 XM1 D0_pair D1_pair G_pair VDD mirror_w1_l1_f4_r1x1_cc
 XM2 D0_split D1_split D2_split G_split VDD mirror_w1_l0p5_f4_r1x2x2_id
 XM3 D0_pump D1_pump D2_pump G_pump VDD mirror_w2_l4_f4_r1x1x1_cc
+XS1 INP_small INN_small OUTP_small OUTN_small VS_small VDD VSS ringstage_wn0p15_wp0p3_l0p5_f2_c2
+XS2 INP_medium INN_medium OUTP_medium OUTN_medium VS_medium VDD VSS ringstage_wn0p3_wp0p6_l1_f4_c2
+XS3 INP_cco INN_cco OUTP_cco OUTN_cco VS_cco VDD VSS ringstage_wn0p15_wp0p3_l1_f2_c2
 LINES
     pass $case
 }
@@ -123,6 +127,11 @@ check_refused symbols_bad 'respair_|cappair_' 2 \
 check_refused symbols_bad_mirror 'mirror_' 2 \
     "mirror: parameter ratio = '1 1' with fingers = 2 gives D0, D1 an odd count" \
     "mirror: pin D2 is wired to D2_wired, but ratio = '1 1' has only 2 devices"
+
+# An odd coupling count and a channel below the kit's least length.
+check_refused symbols_bad_ringstage 'ringstage_' 2 \
+    "ringstage: parameter coupling = 3 is odd" \
+    "ringstage: parameter l = 0.12 is below its minimum 0.13"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

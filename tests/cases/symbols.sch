@@ -72,3 +72,27 @@ C {lab_pin.sym} 740 1170 0 0 {name=l47 sig_type=std_logic lab=D1_pump}
 C {lab_pin.sym} 740 1190 0 0 {name=l48 sig_type=std_logic lab=D2_pump}
 C {lab_pin.sym} 860 1200 0 1 {name=l49 sig_type=std_logic lab=G_pump}
 C {lab_pin.sym} 800 1110 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lazuli/ringstage.sym} 0 1600 0 0 {name=S1 wn=0.15 wp=0.3 l=0.5 fingers=2 coupling=2}
+C {lab_pin.sym} -60 1580 0 0 {name=l51 sig_type=std_logic lab=INP_small}
+C {lab_pin.sym} -60 1620 0 0 {name=l52 sig_type=std_logic lab=INN_small}
+C {lab_pin.sym} 60 1580 0 1 {name=l53 sig_type=std_logic lab=OUTP_small}
+C {lab_pin.sym} 60 1620 0 1 {name=l54 sig_type=std_logic lab=OUTN_small}
+C {lab_pin.sym} -20 1530 0 0 {name=l55 sig_type=std_logic lab=VS_small}
+C {lab_pin.sym} 20 1530 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1670 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lazuli/ringstage.sym} 400 1600 0 0 {name=S2 wn=0.3 wp=0.6 l=1 fingers=4 coupling=2}
+C {lab_pin.sym} 340 1580 0 0 {name=l58 sig_type=std_logic lab=INP_medium}
+C {lab_pin.sym} 340 1620 0 0 {name=l59 sig_type=std_logic lab=INN_medium}
+C {lab_pin.sym} 460 1580 0 1 {name=l60 sig_type=std_logic lab=OUTP_medium}
+C {lab_pin.sym} 460 1620 0 1 {name=l61 sig_type=std_logic lab=OUTN_medium}
+C {lab_pin.sym} 380 1530 0 0 {name=l62 sig_type=std_logic lab=VS_medium}
+C {lab_pin.sym} 420 1530 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 1670 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {lazuli/ringstage.sym} 800 1600 0 0 {name=S3 wn=0.15 wp=0.3 l=1 fingers=2 coupling=2}
+C {lab_pin.sym} 740 1580 0 0 {name=l65 sig_type=std_logic lab=INP_cco}
+C {lab_pin.sym} 740 1620 0 0 {name=l66 sig_type=std_logic lab=INN_cco}
+C {lab_pin.sym} 860 1580 0 1 {name=l67 sig_type=std_logic lab=OUTP_cco}
+C {lab_pin.sym} 860 1620 0 1 {name=l68 sig_type=std_logic lab=OUTN_cco}
+C {lab_pin.sym} 780 1530 0 0 {name=l69 sig_type=std_logic lab=VS_cco}
+C {lab_pin.sym} 820 1530 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 1670 0 0 {name=l71 sig_type=std_logic lab=VSS}
