@@ -64,12 +64,13 @@ check_symbols() {
         echo "$differences"
         return
     fi
-    # a mirror keeps the pins of its own devices, in port order
+    # a mirror keeps the pins of its own devices, and a ring stage all
+    # seven, in port order
     local line expected
     while read -r line; do
         expected=$line
         if ! grep -qxF "$expected" "$deck"; then
-            fail $case "no line '$expected' in the netlist: $(grep '^XM' "$deck")"
+            fail $case "no line '$expected' in the netlist: $(grep -E '^X(M|S)' "$deck")"
             return
         fi
     done <<'LINES'
@@ -83,6 +84,9 @@ XU3 A_nand2 B_nand2 Y_nand2 VDD VSS gate_nand2_x1
 XU4 A_nor2 B_nor2 Y_nor2 VDD VSS gate_nor2_x1
 XU5 A_tg B_tg C_tg CB_tg VDD VSS gate_tg_x1
 XU6 D_dff CK_dff R_dff Q_dff QN_dff VDD VSS gate_dff_x1
+XS1 INP_small INN_small OUTP_small OUTN_small VS_small VDD VSS ringstage_wn0p15_wp0p3_l0p5_f2_c2
+XS2 INP_medium INN_medium OUTP_medium OUTN_medium VS_medium VDD VSS ringstage_wn0p3_wp0p6_l1_f4_c2
+XS3 INP_cco INN_cco OUTP_cco OUTN_cco VS_cco VDD VSS ringstage_wn0p15_wp0p3_l1_f2_c2
 LINES
     pass $case
 }
@@ -164,6 +168,10 @@ check_refused symbols_bad_gate 'gate_' 3 \
     "gate: parameter drive = 9 is above its maximum 8" \
     "gate: parameter drive = 0 is below its minimum 1" \
     "gate: parameter drive = 'x2' is not an integer"
+# An odd coupling count and a channel below the kit's least length.
+check_refused symbols_bad_ringstage 'ringstage_' 2 \
+    "ringstage: parameter coupling = 3 is odd" \
+    "ringstage: parameter l = 0.12 is below its minimum 0.13"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]
