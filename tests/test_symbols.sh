@@ -64,18 +64,21 @@ check_symbols() {
         echo "$differences"
         return
     fi
-    # a mirror keeps the pins of its own devices, in port order
+    # a mirror or preamp keeps the pins of its own ports, in port order
     local line expected
     while read -r line; do
         expected=$line
         if ! grep -qxF "$expected" "$deck"; then
-            fail $case "no line '$expected' in the netlist: $(grep '^XM' "$deck")"
+            fail $case "no line '$expected' in the netlist: $(grep -E '^X[MP]' "$deck")"
             return
         fi
     done <<'LINES'
 XM1 D0_pair D1_pair G_pair VDD mirror_w1_l1_f4_r1x1_cc
 XM2 D0_split D1_split D2_split G_split VDD mirror_w1_l0p5_f4_r1x2x2_id
 XM3 D0_pump D1_pump D2_pump G_pump VDD mirror_w2_l4_f4_r1x1x1_cc
+XP1 INP_small INN_small OUTP_small OUTN_small VDD VSS preamp_wn1_wp2_l0p5_f2
+XP2 INP_comp INN_comp OUTP_comp OUTN_comp EN_comp ENB_comp VDD VSS preamp_wn2_wp4_l10_f2_en
+XP3 OUTP_latch OUTN_latch EN_latch ENB_latch VDD VSS preamp_wn1_wp2_l0p13_f2_en_latch
 LINES
     pass $case
 }
@@ -123,6 +126,12 @@ check_refused symbols_bad 'respair_|cappair_' 2 \
 check_refused symbols_bad_mirror 'mirror_' 2 \
     "mirror: parameter ratio = '1 1' with fingers = 2 gives D0, D1 an odd count" \
     "mirror: pin D2 is wired to D2_wired, but ratio = '1 1' has only 2 devices"
+
+# Odd fingers, EN wired on a preamp without enable, INP wired on a latch.
+check_refused symbols_bad_preamp 'preamp_' 3 \
+    "preamp: parameter fingers = 3 is odd" \
+    "preamp: pin EN is wired to EN_wired, but a preamp with enable = 0 and cross = 0 has no port EN" \
+    "preamp: pin INP is wired to INP_latch, but a preamp with enable = 1 and cross = 1 has no port INP"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

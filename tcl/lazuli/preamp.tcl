@@ -44,6 +44,47 @@ proc lazuli::preamp::ports {p} {
     return [concat $ports VDD VSS]
 }
 
+# ---- symbol ------------------------------------------------------------
+
+# Nets of the symbol's pins INP INN OUTP OUTN EN ENB VDD VSS, cut to the
+# cell's ports. Inside tcleval xschem gives each net as ?1 NET, and the
+# marks are dropped here. A pin that the cell lacks must be left
+# unconnected, where xschem names its net netN, because it is dropped.
+proc lazuli::preamp::pins {words enable cross} {
+    set symbol {INP INN OUTP OUTN EN ENB VDD VSS}
+    set nets {}
+    set width 1
+    foreach word $words {
+        if {[regexp {^\?([0-9]+)$} $word -> width]} continue
+        if {$width != 1} {
+            error "preamp: pin net $word is a bus of $width, and every pin\
+                takes one net"
+        }
+        lappend nets $word
+    }
+    if {[llength $nets] != [llength $symbol]} {
+        error "preamp: symbol nets '$nets' do not fit the pins\
+            [join $symbol {, }]"
+    }
+    foreach {name value} [list enable $enable cross $cross] {
+        if {$value ni {0 1}} {
+            error "preamp: parameter $name = '$value' is not 0 or 1"
+        }
+    }
+
+    set ports [ports [dict create enable $enable cross $cross]]
+    set kept {}
+    foreach pin $symbol net $nets {
+        if {$pin in $ports} {
+            lappend kept $net
+        } elseif {![regexp {^net[0-9]+$} $net]} {
+            error "preamp: pin $pin is wired to $net, but a preamp with\
+                enable = $enable and cross = $cross has no port $pin"
+        }
+    }
+    return $kept
+}
+
 # ---- circuit -----------------------------------------------------------
 
 # Inverter A drives OUTN and inverter B drives OUTP. Cross-coupled, each

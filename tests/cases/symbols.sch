@@ -72,3 +72,26 @@ C {lab_pin.sym} 740 1170 0 0 {name=l47 sig_type=std_logic lab=D1_pump}
 C {lab_pin.sym} 740 1190 0 0 {name=l48 sig_type=std_logic lab=D2_pump}
 C {lab_pin.sym} 860 1200 0 1 {name=l49 sig_type=std_logic lab=G_pump}
 C {lab_pin.sym} 800 1110 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lazuli/preamp.sym} 0 1600 0 0 {name=P1 wn=1 wp=2 l=0.5 fingers=2 enable=0 cross=0}
+C {lab_pin.sym} -60 1570 0 0 {name=l51 sig_type=std_logic lab=INP_small}
+C {lab_pin.sym} -60 1630 0 0 {name=l52 sig_type=std_logic lab=INN_small}
+C {lab_pin.sym} 60 1630 0 1 {name=l53 sig_type=std_logic lab=OUTP_small}
+C {lab_pin.sym} 60 1570 0 1 {name=l54 sig_type=std_logic lab=OUTN_small}
+C {lab_pin.sym} 20 1510 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1690 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lazuli/preamp.sym} 400 1600 0 0 {name=P2 wn=2 wp=4 l=10 fingers=2 enable=1 cross=0}
+C {lab_pin.sym} 340 1570 0 0 {name=l57 sig_type=std_logic lab=INP_comp}
+C {lab_pin.sym} 340 1630 0 0 {name=l58 sig_type=std_logic lab=INN_comp}
+C {lab_pin.sym} 460 1630 0 1 {name=l59 sig_type=std_logic lab=OUTP_comp}
+C {lab_pin.sym} 460 1570 0 1 {name=l60 sig_type=std_logic lab=OUTN_comp}
+C {lab_pin.sym} 380 1690 0 0 {name=l61 sig_type=std_logic lab=EN_comp}
+C {lab_pin.sym} 380 1510 0 0 {name=l62 sig_type=std_logic lab=ENB_comp}
+C {lab_pin.sym} 420 1510 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1690 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {lazuli/preamp.sym} 800 1600 0 0 {name=P3 wn=1 wp=2 l=0.13 fingers=2 enable=1 cross=1}
+C {lab_pin.sym} 860 1630 0 1 {name=l65 sig_type=std_logic lab=OUTP_latch}
+C {lab_pin.sym} 860 1570 0 1 {name=l66 sig_type=std_logic lab=OUTN_latch}
+C {lab_pin.sym} 780 1690 0 0 {name=l67 sig_type=std_logic lab=EN_latch}
+C {lab_pin.sym} 780 1510 0 0 {name=l68 sig_type=std_logic lab=ENB_latch}
+C {lab_pin.sym} 820 1510 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1690 0 0 {name=l70 sig_type=std_logic lab=VSS}
