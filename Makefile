@@ -78,6 +78,7 @@ test: all
 	tests/test_cappair_hand_cases.sh
 	tests/test_bare_lvs.sh
 	python3 tests/test_mirror_hand.py --cases
+	python3 tests/test_preamp_hand.py --cases
 	checks/bare_lvs.sh $(BUILD)/run/bare_lvs $(RING_PAIRS)
 	$(MAKE) geometry
 	tests/test_geometry.sh
@@ -85,6 +86,8 @@ test: all
 	python3 tests/test_respair_hand.py
 	python3 tests/test_cappair_hand.py
 	python3 tests/test_mirror_hand.py
+	signoff sim signoff/primitives.toml preamp_op --schematic --corner tt
+	python3 tests/test_preamp_hand.py
 
 signoff:
 	signoff run signoff/primitives.toml
