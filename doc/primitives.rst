@@ -380,7 +380,219 @@ Seven sizes at the edges of the bounds (w 0.15 µm with l 0.13 µm, w and l
 of 10 µm, 128 fingers of w and l of 10 µm, six devices, 16-finger units)
 pass DRC, LVS and extraction in the same way.
 
-5 Geometry check
+5 Preamp characterisation
+=========================
+
+A preamp is a pair of matched inverters in one NMOS row and one PMOS row.
+Inverter A drives OUTN from INP and inverter B drives OUTP from INN, so
+OUTP - OUTN rises with INP - INN. With ``enable 1`` a footer NMOS (gate
+EN) and a header PMOS (gate ENB) of the pair's own w, l and fingers join
+the sources of both inverters, on the nodes SN and SP, to the rails. With
+``cross 1`` each inverter takes the other's output, and the cell is a
+latch without INP and INN. The three sizes of ``lib/`` are listed below,
+with their areas.
+
+========== ==================================== ====================================== ==========
+Size       Cell                                 Parameters                             Area (µm²)
+========== ==================================== ====================================== ==========
+small      preamp_wn1_wp2_l0p5_f2               wn 1, wp 2, l 0.5 µm, 2 fingers             83.84
+comparator preamp_wn2_wp4_l10_f2_en             wn 2, wp 4, l 10 µm, 2 fingers, enable     1046.1
+latch      preamp_wn1_wp2_l0p13_f2_en_latch     wn 1, wp 2, l 0.13 µm, 2 fingers,          117.12
+                                                enable, cross
+========== ==================================== ====================================== ==========
+
+All three pass DRC, LVS and extraction, and the geometry check finds the
+centroids of A, B and the enable devices equal in both rows. The
+comparator and the latch are the sensor's comparator (section 5.2).
+
+The symbol ``xschem/lazuli/preamp.sym`` has the pins INP, INN, OUTP,
+OUTN, EN, ENB, VDD and VSS and the attributes wn, wp, l, fingers, enable
+and cross. A latch has no INP and INN, and a cell without enable has no
+EN and ENB. Those pins must stay unconnected, and they are left out of
+the netlist. A wired pin that the cell lacks stops the netlist with an
+error that names the pin.
+
+5.1 Testbench
+-------------
+
+The testbench ``xschem/benches/preamp_tb.sch`` holds the three sizes. The
+trip point of an inverter is the input at which its output equals its
+input, and the offset vos is the trip point of A less that of B. The
+figures are found as follows:
+
+* For the trip points of the small size and the comparator, INP and INN
+  are swept together, in 5 mV steps over the supply and then in 20 µV
+  steps from 5 mV below the lower coarse trip point to 5 mV above the
+  higher one. Each trip point is the crossing of the output and the input.
+* For the gain of the small size and the comparator, INP is swept over
+  ±1 mV in 10 µV steps about each inverter's trip point while a VCVS moves
+  INN by the opposite amount, and the gain is -dVout/dVin at zero. Driven
+  in antiphase, as in the comparator, the shared nodes SN and SP stay
+  still.
+  Note that INP and INN swept together give the comparator's schematic a
+  gain of 73.5 at tt instead of 80.0, because SN and SP then follow the
+  input.
+* In the latch, OUTP and OUTN are held at one swept voltage, each through
+  its own 0 V source. The trip point of A is the voltage at which the source
+  on OUTN carries no current, and that of B is where the source on OUTP
+  carries none. The gain of A is -(dI/dV(OUTP))/(dI/dV(OUTN)) of the
+  current on OUTN, each derivative from steps of ±0.1 mV of one node with
+  the other held. This is the gain that A shows with OUTP forced and OUTN
+  free, and B's gain is found in the same way.
+* The comparator has its own supply source, which is read with both
+  inputs at the mean of the two trip points, first with EN high and ENB
+  low and then with EN low and ENB high. The bench also prints the
+  input capacitance of INP at 1 MHz (``cin_comp_ff``) with EN high and the
+  inputs in antiphase at the same point.
+
+A latch node cannot be forced alone to find a trip point. With OUTP swept
+at tt, OUTN stays above 1.15 V up to 0.65 V and falls to 1.4 mV within the
+next 10 mV step, past the trip point of 0.612 V, because the current of B
+moves SN and SP and with them the sources of A. The latch's gain therefore
+includes the current of the other inverter through SN and SP, and it
+varies widely with the corner (7.50 at ff_cold, 21.0 at ss_hot, 521 at
+ss_cold). At ss_cold the output conductance that this current leaves is
+near zero, and the gain changes sign between mismatch samples, so the
+gain rows are judged at the CI corners only.
+
+5.2 Comparator sizing
+---------------------
+
+The sensor's comparator is the comparator preamp followed by the latch.
+Its input offset must be near 1 mV sigma ("lazuli-therm architecture",
+section 2.4, hazard 6), and the whole comparator may draw 20 µA at the
+worst CI corner while it is enabled. At its trip point the preamp draws
+the crossover current of both inverters. The sizes tried are listed
+below, each with enable 1. Sigma is that of vos over 200 samples of the
+schematic at tt, and the current is the supply current at the trip point,
+both from ``signoff sim`` of a study deck with the bench's trip-point
+method (schematic, ``--samples 200 --corner tt``, and each corner without
+samples).
+
+======== ======== ======= ======== ============ ============= ==============
+wn (µm)  wp (µm)  l (µm)  Fingers  Sigma (mV)   Current at tt Current at
+                                                (µA)          ff_cold (µA)
+======== ======== ======= ======== ============ ============= ==============
+4        8        1       4        0.92         193           359
+1        2        4       4        1.0          13.8          25.6
+1        2        6       4        0.87         9.4           17.3
+1        3        6       4        0.81         11.8          22.1
+2        4        3       4        0.68         35.6          65.6
+1        2        8       4        0.74         7.2           13.1
+0.5      1        10      8        1.0          6.0           11.2
+1.5      3        8       2        0.77         5.3           9.7
+2        4        8       2        0.70         7.0           12.8
+2        5        10      2        0.61         6.5           11.9
+2        4        10      2        0.66         5.7           10.3
+3        6        10      2        0.48         8.5           15.4
+======== ======== ======= ======== ============ ============= ==============
+
+The first size of ``lib/`` (first row) met the offset but drew 18 times
+the budget. The current at the trip point follows W/L, and the offset
+falls with the gate area through the kit's threshold terms (3.9 mV µm for
+sg13_lv_nmos, 2.2 mV µm for sg13_lv_pmos). The kit's width term
+(4 nm) is drawn once for each device line whatever its m, so narrow
+fingers lose at equal area (1.0 mV at wn 0.5 µm and 0.66 mV at wn 2 µm,
+both 40 µm² of NMOS gate for each inverter). The size wn 2, wp 4, l 10,
+2 fingers was chosen. Over the bench's own 200 samples (section 5.3) it
+gives 0.647 mV, and it draws 10.2 µA at ff_cold, within the 12 µA that the
+preamp is given of the budget.
+
+The extracted cell gives each finger its own device line, so its width
+term averages over the fingers. Over 200 samples of the extracted
+comparator at tt (the same ``signoff sim`` without ``--schematic``) sigma
+is 0.589 mV (3.38 mV for the small size, 7.37 mV for the latch).
+
+Note that the comparator loads each input with 1.41 pF at its trip point
+at tt (1.23 pF at ss_hot, 1.56 pF at ff_cold, ``cin_comp_ff`` of the
+sign-off run), nearly three times the PPF's 0.5 pF. It grows with the
+120 µm² of gate that each input drives, which the offset target sets.
+
+The latch follows the preamp, so its offset reaches the comparator's input
+divided by the preamp's gain. The latch sizes tried are listed below, from
+a study deck of the same form. The current is drawn with both nodes at the
+trip point, and only while the latch resolves.
+
+======== ======== ======= ======== ============ ============= ==============
+wn (µm)  wp (µm)  l (µm)  Fingers  Sigma (mV)   Current at tt Current at
+                                                (µA)          ff_cold (µA)
+======== ======== ======= ======== ============ ============= ==============
+1        2        0.13    2        7.9          63            136
+1        2        0.5     2        5.3          41            79
+2        4        0.5     2        3.3          82            155
+======== ======== ======= ======== ============ ============= ==============
+
+The latch was kept at the least length, where it resolves fastest,
+because its offset adds little at the comparator's input. Its sigma over
+the bench's 200 samples is 8.22 mV, which is 0.11 mV at the comparator's
+input at the preamp's least CI-corner gain of 76.1. Added to the
+preamp's 0.647 mV it gives 0.656 mV.
+
+5.3 Results
+-----------
+
+The bench prints the trip points (``trip_TAG_a_v``, ``trip_TAG_b_v``),
+the gains (``gain_TAG_a``, ``gain_TAG_b``), the offsets (``vos_TAG_mv``)
+and the comparator's supply currents (``idd_comp_on_ua``,
+``idd_comp_off_na``), where TAG is small, comp or latch. The trip points
+at tt are 0.520 V (small), 0.445 V (comparator) and 0.612 V (latch). The
+results are listed below, each with its worst value and where it
+occurred. They come from ``signoff run signoff/primitives.toml`` once the
+preamp rows were added, in which every row of spec was met, and so do the
+areas of the cells above.
+
+============================== ============== ================ ===============
+Row                            Limit          Result           Where
+============================== ============== ================ ===============
+small gain, A and B            at least 25    31.8             ss_hot
+comparator gain, A and B       at least 60    76.1             ss_hot
+latch gain, A and B            at least 6     7.50             ff_cold
+small offset sigma             4.75 mV        3.07 mV          tt, 30 samples
+comparator offset sigma        0.91 mV        0.505 mV         tt, 30 samples
+latch offset sigma             11.5 mV        7.45 mV          tt, 30 samples
+comparator current, EN high    12 µA          10.2 µA          ff_cold
+comparator current, EN low     1 nA           0.161 nA         ss_hot
+============================== ============== ================ ===============
+
+Each gain limit is the least gain of the schematic over the CI corners
+less 20 %. The comparator's limit also keeps the latch's offset below
+0.14 mV at the comparator's input. Each offset limit is 1.4 times the
+sigma of the schematic over 200 samples (small 3.39 mV, comparator
+0.647 mV, latch 8.22 mV), from ``signoff sim signoff/primitives.toml
+preamp --schematic --samples 200 --corner tt``, as for the resistor pairs.
+The comparator's 0.91 mV holds the target of about 1 mV. At the four
+crossing corners (``signoff sim`` of the same bench) the least gains were
+27.3 (small), 71.2 (comparator) and 6.17 (latch), the largest EN-high
+current 8.24 µA and the largest EN-low current 0.353 nA, all at
+ff_rc_slow except the comparator's gain (ff_hot_low). The latch's 6.17
+lies close to its limit there.
+
+5.4 Hand calculation
+--------------------
+
+``tests/test_preamp_hand.py`` compares the gain of inverter A of each
+size with (gm_n + gm_p)/(gds_n + gds_p) of its two devices at the trip
+point, within 2 %. The operating point comes from the testbench
+``xschem/benches/preamp_op_tb.sch``, which repeats the trip-point search
+and the gain of A and then prints gm and gds of the devices. Its @
+vectors name the schematic's devices, so it runs only on the schematic
+(``signoff sim signoff/primitives.toml preamp_op --schematic --corner
+tt``, which ``make test`` runs before the test). It has no row. The
+results are listed below.
+
+========== ============ ============ ==========
+Size       Formula      Bench        Error
+========== ============ ============ ==========
+small      32.687       32.688       +0.000 %
+comparator 79.966       79.966       +0.000 %
+latch      16.975       10.510       -38.1 %
+========== ============ ============ ==========
+
+The latch is printed but not judged, because its gain includes the other
+inverter's current through SN and SP (section 5.1), which the formula
+leaves out.
+
+6 Geometry check
 ================
 
 ``geometry/check.py`` reads each built GDS beside its matched-group
@@ -394,7 +606,7 @@ each group and each ring, and exits non-zero when any line is not a
 that the description names but the cell lacks, and an unknown device kind
 each give a ``FAIL`` line.
 
-5.1 Units and members
+6.1 Units and members
 ---------------------
 
 The unit devices are found from the device layers alone, as listed below.
@@ -442,7 +654,7 @@ a diode-connected reference does not claim the other fingers through
 their gates. A dummy is a unit outside every member whose terminals, the
 gate included, all lie on the dummy nets.
 
-5.2 Limits
+6.2 Limits
 ----------
 
 The limits of a group are listed below. The grid step is 0.005 µm, the
@@ -465,7 +677,7 @@ The unit pitch is the least distance between the centres of two member
 units in the layout. Note that two blocks of two units each (A A B B) also
 meet the interdigitated limit, at exactly one pitch.
 
-5.3 Guard rings
+6.3 Guard rings
 ---------------
 
 The band of a ring is the area between its opening and the opening grown
@@ -488,7 +700,7 @@ last stretch. That stretch reaches twice the pitch less one grid step
 (0.995 µm at a pitch of 0.5 µm), and one missing contact makes a stretch
 of two pitches, which fails.
 
-5.4 Results
+6.4 Results
 -----------
 
 The lines of ``make geometry`` for the cells of ``lib/`` are listed below,
@@ -536,13 +748,17 @@ rebuilds the layouts and runs ``make geometry``:
   with its B neighbour in the first row, which keeps the counts, DRC and
   LVS clean, and the check fails with "centroids lie" on every pair.
 
-6 Bench cost
+7 Bench cost
 ============
 
 The cost of each bench is listed below. The respair figure comes from
 ``signoff run signoff/primitives.toml --only spec``, and those of cappair
 and mirror from ``/usr/bin/time`` on ``signoff sim`` of the bench alone at
-the three corners and over the 30 samples, on this machine (8 cores).
+the three corners and over the 30 samples, on this machine (8 cores). The
+preamp figure comes from ``/usr/bin/time`` on ``signoff run --only spec -j
+3`` of a configuration that holds only the three preamp cells, the preamp
+bench and its rows, extraction included, and that of preamp_op from
+``/usr/bin/time`` on its ``signoff sim`` run.
 
 ============ ==================================== ============ ===========
 Bench        Runs                                 CPU minutes  Wall time
@@ -550,6 +766,8 @@ Bench        Runs                                 CPU minutes  Wall time
 respair      3 corners and 30 samples at tt       3.3          30 s
 cappair      3 corners and 30 samples at tt       0.48         10 s
 mirror       3 corners and 30 samples at tt       0.40         8 s
+preamp       3 corners and 30 samples at tt       1.4          31 s
+preamp_op    tt, schematic                        0.05         3 s
 ============ ==================================== ============ ===========
 
 A whole ``.ci/run`` on a clean clone of step 2 took 76 s of wall time and

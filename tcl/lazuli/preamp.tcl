@@ -51,7 +51,7 @@ proc lazuli::preamp::ports {p} {
 # marks are dropped here. A pin that the cell lacks must be left
 # unconnected, where xschem names its net netN, because it is dropped.
 proc lazuli::preamp::pins {words enable cross} {
-    set symbol {INP INN OUTP OUTN EN ENB VDD VSS}
+    set symbol_pins {INP INN OUTP OUTN EN ENB VDD VSS}
     set nets {}
     set width 1
     foreach word $words {
@@ -62,9 +62,9 @@ proc lazuli::preamp::pins {words enable cross} {
         }
         lappend nets $word
     }
-    if {[llength $nets] != [llength $symbol]} {
+    if {[llength $nets] != [llength $symbol_pins]} {
         error "preamp: symbol nets '$nets' do not fit the pins\
-            [join $symbol {, }]"
+            [join $symbol_pins {, }]"
     }
     foreach {name value} [list enable $enable cross $cross] {
         if {$value ni {0 1}} {
@@ -74,7 +74,7 @@ proc lazuli::preamp::pins {words enable cross} {
 
     set ports [ports [dict create enable $enable cross $cross]]
     set kept {}
-    foreach pin $symbol net $nets {
+    foreach pin $symbol_pins net $nets {
         if {$pin in $ports} {
             lappend kept $net
         } elseif {![regexp {^net[0-9]+$} $net]} {
