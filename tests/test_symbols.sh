@@ -64,13 +64,13 @@ check_symbols() {
         echo "$differences"
         return
     fi
-    # a mirror keeps the pins of its own devices, and a ring stage all
-    # seven, in port order
+    # a mirror or preamp keeps the pins of its own ports, and a ring stage
+    # all seven, in port order
     local line expected
     while read -r line; do
         expected=$line
         if ! grep -qxF "$expected" "$deck"; then
-            fail $case "no line '$expected' in the netlist: $(grep -E '^X(M|S)' "$deck")"
+            fail $case "no line '$expected' in the netlist: $(grep -E '^X(M|S|P)' "$deck")"
             return
         fi
     done <<'LINES'
@@ -84,9 +84,12 @@ XU3 A_nand2 B_nand2 Y_nand2 VDD VSS gate_nand2_x1
 XU4 A_nor2 B_nor2 Y_nor2 VDD VSS gate_nor2_x1
 XU5 A_tg B_tg C_tg CB_tg VDD VSS gate_tg_x1
 XU6 D_dff CK_dff R_dff Q_dff QN_dff VDD VSS gate_dff_x1
-XS1 INP_small INN_small OUTP_small OUTN_small VS_small VDD VSS ringstage_wn0p15_wp0p3_l0p5_f2_c2
+XS1 INP_stage INN_stage OUTP_stage OUTN_stage VS_stage VDD VSS ringstage_wn0p15_wp0p3_l0p5_f2_c2
 XS2 INP_medium INN_medium OUTP_medium OUTN_medium VS_medium VDD VSS ringstage_wn0p3_wp0p6_l1_f4_c2
 XS3 INP_cco INN_cco OUTP_cco OUTN_cco VS_cco VDD VSS ringstage_wn0p15_wp0p3_l1_f2_c2
+XP1 INP_small INN_small OUTP_small OUTN_small VDD VSS preamp_wn1_wp2_l0p5_f2
+XP2 INP_comp INN_comp OUTP_comp OUTN_comp EN_comp ENB_comp VDD VSS preamp_wn2_wp4_l10_f2_en
+XP3 OUTP_latch OUTN_latch EN_latch ENB_latch VDD VSS preamp_wn1_wp2_l0p13_f2_en_latch
 LINES
     pass $case
 }
@@ -172,6 +175,11 @@ check_refused symbols_bad_gate 'gate_' 3 \
 check_refused symbols_bad_ringstage 'ringstage_' 2 \
     "ringstage: parameter coupling = 3 is odd" \
     "ringstage: parameter l = 0.12 is below its minimum 0.13"
+# Odd fingers, EN wired on a preamp without enable, INP wired on a latch.
+check_refused symbols_bad_preamp 'preamp_' 3 \
+    "preamp: parameter fingers = 3 is odd" \
+    "preamp: pin EN is wired to EN_wired, but a preamp with enable = 0 and cross = 0 has no port EN" \
+    "preamp: pin INP is wired to INP_latch, but a preamp with enable = 1 and cross = 1 has no port INP"
 
 echo "$passed passed, $failed failed"
 [ $failed -eq 0 ]

@@ -121,11 +121,11 @@ C {lab_pin.sym} 1560 1630 0 1 {name=l79 sig_type=std_logic lab=QN_dff}
 C {lab_pin.sym} 1500 1530 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1500 1670 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lazuli/ringstage.sym} 0 2000 0 0 {name=S1 wn=0.15 wp=0.3 l=0.5 fingers=2 coupling=2}
-C {lab_pin.sym} -60 1980 0 0 {name=l151 sig_type=std_logic lab=INP_small}
-C {lab_pin.sym} -60 2020 0 0 {name=l152 sig_type=std_logic lab=INN_small}
-C {lab_pin.sym} 60 1980 0 1 {name=l153 sig_type=std_logic lab=OUTP_small}
-C {lab_pin.sym} 60 2020 0 1 {name=l154 sig_type=std_logic lab=OUTN_small}
-C {lab_pin.sym} -20 1930 0 0 {name=l155 sig_type=std_logic lab=VS_small}
+C {lab_pin.sym} -60 1980 0 0 {name=l151 sig_type=std_logic lab=INP_stage}
+C {lab_pin.sym} -60 2020 0 0 {name=l152 sig_type=std_logic lab=INN_stage}
+C {lab_pin.sym} 60 1980 0 1 {name=l153 sig_type=std_logic lab=OUTP_stage}
+C {lab_pin.sym} 60 2020 0 1 {name=l154 sig_type=std_logic lab=OUTN_stage}
+C {lab_pin.sym} -20 1930 0 0 {name=l155 sig_type=std_logic lab=VS_stage}
 C {lab_pin.sym} 20 1930 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 2070 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {lazuli/ringstage.sym} 400 2000 0 0 {name=S2 wn=0.3 wp=0.6 l=1 fingers=4 coupling=2}
@@ -144,3 +144,26 @@ C {lab_pin.sym} 860 2020 0 1 {name=l168 sig_type=std_logic lab=OUTN_cco}
 C {lab_pin.sym} 780 1930 0 0 {name=l169 sig_type=std_logic lab=VS_cco}
 C {lab_pin.sym} 820 1930 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 2070 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lazuli/preamp.sym} 0 2400 0 0 {name=P1 wn=1 wp=2 l=0.5 fingers=2 enable=0 cross=0}
+C {lab_pin.sym} -60 2370 0 0 {name=l251 sig_type=std_logic lab=INP_small}
+C {lab_pin.sym} -60 2430 0 0 {name=l252 sig_type=std_logic lab=INN_small}
+C {lab_pin.sym} 60 2430 0 1 {name=l253 sig_type=std_logic lab=OUTP_small}
+C {lab_pin.sym} 60 2370 0 1 {name=l254 sig_type=std_logic lab=OUTN_small}
+C {lab_pin.sym} 20 2310 0 0 {name=l255 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2490 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {lazuli/preamp.sym} 400 2400 0 0 {name=P2 wn=2 wp=4 l=10 fingers=2 enable=1 cross=0}
+C {lab_pin.sym} 340 2370 0 0 {name=l257 sig_type=std_logic lab=INP_comp}
+C {lab_pin.sym} 340 2430 0 0 {name=l258 sig_type=std_logic lab=INN_comp}
+C {lab_pin.sym} 460 2430 0 1 {name=l259 sig_type=std_logic lab=OUTP_comp}
+C {lab_pin.sym} 460 2370 0 1 {name=l260 sig_type=std_logic lab=OUTN_comp}
+C {lab_pin.sym} 380 2490 0 0 {name=l261 sig_type=std_logic lab=EN_comp}
+C {lab_pin.sym} 380 2310 0 0 {name=l262 sig_type=std_logic lab=ENB_comp}
+C {lab_pin.sym} 420 2310 0 0 {name=l263 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2490 0 0 {name=l264 sig_type=std_logic lab=VSS}
+C {lazuli/preamp.sym} 800 2400 0 0 {name=P3 wn=1 wp=2 l=0.13 fingers=2 enable=1 cross=1}
+C {lab_pin.sym} 860 2430 0 1 {name=l265 sig_type=std_logic lab=OUTP_latch}
+C {lab_pin.sym} 860 2370 0 1 {name=l266 sig_type=std_logic lab=OUTN_latch}
+C {lab_pin.sym} 780 2490 0 0 {name=l267 sig_type=std_logic lab=EN_latch}
+C {lab_pin.sym} 780 2310 0 0 {name=l268 sig_type=std_logic lab=ENB_latch}
+C {lab_pin.sym} 820 2310 0 0 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 2490 0 0 {name=l270 sig_type=std_logic lab=VSS}
