@@ -17,38 +17,44 @@ this machine (8 cores), unless a row or a paragraph names another run.
 The cells and their drawn areas (``CELL.area_um2`` of the sign-off run) are
 listed below.
 
-==================================== ============================================ ===========
-Cell                                 Parameters                                   Area (µm²)
-==================================== ============================================ ===========
-guardring_ptap_2x2_w0p5_p0p5         ptap, opening 2 x 2 µm                              9.36
-guardring_ptap_20x10_w0p5_p0p5       ptap, opening 20 x 10 µm                          232.92
-guardring_ptap_60x40_w1_p0p68        ptap, opening 60 x 40 µm, ring 1 µm               2610.2
-guardring_ntap_2x2_w0p5_p0p5         ntap, opening 2 x 2 µm                             13.10
-guardring_ntap_20x10_w0p5_p0p5_nw    ntap with n-well, opening 20 x 10 µm              251.22
-guardring_ntap_60x40_w1_p0p68_nw     ntap with n-well, opening 60 x 40 µm              2668.9
-respair_rppd_10k_w0p5_n4_cc          rppd, 10 kΩ, w 0.5 µm, 4 segments                 129.81
-respair_rhigh_200k_w1_n6_id          rhigh, 200 kΩ, w 1 µm, 6 segments                 653.62
-respair_rsil_60k_w0p5_n50_cc         rsil, 60 kΩ, w 0.5 µm, 50 segments                6575.3
-respair_rppd_10k_w0p5_n4_id_bare     rppd, 10 kΩ, w 0.5 µm, 4 segments, bare            80.19
-cappair_200f_a2                      200 fF, 2 x 2 array                               672.84
-cappair_600f_a4_dm                   600 fF, 4 x 4 array, dummy ring                   3667.5
-cappair_500f_a2                      500 fF, 2 x 2 array, the PPF pair                 1260.6
-mirror_w1_l1_f4_r1x1_cc              pair, 1:1, w 1 µm, l 1 µm, 4 fingers              103.16
-mirror_w1_l0p5_f4_r1x2x2_id          split, 1:2:2, w 1 µm, l 0.5 µm, 4 fingers         150.84
-mirror_w2_l4_f4_r1x1x1_cc            pump, 1:1:1, w 2 µm, l 4 µm, 4 fingers            499.14
-mirror_w0p5_l0p5_f4_r1x2_cc_bare     bare, 1:2, w 0.5 µm, l 0.5 µm, 4 fingers           54.02
-ringstage_wn0p15_wp0p3_l0p5_f2_c2    small, l 0.5 µm, 2 fingers, coupling 2            173.24
-ringstage_wn0p3_wp0p6_l1_f4_c2       medium, l 1 µm, 4 fingers, coupling 2             331.99
-ringstage_wn0p15_wp0p3_l1_f2_c2      cco, l 1 µm, 2 fingers, coupling 2                218.18
-==================================== ============================================ ===========
+============================================ ============================================ ===========
+Cell                                         Parameters                                    Area (µm²)
+============================================ ============================================ ===========
+guardring_ptap_2x2_w0p5_p0p5                 ptap, opening 2 x 2 µm                              9.36
+guardring_ptap_20x10_w0p5_p0p5               ptap, opening 20 x 10 µm                          232.92
+guardring_ptap_60x40_w1_p0p68                ptap, opening 60 x 40 µm, ring 1 µm               2610.2
+guardring_ntap_2x2_w0p5_p0p5                 ntap, opening 2 x 2 µm                             13.10
+guardring_ntap_20x10_w0p5_p0p5_nw            ntap with n-well, opening 20 x 10 µm              251.22
+guardring_ntap_60x40_w1_p0p68_nw             ntap with n-well, opening 60 x 40 µm              2668.9
+respair_rppd_10k_w0p5_n4_cc                  rppd, 10 kΩ, w 0.5 µm, 4 segments                 129.81
+respair_rhigh_200k_w1_n6_id                  rhigh, 200 kΩ, w 1 µm, 6 segments                 653.62
+respair_rsil_60k_w0p5_n50_cc                 rsil, 60 kΩ, w 0.5 µm, 50 segments                6575.3
+respair_rppd_10k_w0p5_n4_id_bare             rppd, 10 kΩ, w 0.5 µm, 4 segments, bare            80.19
+cappair_200f_a2                              200 fF, 2 x 2 array                               672.84
+cappair_600f_a4_dm                           600 fF, 4 x 4 array, dummy ring                   3667.5
+cappair_500f_a2                              500 fF, 2 x 2 array, the PPF pair                 1260.6
+mirror_w1_l1_f4_r1x1_cc                      pair, 1:1, w 1 µm, l 1 µm, 4 fingers              103.16
+mirror_w1_l0p5_f4_r1x2x2_id                  split, 1:2:2, w 1 µm, l 0.5 µm, 4 fingers         150.84
+mirror_w2_l4_f4_r1x1x1_cc                    pump, 1:1:1, w 2 µm, l 4 µm, 4 fingers            499.14
+mirror_w0p5_l0p5_f4_r1x2_cc_bare             bare, 1:2, w 0.5 µm, l 0.5 µm, 4 fingers           54.02
+preamp_wn1_wp2_l0p5_f2                       small, wn 1, wp 2, l 0.5 µm, 2 fingers             83.84
+preamp_wn2_wp4_l10_f2_en                     comparator, wn 2, wp 4, l 10 µm, enable           1046.1
+preamp_wn1_wp2_l0p13_f2_en_latch             latch, wn 1, wp 2, l 0.13 µm, enable              117.12
+ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 small, l 0.5 µm, lc 2 µm                          254.18
+ringstage_wn0p3_wp0p6_l0p3_wc0p15_lc3_f2_c2  medium, l 0.3 µm, lc 3 µm                         302.67
+ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2   cco, l 0.13 µm, lc 2 µm                           257.80
+gate_inv_x1                                  inverter, drive 1                                  17.96
+gate_inv_x4                                  inverter, drive 4                                  45.16
+gate_nand2_x1                                NAND2, drive 1                                     27.94
+gate_nor2_x1                                 NOR2, drive 1                                      27.94
+gate_tg_x1                                   transmission gate, drive 1                         18.87
+gate_dff_x1                                  D flip-flop with reset, drive 1                   249.05
+============================================ ============================================ ===========
 
-The areas of the ring stages come from ``signoff run
-signoff/primitives.toml`` after the ring-stage bench was added (section 5).
-Every cell passes DRC and extraction. The resistor pairs, the capacitor
-pairs, the mirrors and the ring stages pass LVS.
-The six lone rings hold no device, which ``signoff`` does not judge, so
-``checks/bare_lvs.sh`` compares their extracted ports with the schematic in
-its place (open row in ``signoff/pending``).
+Every cell passes DRC and extraction, and every cell that holds a device
+passes LVS. The six lone rings hold no device, which ``signoff`` does not
+judge, so ``checks/bare_lvs.sh`` compares their extracted ports with the
+schematic in its place (open row in ``signoff/pending``).
 The two cells without a ring (``guard 0``) are described in section 1.6,
 which also names the run of their areas.
 
@@ -290,7 +296,7 @@ M1.b violations of a ring stage of wp 0.16 µm and l 4.06 µm and of two
 mirrors.
 
 The preamplifier's and the ring stage's rows are palindromes, so every
-member of a row has its centroid on the row's centre (section 5). The
+member of a row has its centroid on the row's centre (section 8). The
 preamplifier alternates the fingers of inverters A and B as ABBA, with
 half of the enable fingers at each end. The ring stage spreads the halves
 of its four members (the inverters P and N and the transmission gates TP
@@ -542,54 +548,6 @@ Seven sizes at the edges of the bounds (w 0.15 µm with l 0.13 µm, w and l
 of 10 µm, 128 fingers of w and l of 10 µm, six devices, 16-finger units)
 pass DRC, LVS and extraction in the same way.
 
-5 Ring-stage characterisation
-======================
-A ring stage is one current-starved pseudo-differential delay cell. Its
-devices are listed below, each a row of fingers of the same w and l.
-
-====== ============ ======= ===== ======= ========== ===================
-Device Type         Drain   Gate  Source  Fingers    Role
-====== ============ ======= ===== ======= ========== ===================
-MNP    sg13_lv_nmos OUTP    INP   VSS     fingers    inverter P
-MPP    sg13_lv_pmos OUTP    INP   VS      fingers    inverter P
-MNN    sg13_lv_nmos OUTN    INN   VSS     fingers    inverter N
-MPN    sg13_lv_pmos OUTN    INN   VS      fingers    inverter N
-TNP    sg13_lv_nmos OUTN    VDD   INP     coupling   gate from INP
-TPP    sg13_lv_pmos OUTN    VSS   INP     coupling   gate from INP
-TNN    sg13_lv_nmos OUTP    VDD   INN     coupling   gate from INN
-TPN    sg13_lv_pmos OUTP    VSS   INN     coupling   gate from INN
-====== ============ ======= ===== ======= ========== ===================
-
-The NMOS widths are wn and the PMOS widths wp. NMOS bodies are on VSS and
-PMOS bodies on VDD. The ports are listed below in subcircuit order.
-
-====== ========= ===========================================================
-Port   Direction Description
-====== ========= ===========================================================
-INP    input     inverter P, from OUTP of the stage before
-INN    input     inverter N, from OUTN of the stage before
-OUTP   output    to INP of the stage after
-OUTN   output    to INN of the stage after
-VS     supply    starved source of both inverters' PMOS, fed by a current
-VDD    supply    PMOS bodies, gates of the NMOS coupling devices
-VSS    supply    NMOS sources and bodies, gates of the PMOS coupling devices
-====== ========= ===========================================================
-
-The parameters and their bounds are listed below.
-
-============ ================================ ==================================
-Parameter    Range                            Note
-============ ================================ ==================================
-wn, wp       0.15 to 10 µm on a 0.01 µm grid  finger widths
-l            0.13 to 10 µm on a 0.01 µm grid  gate length of every device
-fingers      2 to 16, even                    fingers of each inverter device
-coupling     2 to 16, even                    fingers of each coupling device
-============ ================================ ==================================
-
-The check accepts wp from 0.15 µm, but the device layer stops on a PMOS
-finger of 0.15 µm to 0.17 µm (open row in ``signoff/pending``). No size in
-``lib/`` uses one.
-=======
 5 Preamp characterisation
 =========================
 
@@ -625,58 +583,6 @@ error that names the pin.
 5.1 Testbench
 -------------
 
-The testbench ``xschem/benches/ringstage_tb.sch`` holds a nine-stage ring
-of each size. Stage k takes OUTP and OUTN of stage k - 1 on INP and INN,
-and stage 1 takes those of stage 9, so each path is a ring of nine
-inverters. The VS pins of a ring are joined and fed from VDD by an ideal
-current source. Each ring starts from node voltages of 0 V and 0.6 V in
-turn round the ring. A first transient of 1.1 µs (0.5 ns step) runs every
-ring at its floor current, and a second one of 0.8 µs runs it at its
-largest current.
-
-In each run the bench measures OUTP of stage 9 from 0.55 µs (0.4 µs in the
-second run). Five rising crossings of its mean level give the frequency
-over four periods. The swing over those four periods must be at least
-0.1 V and at least 90 % of the swing over the four periods before, or the
-frequency is printed as -1. A ring that gives fewer than five crossings
-leaves a measurement undefined, and ngspice's error voids the run, so
-every row of the bench fails. The figures are listed below, for run R
-(floor or max) and size S.
-
-======================== ======= =====================================Figure                   Unit    Meaning
-======================== ======= ============================================
-i_R_S_ua                 µA      current of the source
-f_R_S_mhz                MHz     frequency, or -1
-swing_R_S_v              V       swing of OUTP of stage 9
-vs_R_S_v                 V       mean V(VS)
-range_S                  1       f_max_S_mhz / f_floor_S_mhz
-======================== ======= ============================================
-
-5.2 Sizes and currents
-----------------------
-
-The start current of a ring is the least source current at which it holds
-a steady swing of 0.1 V. It was found by bisection of the source current
-outside CI, with ngspice on the extracted netlists of the sign-off run and
-the bench's criterion over 2 µs, and each figure below lies within 10 %
-above the true start. Every ring needs the most current at ff_cold, where
-the coupling gates are strongest. Each floor current is about 1.45 times
-the start current at ff_cold. The CCO's largest current is 20 µA, which
-leaves 5 µA of the 25 µA budget of the CCO and level shifter to the level
-shifter, and the other sizes run at twice their floor. The sizes and
-currents are listed below.
-
-======= ====== ====== ====== ======= ======== ======= ======= ===============
-Size    wn     wp     l      fingers coupling Floor   Largest Start, ff_cold
-======= ====== ====== ====== ======= ======== ======= ======= ===============
-small   0.15   0.3    0.5    2       2        24 µA   48 µA   16.3 µA
-medium  0.3    0.6    1      4       2        22 µA   44 µA   15.1 µA
-cco     0.15   0.3    1      2       2        13 µA   20 µA   9.2 µA
-======= ====== ====== ====== ======= ======== ======= ======= ===============
-
-The start currents at tt and ss_hot were 9.3 µA and 4.8 µA (small),
-8.9 µA and 5.2 µA (medium), and 5.1 µA and 2.8 µA (cco).
-=======
 The testbench ``xschem/benches/preamp_tb.sch`` holds the three sizes. The
 trip point of an inverter is the input at which its output equals its
 input, and the offset vos is the trip point of A less that of B. The
@@ -793,128 +699,6 @@ preamp's 0.647 mV it gives 0.656 mV.
 5.3 Results
 -----------
 
-The figures of the sign-off run are listed below (extracted netlists,
-wiring capacitance only).
-
-======= ======== ============ ============ ============ ============ Size    Corner   f at floor   Swing        f at largest Swing        Range
-======= ======== ============ ============ ============ ============ =======
-small   tt       26.70 MHz    0.521 V      42.49 MHz    0.861 V      1.59
-small   ss_hot   23.55 MHz    0.793 V      42.59 MHz    1.024 V      1.81
-small   ff_cold  41.63 MHz    0.265 V      47.74 MHz    0.582 V      1.15
-medium  tt       12.27 MHz    0.426 V      18.32 MHz    0.711 V      1.49
-medium  ss_hot   10.35 MHz    0.655 V      19.01 MHz    0.842 V      1.84
-medium  ff_cold  17.59 MHz    0.241 V      20.94 MHz    0.494 V      1.19
-cco     tt       11.66 MHz    0.498 V      14.42 MHz    0.716 V      1.24
-cco     ss_hot   9.99 MHz     0.772 V      14.37 MHz    0.918 V      1.44
-cco     ff_cold  17.80 MHz    0.256 V      19.13 MHz    0.428 V      1.07
-======= ======== ============ ============ ============ ============ =======
-
-The rows that each ring oscillates at its floor current pass at all three
-corners. In every run the swings over the two windows agreed to within
-0.1 %, so no ring was still settling.
-
-When a ring oscillates, the oscillation is cleanly differential. The
-fundamental of each of the 18 nodes of the extracted CCO ring at 20 µA
-and tt (2 µs transient outside CI) has the same amplitude within 0.1 %,
-OUTN of every stage lies 179.9° to 180.1° from its OUTP, and each stage
-delays by 200°, as a ring of nine inverters must.
-
-5.4 Coupling gates
-------------------
-
-The coupling gates of stage k join OUTP of stage k - 1 to OUTN of stage k,
-and OUTN of stage k - 1 to OUTP of stage k. In a ring of nine stages these
-joins chain all 18 nodes into one loop. The gates see the whole supply on
-their gates, while the inverters run from V(VS), which lay between
-0.665 V and 1.050 V in the sign-off run. At a low current the gates
-therefore pull each node towards its neighbours in the loop harder than
-the inverters drive it, and the ring rests at the one voltage where every
-inverter's input equals its output. Below its start current the extracted
-CCO ring held all 18 nodes at 0.251 V with V(VS) at 0.736 V (6 µA,
-ff_cold). The first CCO size of ``lib/`` (wn 0.5 µm, wp 1 µm, l 0.5 µm, 2
-fingers, coupling 2) held all nodes at 0.283 V on its schematic at 10 µA
-and tt, stayed at one DC point at 20 µA, and oscillated at 40 µA
-(92.6 MHz, swing 0.26 V).
-
-Above the start current the swing grows with the current, and the
-frequency follows slowly. From the floor to the largest current the CCO
-ring's frequency rises by 7 % at ff_cold and 44 % at ss_hot.
-
-The parallel tracks of the cell lower every frequency further. The
-wiring capacitance between the tracks of INP and INN, and of OUTP and
-OUTN, joins nodes that move in opposite directions. It is listed below for
-each size, with the whole wiring capacitance of one node weighted as in
-section 5.6. On its schematic the CCO size ran at 36.0 MHz at 13 µA and
-tt, 3.1 times its extracted frequency.
-
-======= ============ ============== ==================
-Size    INP to INN   OUTP to OUTN   Weighted, one node
-======= ============ ============== ==================
-small   5.4 fF       4.5 fF         29.4 fF
-medium  11.8 fF      7.9 fF         56.6 fF
-cco     6.3 fF       5.2 fF         34.0 fF
-======= ============ ============== ==================
-
-5.5 CCO range
--------------
-
-The CCO runs at 4 f_lock, which is 17 MHz to 41 MHz before rsil's own
-capacitance lowers it by 10 % to 20 %, so the CCO must cover 13.6 MHz to
-36.9 MHz at every corner. The rows leave about 10 % beyond each end, as
-listed below.
-
-=========================== =============== ============================ ======
-Row                         Limit           Result                       Status
-=========================== =============== ============================ ======
-ringstage_cco_low_end       at most 12 MHz  9.99 MHz (ss_hot) to 17.80   fails
-                                            MHz (ff_cold) at 13 µA       at ff_cold
-ringstage_cco_high_end      at least 41 MHz 14.37 MHz (ss_hot) to 19.13  fails
-                                            MHz (ff_cold) at 20 µA       at all
-=========================== =============== ============================ ======
-
-Both rows are open in ``signoff/pending``. Of the five sizes extracted
-during the sizing, the CCO size reaches the highest frequency at 20 µA
-among those whose floor at ff_cold lies below 20 µA. None of 21 sizes simulated on their schematics during
-the sizing (wn 0.15 µm to 0.5 µm, l 0.13 µm to 3 µm, 2 to 16 fingers)
-covered both ends within 20 µA even at tt. A shorter gate length raises
-the start current (16.3 µA at l 0.5 µm against 9.2 µA at l 1 µm, both
-extracted at ff_cold), and a longer one lowers the frequency (17.9 MHz at
-16 µA for wn 0.15 µm, wp 0.15 µm, l 2 µm, on its schematic at tt), so the
-limit comes from the circuit rather than from the size. The circuit is
-left to the lead engineer.
-
-5.6 Hand calculation
---------------------
-
-``tests/test_ringstage_hand.py`` estimates the frequency of the medium
-ring at its largest current at ss_hot from the stage delay:
-
-    f = 1 / (2 N t_d),  t_d = C V / I
-
-N is the number of stages (9), V the bench's swing, and I the source
-current, which charges one node at a time. C is the charge per volt on one
-node. Its device part comes from an operating point of one schematic
-stage at the corner with every port held (INP at 0 V and OUTP at V(VS), then the
-reverse), as the mean of the PSP charge derivatives (cgg, cdd, css, cjd,
-cjs) of the terminals on the node, with the inverters' gate-drain terms
-counted twice. Its wiring part comes from the extracted cell, with each
-capacitor weighted 2 to a node that moves the opposite way, 1 to a rail,
-and 0 to the node that a coupling gate ties it to. The sign-off run gave
-58.6 fF of devices, 56.6 fF of wiring, a swing of 0.842 V and 44 µA, so
-t_d = 2206 ps and the estimate is 25.19 MHz against the bench's 19.01 MHz
-(-24.5 %, limit ±35 %). A bench figure off by a factor of 2 would lie at
-+51 % or -62 %.
-
-The estimate leaves out the inverters' crowbar current and the current
-through the coupling gates. At the other 17 points of the same run the
-bench lay 37 % to 68 % below it, most at ff_cold and at the floor
-currents, where the swing is smallest and the gates strongest, so the
-check is made at this one point. The cases in
-``tests/cases/ringstage_hand/`` hold figures just inside and just past
-the limit on both sides, a factor of 2, a stopped ring (-1), missing,
-garbled, repeated and non-finite figures, and missing or garbled probe
-and extraction input. Every case that must fail does.
-=======
 The bench prints the trip points (``trip_TAG_a_v``, ``trip_TAG_b_v``),
 the gains (``gain_TAG_a``, ``gain_TAG_b``), the offsets (``vos_TAG_mv``)
 and the comparator's supply currents (``idd_comp_on_ua``,
@@ -976,211 +760,235 @@ The latch is printed but not judged, because its gain includes the other
 inverter's current through SN and SP (section 5.1), which the formula
 leaves out.
 
-6 Geometry check
-================
+6 Ring-stage characterisation
+=============================
 
-``geometry/check.py`` reads each built GDS beside its matched-group
-description (``build/groups/CELL.json``), flattens the cell named in the
-description, traces its nets with KLayout and names them from the labels
-on datatype 25 of each metal. ``make geometry`` runs it on every cell of
-``lib/``, and ``make test`` runs it with its cases
-(``tests/test_geometry.sh``). It prints one ``PASS`` or ``FAIL`` line for
-each group and each ring, and exits non-zero when any line is not a
-``PASS``. A missing, unreadable or incomplete GDS or description, a label
-that the description names but the cell lacks, and an unknown device kind
-each give a ``FAIL`` line.
+A ring stage is one current-starved pseudo-differential delay cell. Its
+devices are listed below.
 
-6.1 Units and members
----------------------
+====== ============ ======= ===== ======= ========== ======== ===================
+Device Type         Drain   Gate  Source  Fingers    Size     Role
+====== ============ ======= ===== ======= ========== ======== ===================
+MNP    sg13_lv_nmos OUTP    INP   VSS     fingers    wn, l    inverter P
+MPP    sg13_lv_pmos OUTP    INP   VS      fingers    wp, l    inverter P
+MNN    sg13_lv_nmos OUTN    INN   VSS     fingers    wn, l    inverter N
+MPN    sg13_lv_pmos OUTN    INN   VS      fingers    wp, l    inverter N
+TNP    sg13_lv_nmos OUTN    VDD   INP     coupling   wc, lc   gate from INP
+TPP    sg13_lv_pmos OUTN    VSS   INP     coupling   wc, lc   gate from INP
+TNN    sg13_lv_nmos OUTP    VDD   INN     coupling   wc, lc   gate from INN
+TPN    sg13_lv_pmos OUTP    VSS   INN     coupling   wc, lc   gate from INN
+====== ============ ======= ===== ======= ========== ======== ===================
 
-The unit devices are found from the device layers alone, as listed below.
+NMOS bodies are on VSS and PMOS bodies on VDD. Each coupling gate joins
+one inverter's input to the other inverter's output. In differential
+operation the two nodes carry the same phase, so the gate helps the
+transition, and in common mode they carry opposite phases, so the gate
+damps it. The ports are listed below in subcircuit order.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 34 26 26
+====== ========= ===========================================================
+Port   Direction Description
+====== ========= ===========================================================
+INP    input     inverter P, from OUTP of the stage before
+INN    input     inverter N, from OUTN of the stage before
+OUTP   output    to INP of the stage after
+OUTN   output    to INN of the stage after
+VS     supply    starved source of both inverters' PMOS, fed by a current
+VDD    supply    PMOS bodies, gates of the NMOS coupling devices
+VSS    supply    NMOS sources and bodies, gates of the PMOS coupling devices
+====== ========= ===========================================================
 
-   * - Device
-     - Unit
-     - w and l
-     - Terminals
-   * - rsil
-     - rectangular poly body under RES
-     - width across, length between the heads
-     - GatPoly head at each end
-   * - rppd
-     - body under PolyRes, pSD and SalBlock, without nSD
-     - as rsil
-     - as rsil
-   * - rhigh
-     - body under PolyRes, pSD, nSD and SalBlock
-     - as rsil
-     - as rsil
-   * - cap_cmim
-     - MIM rectangle wholly over one Metal5 plate
-     - x extent, y extent
-     - top plate through Vmim, Metal5 plate
-   * - sg13_lv_pmos
-     - gate (GatPoly over Activ) inside NWell, without ThickGateOx
-     - width along the diffusion edges, length between them
-     - gate, both diffusions
-   * - sg13_lv_nmos
-     - gate outside NWell, without ThickGateOx
-     - as sg13_lv_pmos
-     - as sg13_lv_pmos
+The parameters and their bounds are listed below. A finger of w 0.16 µm
+at a length of 0.3 µm or more is refused (section 1.5).
 
-A resistor member holds the bodies of the series chain from its first net
-to its second, and every step of the chain must find exactly one unused
-body that leads on. A cap_cmim member holds every MIM whose top and bottom
-plates lie on its two nets, top first. A MOS member holds every gate that
-touches all of its nets. When a gate touches the nets of several members,
-it goes to the one member whose nets lie on its diffusions alone, so that
-a diode-connected reference does not claim the other fingers through
-their gates. A dummy is a unit outside every member whose terminals, the
-gate included, all lie on the dummy nets.
+============ ================================ ==================================
+Parameter    Range                            Note
+============ ================================ ==================================
+wn, wp       0.15 to 10 µm on a 0.01 µm grid  inverter finger widths
+l            0.13 to 10 µm on a 0.01 µm grid  inverter gate length
+wc           0.15 to 10 µm on a 0.01 µm grid  coupling finger width, both types
+lc           0.13 to 10 µm on a 0.01 µm grid  coupling gate length
+fingers      2 to 16, even                    fingers of each inverter device
+coupling     2 to 16, even                    fingers of each coupling device
+============ ================================ ==================================
 
-6.2 Limits
-----------
+The description for the geometry check holds four groups: the inverter
+fingers and the coupling fingers of each row, each a centroid group of
+its own size. The symbol ``xschem/lazuli/ringstage.sym`` has the seven
+ports as pins and the six parameters as attributes.
 
-The limits of a group are listed below. The grid step is 0.005 µm, the
-kit's drawing grid, and a centroid is the mean of its units' centres.
+6.1 Testbench
+-------------
 
-====================== ===========================================================
-Item                   Passes when
-====================== ===========================================================
-count                  each member and the dummies hold as many units as described
-claim                  every unit of the group's device kind is in exactly one
-                       member or in the dummies
-size                   w and l of every member and dummy unit are within 0.005 µm
-                       of the description
-centroid pattern       no two member centroids lie more than 0.005 µm apart
-interdigitated pattern every member centroid lies within one unit pitch of the
-                       centroid of all member units
-====================== ===========================================================
+The testbench ``xschem/benches/ringstage_tb.sch`` holds a nine-stage ring
+of each size. Stage k takes OUTP and OUTN of stage k - 1 on INP and INN,
+and stage 1 takes those of stage 9, so each path is a ring of nine
+inverters. The VS pins of a ring are joined and fed from VDD by an ideal
+current source. Each ring starts from node voltages of 0 V and 0.6 V in
+turn round the ring. A first transient of 3 µs (0.5 ns step) runs every
+ring at its floor current, and a second one of 0.8 µs runs it at its
+largest current.
 
-The unit pitch is the least distance between the centres of two member
-units in the layout. Note that two blocks of two units each (A A B B) also
-meet the interdigitated limit, at exactly one pitch.
+In each run the bench measures OUTP of stage 9 from 1.2 µs (0.4 µs in the
+second run). Five rising crossings of its mean level give the frequency
+over four periods. The swing over those four periods must be at least
+0.1 V and at least 90 % of the swing over the four periods before, or the
+frequency is printed as -1. A ring that gives fewer than five crossings
+leaves a measurement undefined, and ngspice's error voids the run, so
+every row of the bench fails. The figures are listed below, for run R
+(floor or max) and size S.
 
-6.3 Guard rings
----------------
+======================== ======= ============================================
+Figure                   Unit    Meaning
+======================== ======= ============================================
+i_R_S_ua                 µA      current of the source
+f_R_S_mhz                MHz     frequency, or -1
+swing_R_S_v              V       swing of OUTP of stage 9
+vs_R_S_v                 V       mean V(VS)
+range_S                  1       f_max_S_mhz / f_floor_S_mhz
+======================== ======= ============================================
 
-The band of a ring is the area between its opening and the opening grown
-by the ring's width, and its centre line is the opening grown by half the
-width. A ring passes when:
+6.2 Sizes and currents
+----------------------
 
-* Activ, Metal1 and the ring's implant (pSD for ptap, NWell for ntap)
-  cover the whole band, and NWell (ptap) or pSD (ntap) lies nowhere on it,
-* the Activ over the band is one polygon with exactly one hole, and the
-  hole holds the opening,
-* no stretch of the centre line between two neighbouring contact centres
-  is longer than twice the pitch less one grid step, each contact centre in
-  the band being taken to its nearest point on the centre line,
-* the Metal1 at the middle of each side is on the net that the record
-  names.
+Every ring runs at a floor of 4 µA, where the CCO ring at ff_cold still
+swings by 0.18 V. The CCO's largest current is 23 µA, which leaves 2 µA
+of the 25 µA budget of the CCO and level shifter to the level shifter,
+and the other two sizes run up to 30 µA. The sizes are listed below.
 
-The contact limit follows the generator, which places contacts at the
-pitch from one corner of each side and leaves the rest of the side to its
-last stretch. That stretch reaches twice the pitch less one grid step
-(0.995 µm at a pitch of 0.5 µm), and one missing contact makes a stretch
-of two pitches, which fails.
+======= ====== ====== ====== ====== ====== ======= ======== ======= =======
+Size    wn     wp     l      wc     lc     fingers coupling Floor   Largest
+======= ====== ====== ====== ====== ====== ======= ======== ======= =======
+small   0.15   0.3    0.5    0.15   2      2       2        4 µA    30 µA
+medium  0.3    0.6    0.3    0.15   3      2       2        4 µA    30 µA
+cco     0.5    1      0.13   0.15   2      2       2        4 µA    23 µA
+======= ====== ====== ====== ====== ====== ======= ======== ======= =======
 
-6.4 Results
+6.3 Results
 -----------
 
-The lines of ``make geometry`` for the cells of ``lib/`` are listed below,
-from the clean-clone run of ``.ci/run`` (under 0.5 s of wall time for all
-fifteen cells).
+The figures of the sign-off run are listed below (extracted netlists,
+wiring capacitance only).
 
-==================================== ======== ====================================================
-Cell                                 Item     Figures
-==================================== ======== ====================================================
-cappair_200f_a2                      pair     A 2, B 2, dummies 0, centroid distance 0 µm
-cappair_200f_a2                      ring1    204 contacts, longest stretch 0.690 µm
-cappair_600f_a4_dm                   pair     A 8, B 8, dummies 20, centroid distance 0 µm
-cappair_600f_a4_dm                   ring1    478 contacts, longest stretch 0.970 µm
-cappair_500f_a2                      pair     A 2, B 2, dummies 0, centroid distance 0 µm
-cappair_500f_a2                      ring1    280 contacts, longest stretch 0.670 µm
-guardring_ptap_2x2_w0p5_p0p5         ring1    20 contacts, longest stretch 0.500 µm
-guardring_ptap_20x10_w0p5_p0p5       ring1    124 contacts, longest stretch 0.500 µm
-guardring_ptap_60x40_w1_p0p68        ring1    298 contacts, longest stretch 1.160 µm
-guardring_ntap_2x2_w0p5_p0p5         ring1    20 contacts, longest stretch 0.500 µm
-guardring_ntap_20x10_w0p5_p0p5_nw    ring1    124 contacts, longest stretch 0.500 µm
-guardring_ntap_60x40_w1_p0p68_nw     ring1    298 contacts, longest stretch 1.160 µm
-mirror_w1_l1_f4_r1x1_cc              mirror   D0 4, D1 4, dummies 2, centroid distance 0 µm
-mirror_w1_l1_f4_r1x1_cc              ring1    82 contacts, longest stretch 0.600 µm
-mirror_w1_l0p5_f4_r1x2x2_id          mirror   D0 4, D1 8, D2 8, dummies 2, centroid offset
-                                              0.880 µm at a pitch of 0.880 µm
-mirror_w1_l0p5_f4_r1x2x2_id          ring1    106 contacts, longest stretch 0.660 µm
-mirror_w2_l4_f4_r1x1x1_cc            mirror   D0 4, D1 4, D2 4, dummies 2, centroid distance 0 µm
-mirror_w2_l4_f4_r1x1x1_cc            ring1    278 contacts, longest stretch 0.650 µm
-respair_rppd_10k_w0p5_n4_cc          pair     A 4, B 4, dummies 2, centroid distance 0 µm
-respair_rppd_10k_w0p5_n4_cc          ring1    86 contacts, longest stretch 0.650 µm
-respair_rhigh_200k_w1_n6_id          pair     A 6, B 6, dummies 2, centroid offset
-                                              0.740 µm at a pitch of 1.480 µm
-respair_rhigh_200k_w1_n6_id          ring1    198 contacts, longest stretch 0.990 µm
-respair_rsil_60k_w0p5_n50_cc         pair     A 50, B 50, dummies 2, centroid distance 0 µm
-respair_rsil_60k_w0p5_n50_cc         ring1    646 contacts, longest stretch 0.980 µm
-ringstage_wn0p15_wp0p3_l0p5_f2_c2    nmos     P 2, N 2, TP 2, TN 2, dummies 0, centroid distance
-                                              0 µm
-ringstage_wn0p15_wp0p3_l0p5_f2_c2    pmos     P 2, N 2, TP 2, TN 2, dummies 0, centroid distance
-                                              0 µm
-ringstage_wn0p3_wp0p6_l1_f4_c2       nmos     P 4, N 4, TP 2, TN 2, dummies 0, centroid distance
-                                              0 µm
-ringstage_wn0p3_wp0p6_l1_f4_c2       pmos     P 4, N 4, TP 2, TN 2, dummies 0, centroid distance
-                                              0 µm
-ringstage_wn0p15_wp0p3_l1_f2_c2      nmos     P 2, N 2, TP 2, TN 2, dummies 0, centroid distance
-                                              0 µm
-ringstage_wn0p15_wp0p3_l1_f2_c2      pmos     P 2, N 2, TP 2, TN 2, dummies 0, centroid distance
-                                              0 µm
-==================================== ======== ====================================================
+======= ======== ============ ============ ============ ============ =======
+Size    Corner   f at floor   Swing        f at largest Swing        Range
+======= ======== ============ ============ ============ ============ =======
+small   tt       7.06 MHz     0.287 V      32.83 MHz    0.903 V      4.65
+small   ss_hot   5.04 MHz     0.511 V      32.63 MHz    1.014 V      6.48
+small   ff_cold  10.98 MHz    0.147 V      31.96 MHz    0.771 V      2.91
+medium  tt       5.22 MHz     0.425 V      36.26 MHz    0.760 V      6.95
+medium  ss_hot   5.38 MHz     0.541 V      36.49 MHz    0.814 V      6.78
+medium  ff_cold  6.87 MHz     0.273 V      35.44 MHz    0.704 V      5.16
+cco     tt       6.53 MHz     0.342 V      35.31 MHz    0.657 V      5.41
+cco     ss_hot   5.52 MHz     0.526 V      36.56 MHz    0.690 V      6.63
+cco     ff_cold  9.66 MHz     0.184 V      31.86 MHz    0.626 V      3.30
+======= ======== ============ ============ ============ ============ =======
 
-The ring-stage lines come from ``make geometry`` after the ring-stage sizes
-were added. Every line passes. The primitives configuration holds two faults that only
-this check can catch. ``signoff`` plants each in a copy of the project,
-rebuilds the layouts and runs ``make geometry``:
+Every ring oscillates at its floor and at its largest current at all
+three corners. The frequency follows the current closely, and it moves
+little with the corner at the largest current (31.9 MHz to 36.6 MHz for
+the CCO), because a starved ring's delay is set by its node capacitance,
+its swing and its current.
 
-* ``guardring_segment_gap`` draws each ring without its right side, and
-  the check fails with "not one closed loop" on every ring,
-* ``cappair_centroid_swap`` trades the first A unit of every capacitor pair
-  with its B neighbour in the first row, which keeps the counts, DRC and
-  LVS clean, and the check fails with "centroids lie" on every pair.
+6.4 Coupling gates and wiring
+-----------------------------
 
-7 Bench cost
-============
+The coupling gates of stage k join OUTP of stage k - 1 to OUTN of stage k,
+and OUTN of stage k - 1 to OUTP of stage k, so in a ring of nine stages
+they chain all 18 nodes into one loop. Their gates see the whole supply,
+while the inverters run from V(VS) (0.54 V to 1.01 V in the sign-off
+run). The first drawing gave the coupling gates the inverters' own w and
+l. At a low current they then pulled each node towards its neighbours
+harder than the starved inverters drove it, and the ring rested at one DC
+level: the first CCO size (wn 0.5 µm, wp 1 µm, l 0.5 µm) held all 18 nodes
+at 0.283 V on its schematic at 10 µA and tt, and started only near 40 µA.
+Above its start current the frequency hardly followed the current. The
+coupling gates now have their own width wc and length lc, and at
+wc 0.15 µm and lc 2 µm or more they are weak against the inverters, so
+every ring oscillates down to 4 µA.
 
-The cost of each bench is listed below. The respair figure comes from
-``signoff run signoff/primitives.toml --only spec``, and those of cappair,
-mirror, gate and ringstage from ``/usr/bin/time`` on ``signoff sim`` of
-the bench alone at the three corners (and over the 30 samples where a row
-asks for them), on this machine (8 cores).
-``signoff run signoff/primitives.toml --only spec``, and those of cappair
-and mirror from ``/usr/bin/time`` on ``signoff sim`` of the bench alone at
-the three corners and over the 30 samples, on this machine (8 cores). The
-preamp figure comes from ``/usr/bin/time`` on ``signoff run --only spec -j
-3`` of a configuration that holds only the three preamp cells, the preamp
-bench and its rows, extraction included, and that of preamp_op from
-``/usr/bin/time`` on its ``signoff sim`` run.
+Extraction lowered the first sizes' frequencies about threefold, because
+the tracks of INP and INN, and of OUTP and OUTN, ran side by side and
+joined nodes that move in opposite directions (9.2 fF between INP and INN
+and 7.5 fF between OUTP and OUTN in one stage). The ring stage now orders
+its tracks by phase in every channel (INP and OUTN, then the quiet nets
+VDD, VSS and VS or an empty level, then OUTP and INN). Together with the
+narrow coupling gates this raised the CCO size from 11.1 MHz (coupling
+gates of the inverters' widths at lc 3 µm, tracks unordered, 22 µA, tt)
+to 35.3 MHz (23 µA, tt).
 
-============ ==================================== ============ ===========
-Bench        Runs                                 CPU minutes  Wall time
-============ ==================================== ============ ===========
-respair      3 corners and 30 samples at tt       3.3          30 s
-cappair      3 corners and 30 samples at tt       0.48         10 s
-mirror       3 corners and 30 samples at tt       0.40         8 s
-gate         3 corners                            0.57         15 s
-ringstage    3 corners                            3.6          80 s
-preamp       3 corners and 30 samples at tt       1.4          31 s
-preamp_op    tt, schematic                        0.05         3 s
-============ ==================================== ============ ===========
+6.5 CCO range
+-------------
 
-The ring-stage bench ran while other flows shared the machine. Its
-extracted rings hold 504 devices (the extracted cells split every finger
-into its own device), and its two transients take 2209 and 1609 time
-points, so it costs about 37 µs of CPU per device per time point.
+The CCO runs at 4 f_lock, which is 17 MHz to 41 MHz before rsil's own
+capacitance lowers it by 10 % to 20 %, so the CCO must cover 13.6 MHz to
+36.9 MHz at every corner. The rows leave about 10 % beyond each end, as
+listed below.
 
-A whole ``.ci/run`` on a clean clone of step 2 took 76 s of wall time and
-5.2 CPU minutes. Its sign-off run spent 30 s on the benches, 10 s on DRC
-and 7 s on the two faults.
+=========================== =============== ============================ ==========
+Row                         Limit           Result                       Status
+=========================== =============== ============================ ==========
+ringstage_cco_low_end       at most 12 MHz  9.66 MHz (ff_cold) at 4 µA   met
+ringstage_cco_high_end      at least 41 MHz 31.86 MHz (ff_cold) to 36.56 fails at
+                                            MHz (ss_hot) at 23 µA        all three
+=========================== =============== ============================ ==========
+
+The high end stays open in ``signoff/pending``. The CCO ring gives about
+1.4 MHz for each µA at ff_cold, so it would need about 29 µA to reach
+41 MHz there, more than the 25 µA of the CCO and level shifter. The CCO
+block of step 5 must close the gap with a CCO layout that carries less
+wiring, with more current, or with a larger R, which the sizing code may
+raise to 80 kΩ and which lowers 4 f_lock by a quarter. The sizes tried
+for the CCO, each extracted in ``signoff sim signoff/primitives.toml
+ringstage`` at 4 µA and at 22 µA or 23 µA, are listed below.
+
+========================================= ========= ================ ================
+Size (wn, wp, l, wc, lc in µm)            Largest   f at floor,      f at largest,
+                                                    ff_cold (MHz)    ff_cold (MHz)
+========================================= ========= ================ ================
+0.5, 1, 0.13, wn and wp, 3               22 µA     no oscillation   no oscillation
+0.5, 1, 0.13, 0.15, 1.5                   22 µA     13.54            31.27
+0.3, 0.6, 0.13, 0.15, 2.5                 22 µA     7.97             29.00
+0.15, 0.3, 0.13, 0.15, 2.5                22 µA     8.43             28.10
+0.3, 0.6, 0.13, 0.15, 4                   22 µA     4.75             24.85
+0.5, 1, 0.13, 0.15, 2 (chosen)            23 µA     9.66             31.86
+0.5, 1, 0.13, 0.2, 2                      23 µA     11.43            27.18
+========================================= ========= ================ ================
+
+The first row has coupling gates of the inverters' widths and unordered
+tracks, and the ring at ff_cold held a swing below 0.1 V at both
+currents. Stronger coupling gates raise the top
+frequency and the floor frequency together, so lc 2 µm is the longest
+that still keeps the floor below 12 MHz at ff_cold.
+
+6.6 Hand calculation
+--------------------
+
+``tests/test_ringstage_hand.py`` estimates the frequency of the medium
+ring at its largest current at ss_hot from the stage delay:
+
+    f = 1 / (2 N t_d),  t_d = C V / I
+
+N is the number of stages (9), V the bench's swing, and I the source
+current, which charges one node at a time. C is the charge per volt on one
+node. Its device part comes from an operating point of one schematic
+stage at the corner with every port held (INP at 0 V and OUTP at V(VS),
+then the reverse), as the mean of the PSP charge derivatives (cgg, cdd,
+css, cjd, cjs) of the terminals on the node, with the inverters'
+gate-drain terms counted twice. Its wiring part comes from the extracted
+cell, with each capacitor weighted 2 to a node that moves the opposite
+way, 1 to a rail, and 0 to the node that a coupling gate ties it to. The
+sign-off run gave 15.4 fF of devices, 32.8 fF of wiring, a swing of
+0.814 V and 30 µA, so t_d = 1309 ps and the estimate is 42.45 MHz against
+the bench's 36.49 MHz (-14.0 %, limit ±35 %). A bench figure off by a
+factor of 2 would lie at +72 % or -57 %.
+
+The estimate leaves out the inverters' crowbar current and the current
+through the coupling gates, which are least at ss_hot and at the largest
+current, so the check is made at this one point. The cases in
+``tests/cases/ringstage_hand/`` hold figures just inside and just past
+the limit on both sides, a factor of 2, a stopped ring (-1), missing,
+garbled, repeated and non-finite figures, and missing or garbled probe
+and extraction input. Every case that must fail does.
 
 7 Gate characterisation
 =======================
@@ -1394,7 +1202,7 @@ of the inverter removed (inv_table), the R NMOS of the slave NOR2 removed
 (dff_capture_1 and dff_capture_0).
 
 The bench takes 0.57 CPU minutes and 15 s of wall time for the three
-corners (section 6).
+corners (section 9).
 
 7.4 Reset released while CK is high
 -----------------------------------
@@ -1408,3 +1216,223 @@ release row caught it at every corner: at tt Q2 reached 1.19 V by
 PFD built from it would set again as soon as its reset fell. The master's
 NOR2 and inverter were exchanged, and the release row now gives 1 at every
 corner (``signoff sim signoff/primitives.toml gate``, 2026-12-20).
+
+8 Geometry check
+================
+
+``geometry/check.py`` reads each built GDS beside its matched-group
+description (``build/groups/CELL.json``), flattens the cell named in the
+description, traces its nets with KLayout and names them from the labels
+on datatype 25 of each metal. ``make geometry`` runs it on every cell of
+``lib/``, and ``make test`` runs it with its cases
+(``tests/test_geometry.sh``). It prints one ``PASS`` or ``FAIL`` line for
+each group and each ring, and exits non-zero when any line is not a
+``PASS``. A missing, unreadable or incomplete GDS or description, a label
+that the description names but the cell lacks, and an unknown device kind
+each give a ``FAIL`` line.
+
+8.1 Units and members
+---------------------
+
+The unit devices are found from the device layers alone, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 26 26
+
+   * - Device
+     - Unit
+     - w and l
+     - Terminals
+   * - rsil
+     - rectangular poly body under RES
+     - width across, length between the heads
+     - GatPoly head at each end
+   * - rppd
+     - body under PolyRes, pSD and SalBlock, without nSD
+     - as rsil
+     - as rsil
+   * - rhigh
+     - body under PolyRes, pSD, nSD and SalBlock
+     - as rsil
+     - as rsil
+   * - cap_cmim
+     - MIM rectangle wholly over one Metal5 plate
+     - x extent, y extent
+     - top plate through Vmim, Metal5 plate
+   * - sg13_lv_pmos
+     - gate (GatPoly over Activ) inside NWell, without ThickGateOx
+     - width along the diffusion edges, length between them
+     - gate, both diffusions
+   * - sg13_lv_nmos
+     - gate outside NWell, without ThickGateOx
+     - as sg13_lv_pmos
+     - as sg13_lv_pmos
+
+A resistor member holds the bodies of the series chain from its first net
+to its second, and every step of the chain must find exactly one unused
+body that leads on. A cap_cmim member holds every MIM whose top and bottom
+plates lie on its two nets, top first. A MOS member holds every gate that
+touches all of its nets. When a gate touches the nets of several members,
+it goes to the one member whose nets lie on its diffusions alone, so that
+a diode-connected reference does not claim the other fingers through
+their gates. A dummy is a unit outside every member whose terminals, the
+gate included, all lie on the dummy nets.
+
+A cell may describe several groups of one device kind, each of its own w
+and l (the ring stage's inverter and coupling fingers). Each group then
+leaves out the units that another group of the same kind claims, and a
+unit that two groups claim fails both. Every other unit of the kind must
+still be a member or a dummy of some group. Two groups may not share a
+name.
+
+8.2 Limits
+----------
+
+The limits of a group are listed below. The grid step is 0.005 µm, the
+kit's drawing grid, and a centroid is the mean of its units' centres.
+
+====================== ===========================================================
+Item                   Passes when
+====================== ===========================================================
+count                  each member and the dummies hold as many units as described
+claim                  every unit of the group's device kind is in exactly one
+                       member or in the dummies
+size                   w and l of every member and dummy unit are within 0.005 µm
+                       of the description
+centroid pattern       no two member centroids lie more than 0.005 µm apart
+interdigitated pattern every member centroid lies within one unit pitch of the
+                       centroid of all member units
+====================== ===========================================================
+
+The unit pitch is the least distance between the centres of two member
+units in the layout. Note that two blocks of two units each (A A B B) also
+meet the interdigitated limit, at exactly one pitch.
+
+8.3 Guard rings
+---------------
+
+The band of a ring is the area between its opening and the opening grown
+by the ring's width, and its centre line is the opening grown by half the
+width. A ring passes when:
+
+* Activ, Metal1 and the ring's implant (pSD for ptap, NWell for ntap)
+  cover the whole band, and NWell (ptap) or pSD (ntap) lies nowhere on it,
+* the Activ over the band is one polygon with exactly one hole, and the
+  hole holds the opening,
+* no stretch of the centre line between two neighbouring contact centres
+  is longer than twice the pitch less one grid step, each contact centre in
+  the band being taken to its nearest point on the centre line,
+* the Metal1 at the middle of each side is on the net that the record
+  names.
+
+The contact limit follows the generator, which places contacts at the
+pitch from one corner of each side and leaves the rest of the side to its
+last stretch. That stretch reaches twice the pitch less one grid step
+(0.995 µm at a pitch of 0.5 µm), and one missing contact makes a stretch
+of two pitches, which fails.
+
+8.4 Results
+-----------
+
+The lines of ``make geometry`` for the 22 cells of ``lib/`` that carry a
+description are listed below, from the run of ``make test`` on the
+finished step 3 (2026-12-20). Every line passes.
+
+============================================ ============= ====================================================
+Cell                                         Item          Figures
+============================================ ============= ====================================================
+cappair_200f_a2                              pair          A 2, B 2, dummies 0, centroid distance 0 µm
+cappair_200f_a2                              ring1         204 contacts, longest stretch 0.690 µm
+cappair_600f_a4_dm                           pair          A 8, B 8, dummies 20, centroid distance 0 µm
+cappair_600f_a4_dm                           ring1         478 contacts, longest stretch 0.970 µm
+cappair_500f_a2                              pair          A 2, B 2, dummies 0, centroid distance 0 µm
+cappair_500f_a2                              ring1         280 contacts, longest stretch 0.670 µm
+guardring_ptap_2x2_w0p5_p0p5                 ring1         20 contacts, longest stretch 0.500 µm
+guardring_ptap_20x10_w0p5_p0p5               ring1         124 contacts, longest stretch 0.500 µm
+guardring_ptap_60x40_w1_p0p68                ring1         298 contacts, longest stretch 1.160 µm
+guardring_ntap_2x2_w0p5_p0p5                 ring1         20 contacts, longest stretch 0.500 µm
+guardring_ntap_20x10_w0p5_p0p5_nw            ring1         124 contacts, longest stretch 0.500 µm
+guardring_ntap_60x40_w1_p0p68_nw             ring1         298 contacts, longest stretch 1.160 µm
+mirror_w1_l1_f4_r1x1_cc                      mirror        D0 4, D1 4, dummies 2, centroid distance 0 µm
+mirror_w1_l1_f4_r1x1_cc                      ring1         82 contacts, longest stretch 0.600 µm
+mirror_w1_l0p5_f4_r1x2x2_id                  mirror        D0 4, D1 8, D2 8, dummies 2, centroid offset 0.0000
+                                                           µm at a pitch of 0.8800 µm
+mirror_w1_l0p5_f4_r1x2x2_id                  ring1         106 contacts, longest stretch 0.660 µm
+mirror_w2_l4_f4_r1x1x1_cc                    mirror        D0 4, D1 4, D2 4, dummies 2, centroid distance 0 µm
+mirror_w2_l4_f4_r1x1x1_cc                    ring1         278 contacts, longest stretch 0.650 µm
+mirror_w0p5_l0p5_f4_r1x2_cc_bare             mirror        D0 4, D1 8, dummies 2, centroid distance 0 µm
+preamp_wn1_wp2_l0p5_f2                       nmos          A 2, B 2, dummies 0, centroid distance 0 µm
+preamp_wn1_wp2_l0p5_f2                       pmos          A 2, B 2, dummies 0, centroid distance 0 µm
+preamp_wn2_wp4_l10_f2_en                     nmos          A 2, B 2, E 2, dummies 0, centroid distance 0 µm
+preamp_wn2_wp4_l10_f2_en                     pmos          A 2, B 2, E 2, dummies 0, centroid distance 0 µm
+preamp_wn1_wp2_l0p13_f2_en_latch             nmos          A 2, B 2, E 2, dummies 0, centroid distance 0 µm
+preamp_wn1_wp2_l0p13_f2_en_latch             pmos          A 2, B 2, E 2, dummies 0, centroid distance 0 µm
+respair_rppd_10k_w0p5_n4_cc                  pair          A 4, B 4, dummies 2, centroid distance 0 µm
+respair_rppd_10k_w0p5_n4_cc                  ring1         86 contacts, longest stretch 0.650 µm
+respair_rhigh_200k_w1_n6_id                  pair          A 6, B 6, dummies 2, centroid offset 0.7400 µm at a
+                                                           pitch of 1.4800 µm
+respair_rhigh_200k_w1_n6_id                  ring1         198 contacts, longest stretch 0.990 µm
+respair_rsil_60k_w0p5_n50_cc                 pair          A 50, B 50, dummies 2, centroid distance 0 µm
+respair_rsil_60k_w0p5_n50_cc                 ring1         646 contacts, longest stretch 0.980 µm
+respair_rppd_10k_w0p5_n4_id_bare             pair          A 4, B 4, dummies 2, centroid offset 0.4900 µm at a
+                                                           pitch of 0.9800 µm
+ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 nmos          P 2, N 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 nmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 pmos          P 2, N 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 pmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p3_wp0p6_l0p3_wc0p15_lc3_f2_c2  nmos          P 2, N 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p3_wp0p6_l0p3_wc0p15_lc3_f2_c2  nmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p3_wp0p6_l0p3_wc0p15_lc3_f2_c2  pmos          P 2, N 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p3_wp0p6_l0p3_wc0p15_lc3_f2_c2  pmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2   nmos          P 2, N 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2   nmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2   pmos          P 2, N 2, dummies 0, centroid distance 0 µm
+ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2   pmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
+============================================ ============= ====================================================
+
+The primitives configuration holds three faults that only this check can
+catch. ``signoff`` plants each in a copy of the project, rebuilds the
+layouts and runs ``make geometry``:
+
+* ``guardring_segment_gap`` draws each ring without its right side, and
+  the check fails with "not one closed loop" on every ring,
+* ``cappair_centroid_swap`` trades the first A unit of every capacitor pair
+  with its B neighbour in the first row, which keeps the counts, DRC and
+  LVS clean, and the check fails with "centroids lie" on every pair,
+* ``preamp_centroid_rotate`` rotates the preamplifier's ABBA row by one
+  finger, which keeps the counts, DRC and LVS clean, and the check fails
+  with "centroids lie" on both rows of every preamplifier.
+
+9 Bench cost
+============
+
+The cost of each bench is listed below. The respair figure comes from
+``signoff run signoff/primitives.toml --only spec``, and those of cappair,
+mirror, gate and ringstage from ``/usr/bin/time`` on ``signoff sim`` of
+the bench alone at the three corners (and over the 30 samples where a row
+asks for them), on this machine (8 cores). The preamp figure comes from
+``/usr/bin/time`` on ``signoff run --only spec -j 3`` of a configuration
+that holds only the three preamp cells, the preamp bench and its rows,
+extraction included, and that of preamp_op from its ``signoff sim`` run.
+
+============ ==================================== ============ ===========
+Bench        Runs                                 CPU minutes  Wall time
+============ ==================================== ============ ===========
+respair      3 corners and 30 samples at tt       3.3          30 s
+cappair      3 corners and 30 samples at tt       0.48         10 s
+mirror       3 corners and 30 samples at tt       0.40         8 s
+preamp       3 corners and 30 samples at tt       1.4          31 s
+preamp_op    tt, schematic                        0.05         3 s
+gate         3 corners                            0.57         15 s
+ringstage    3 corners                            4.4          95 s
+============ ==================================== ============ ===========
+
+The ring-stage bench is the most costly. Its extracted rings hold 432
+devices (the extracted cells split every finger into its own device), and
+its two transients take 3000 points at a 1 ns step and 1600 points at a
+0.5 ns step. Together the benches take 10.6 CPU minutes, above the
+10 minutes that the plan gives the whole primitives configuration
+("lazuli-therm architecture", section 4.8), before DRC, LVS and
+extraction of its 29 cells.
+

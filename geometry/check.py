@@ -157,8 +157,12 @@ def read_description(path):
             raise CheckError(f"{key} is not a list")
     if not record["groups"] and not record["rings"]:
         raise CheckError("the description names no group and no ring")
+    names = []
     for index, group in enumerate(record["groups"]):
         check_group_record(group, index + 1)
+        if group["name"] in names:
+            raise CheckError(f"two groups are named {group['name']}")
+        names.append(group["name"])
     for index, ring in enumerate(record["rings"]):
         check_ring_record(ring, index + 1)
     return record
@@ -511,8 +515,9 @@ def distance(a, b):
     return math.hypot(a[0] - b[0], a[1] - b[1])
 
 
-def check_group(group, units, broken, geometry):
+def check_group(group, units, broken, geometry, others=None):
     device = group["device"]
+    others = others or {}
     problems = []
     for kind, centre, reason in broken:
         if kind == device or (family(kind) == family(device) and kind in ("polyres", "mos")):
@@ -531,6 +536,12 @@ def check_group(group, units, broken, geometry):
     dummies, stray = [], []
     for unit in units:
         owners = claims[id(unit)]
+        if id(unit) in others:
+            # a unit of another group of the same device kind
+            if owners:
+                problems.append(f"unit at {geometry.where(unit.centre)} is claimed by "
+                                f"{', '.join(owners)} and by group {others[id(unit)]}")
+            continue
         if len(owners) > 1:
             problems.append(f"unit at {geometry.where(unit.centre)} is claimed by {', '.join(owners)}")
         elif owners:
@@ -714,8 +725,24 @@ def check_cell(gds, description):
     except Exception as error:
         return [f"FAIL {cell} layout: {type(error).__name__}: {error}"]
 
+    # Each unit claimed by one group is left out of every other group of
+    # its device kind, so that two groups of one kind can differ in size.
+    claimed = []
+    for group in record["groups"]:
+        try:
+            found, _ = claim(group, [unit for unit in units if unit.kind == group["device"]], geometry)
+        except CheckError:
+            found = {}
+        claimed.append({key for key, owners in found.items() if owners})
     lines = []
-    items = [(group["name"], check_group, (group, units, broken, geometry)) for group in record["groups"]]
+    items = []
+    for index, group in enumerate(record["groups"]):
+        others = {}
+        for position, other in enumerate(record["groups"]):
+            if position != index and other["device"] == group["device"]:
+                for key in claimed[position]:
+                    others.setdefault(key, other["name"])
+        items.append((group["name"], check_group, (group, units, broken, geometry, others)))
     items += [(f"ring{index + 1}", check_ring, (ring, geometry)) for index, ring in enumerate(record["rings"])]
     for name, function, arguments in items:
         try:

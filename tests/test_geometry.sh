@@ -119,6 +119,18 @@ expect pmos_fingers_a1    fail "member A has 2 units, described 1" \
 expect pmos_fingers_b3    fail "member B has 2 units, described 3" \
     "$gds/geometry_pmos_fingers.gds" "$groups/pmos_fingers_b3.json"
 
+# ---- two groups of one device kind -----------------------------------
+
+stage=ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2
+expect ring_groups_one     fail "4 sg13_lv_nmos units outside every member" \
+    "$built_gds/$stage.gds" "$cases/ring_groups_one.json"
+expect ring_groups_overlap fail "is claimed by P and by group nmos_coupling" \
+    "$built_gds/$stage.gds" "$cases/ring_groups_overlap.json"
+expect ring_groups_twice   fail "two groups are named pmos" \
+    "$built_gds/$stage.gds" "$cases/ring_groups_twice.json"
+expect ring_groups_sizes   fail "4 units off the described w 0.15 l 0.13 um" \
+    "$built_gds/$stage.gds" "$cases/ring_groups_sizes.json"
+
 # ---- missing and damaged inputs --------------------------------------
 
 ring=guardring_ptap_2x2_w0p5_p0p5

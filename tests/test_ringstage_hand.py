@@ -31,8 +31,8 @@ KIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice"
 # swing. It leaves out the inverters' crowbar current and the current
 # through the coupling gates, which are least at ss_hot (weakest gate
 # drive) and at the largest current (the swing reaches V(VS)). There the
-# medium ring's bench figure lay 24.5 % below the estimate, and a figure
-# off by a factor of 2 lies at +51 % or -62 %.
+# medium ring's bench figure lay 14.0 % below the estimate, and a figure
+# off by a factor of 2 would lie at +72 % or -57 %.
 TOLERANCE = 0.35
 
 # Terminals of one stage on node OUTP(k) = INP(k+1), as (device, charge).

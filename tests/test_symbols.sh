@@ -84,9 +84,9 @@ XU3 A_nand2 B_nand2 Y_nand2 VDD VSS gate_nand2_x1
 XU4 A_nor2 B_nor2 Y_nor2 VDD VSS gate_nor2_x1
 XU5 A_tg B_tg C_tg CB_tg VDD VSS gate_tg_x1
 XU6 D_dff CK_dff R_dff Q_dff QN_dff VDD VSS gate_dff_x1
-XS1 INP_stage INN_stage OUTP_stage OUTN_stage VS_stage VDD VSS ringstage_wn0p15_wp0p3_l0p5_f2_c2
-XS2 INP_medium INN_medium OUTP_medium OUTN_medium VS_medium VDD VSS ringstage_wn0p3_wp0p6_l1_f4_c2
-XS3 INP_cco INN_cco OUTP_cco OUTN_cco VS_cco VDD VSS ringstage_wn0p15_wp0p3_l1_f2_c2
+XS1 INP_stage INN_stage OUTP_stage OUTN_stage VS_stage VDD VSS ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2
+XS2 INP_medium INN_medium OUTP_medium OUTN_medium VS_medium VDD VSS ringstage_wn0p3_wp0p6_l0p3_wc0p15_lc3_f2_c2
+XS3 INP_cco INN_cco OUTP_cco OUTN_cco VS_cco VDD VSS ringstage_wn0p5_wp1_l0p13_wc0p15_lc2_f2_c2
 XP1 INP_small INN_small OUTP_small OUTN_small VDD VSS preamp_wn1_wp2_l0p5_f2
 XP2 INP_comp INN_comp OUTP_comp OUTN_comp EN_comp ENB_comp VDD VSS preamp_wn2_wp4_l10_f2_en
 XP3 OUTP_latch OUTN_latch EN_latch ENB_latch VDD VSS preamp_wn1_wp2_l0p13_f2_en_latch

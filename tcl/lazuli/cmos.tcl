@@ -99,6 +99,9 @@ proc lazuli::cmos::plan {rows} {
             error "lazuli: a CMOS cell needs at least one $type unit"
         }
     }
+    if {[dict exists $rows order] && ![dict exists $rows quiet]} {
+        dict set rows quiet {VDD VSS}
+    }
     lassign [place $rows $edge] units right
     set pins [pins $units]
 
@@ -138,23 +141,19 @@ proc lazuli::cmos::plan {rows} {
             if {$x2 - $x1 < 0.8} {set x2 [expr {$x1 + 0.8}]}
             lappend spans [list $net [lazuli::kit::snap $x1] [lazuli::kit::snap $x2]]
         }
-        set levels {}
-        foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
-            lassign $span net x1 x2
-            set level 0
-            while {$level < [llength $levels]
-                    && [lindex $levels $level] > $x1 - $track_gap} {
-                incr level
-            }
-            if {$level == [llength $levels]} {
-                lappend levels $x2
-            } else {
-                lset levels $level $x2
-            }
+        if {[dict exists $rows order]} {
+            set placed [ordered $spans [dict get $rows order] [dict get $rows quiet]]
+        } else {
+            set placed [pack $spans $track_gap]
+        }
+        set levels -1
+        foreach item $placed {
+            lassign $item net x1 x2 level
+            set levels [expr {max($levels, $level)}]
             lappend tracks [dict create net $net channel $channel level $level \
                 x1 $x1 x2 $x2]
         }
-        dict set count $channel [llength $levels]
+        dict set count $channel [expr {$levels + 1}]
     }
 
     # heights, from the ptap strip up
@@ -212,6 +211,56 @@ proc lazuli::cmos::plan {rows} {
         top_strip  [lazuli::kit::snap $top_strip] \
         well       [list 0 [lazuli::kit::snap $y_pmos] $width \
                          [lazuli::kit::snap [expr {$height + 0.31}]]]]
+}
+
+# Tracks packed left edge first, several to a level where they keep gap
+# apart. Returns {net x1 x2 level} a track.
+proc lazuli::cmos::pack {spans gap} {
+    set levels {}
+    set placed {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net x1 x2
+        set level 0
+        while {$level < [llength $levels] && [lindex $levels $level] > $x1 - $gap} {
+            incr level
+        }
+        if {$level == [llength $levels]} {
+            lappend levels $x2
+        } else {
+            lset levels $level $x2
+        }
+        lappend placed [list $net $x1 $x2 $level]
+    }
+    return $placed
+}
+
+# Tracks one to a level in the order given, for nets whose neighbours
+# matter. A - in the order leaves one level empty where it would fall
+# between two nets that are not quiet, so that nets of opposite phase do
+# not run side by side. Nets missing from the order follow.
+proc lazuli::cmos::ordered {spans order quiet} {
+    set table [dict create]
+    foreach span $spans {dict set table [lindex $span 0] $span}
+    set placed {}
+    set level -1
+    set gap 0
+    set last_quiet 1
+    foreach net [concat $order [lsort [dict keys $table]]] {
+        if {$net eq "-"} {
+            set gap 1
+            continue
+        }
+        if {![dict exists $table $net]} continue
+        set is_quiet [expr {$net in $quiet}]
+        if {$gap && !$last_quiet && !$is_quiet} {incr level}
+        set gap 0
+        incr level
+        lassign [dict get $table $net] net x1 x2
+        lappend placed [list $net $x1 $x2 $level]
+        dict unset table $net
+        set last_quiet $is_quiet
+    }
+    return $placed
 }
 
 # The x nearest want that keeps space from every taken x.

@@ -8,6 +8,8 @@ lazuli::param::define ringstage {
     {wn        real {} min 0.15 max 10.0 grid 0.01}
     {wp        real {} min 0.15 max 10.0 grid 0.01}
     {l         real {} min 0.13 max 10.0 grid 0.01}
+    {wc        real {} min 0.15 max 10.0 grid 0.01}
+    {lc        real {} min 0.13 max 10.0 grid 0.01}
     {fingers   int  2  min 2 max 16}
     {coupling  int  2  min 2 max 16}
 }
@@ -16,11 +18,11 @@ lazuli::param::define ringstage {
 
 proc lazuli::ringstage::check {arguments} {
     set p [lazuli::param::parse ringstage $arguments]
-    foreach key {wn wp} {
-        set problem [lazuli::kit::mos_refused [dict get $p $key] [dict get $p l]]
+    foreach {key length} {wn l wp l wc lc} {
+        set problem [lazuli::kit::mos_refused [dict get $p $key] [dict get $p $length]]
         if {$problem ne ""} {
-            lazuli::param::fail ringstage "parameter $key = [dict get $p $key] with\
-                l = [dict get $p l]: $problem"
+            lazuli::param::fail ringstage "parameter $key = [dict get $p $key]\
+                with $length = [dict get $p $length]: $problem"
         }
     }
     foreach key {fingers coupling} {
@@ -37,6 +39,8 @@ proc lazuli::ringstage::name {p} {
     set name ringstage_wn[lazuli::param::tag [dict get $p wn]]
     append name _wp[lazuli::param::tag [dict get $p wp]]
     append name _l[lazuli::param::tag [dict get $p l]]
+    append name _wc[lazuli::param::tag [dict get $p wc]]
+    append name _lc[lazuli::param::tag [dict get $p lc]]
     append name _f[dict get $p fingers]
     append name _c[dict get $p coupling]
     return $name
@@ -52,11 +56,16 @@ proc lazuli::ringstage::ports {p} {
 # powered from the starved node VS. Each transmission gate, always on,
 # joins one inverter's input to the other's output, which carries the same
 # phase in differential operation and the opposite one in common mode, so
-# the stage passes differential signals and damps common-mode ones.
+# the stage passes differential signals and damps common-mode ones. The
+# gates see the whole supply while the inverters run from VS, so their
+# own width wc and length lc must keep them weak against the starved
+# inverters, or a ring rests at one DC level at low current.
 proc lazuli::ringstage::devices {p} {
     set wn [dict get $p wn]
     set wp [dict get $p wp]
     set l [dict get $p l]
+    set wc [dict get $p wc]
+    set lc [dict get $p lc]
     set m [dict get $p fingers]
     set c [dict get $p coupling]
     return [list \
@@ -64,10 +73,10 @@ proc lazuli::ringstage::devices {p} {
         [list MNN nmos OUTN INN VSS  $wn $l $m] \
         [list MPP pmos OUTP INP VS   $wp $l $m] \
         [list MPN pmos OUTN INN VS   $wp $l $m] \
-        [list TNP nmos OUTN VDD INP  $wn $l $c] \
-        [list TNN nmos OUTP VDD INN  $wn $l $c] \
-        [list TPP pmos OUTN VSS INP  $wp $l $c] \
-        [list TPN pmos OUTP VSS INN  $wp $l $c]]
+        [list TNP nmos OUTN VDD INP  $wc $lc $c] \
+        [list TNN nmos OUTP VDD INN  $wc $lc $c] \
+        [list TPP pmos OUTN VSS INP  $wc $lc $c] \
+        [list TPN pmos OUTP VSS INN  $wc $lc $c]]
 }
 
 proc lazuli::ringstage::order {p type} {
@@ -99,8 +108,16 @@ proc lazuli::ringstage::groups {p} {
             w       $w \
             l       [dict get $p l] \
             members [list \
-                [dict create name P  units $m nets [list OUTP $source]] \
-                [dict create name N  units $m nets [list OUTN $source]] \
+                [dict create name P units $m nets [list OUTP $source]] \
+                [dict create name N units $m nets [list OUTN $source]]] \
+            dummies [dict create units 0 nets {}]]
+        lappend groups [dict create \
+            name    ${type}_coupling \
+            device  sg13_lv_$type \
+            pattern centroid \
+            w       [dict get $p wc] \
+            l       [dict get $p lc] \
+            members [list \
                 [dict create name TP units $c nets {INP OUTN}] \
                 [dict create name TN units $c nets {INN OUTP}]] \
             dummies [dict create units 0 nets {}]]
@@ -110,11 +127,20 @@ proc lazuli::ringstage::groups {p} {
 
 # ---- drawing -----------------------------------------------------------
 
-proc lazuli::ringstage::draw {p} {
+# Tracks of one phase lie side by side, and a quiet net or an empty level
+# parts them from the other phase, which would otherwise double their
+# capacitance to each other.
+proc lazuli::ringstage::rows {p} {
     set devices [devices $p]
-    lazuli::cmos::draw [dict create \
-        nmos [lazuli::cmos::row $devices nmos [order $p nmos]] \
-        pmos [lazuli::cmos::row $devices pmos [order $p pmos]]] [ports $p]
+    return [dict create \
+        nmos  [lazuli::cmos::row $devices nmos [order $p nmos]] \
+        pmos  [lazuli::cmos::row $devices pmos [order $p pmos]] \
+        order {INP OUTN - VDD VSS VS - OUTP INN} \
+        quiet {VDD VSS VS}]
+}
+
+proc lazuli::ringstage::draw {p} {
+    lazuli::cmos::draw [rows $p] [ports $p]
 }
 
 # ---- generator ---------------------------------------------------------

@@ -120,7 +120,7 @@ C {lab_pin.sym} 1560 1570 0 1 {name=l78 sig_type=std_logic lab=Q_dff}
 C {lab_pin.sym} 1560 1630 0 1 {name=l79 sig_type=std_logic lab=QN_dff}
 C {lab_pin.sym} 1500 1530 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1500 1670 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {lazuli/ringstage.sym} 0 2000 0 0 {name=S1 wn=0.15 wp=0.3 l=0.5 fingers=2 coupling=2}
+C {lazuli/ringstage.sym} 0 2000 0 0 {name=S1 wn=0.15 wp=0.3 l=0.5 wc=0.15 lc=2 fingers=2 coupling=2}
 C {lab_pin.sym} -60 1980 0 0 {name=l151 sig_type=std_logic lab=INP_stage}
 C {lab_pin.sym} -60 2020 0 0 {name=l152 sig_type=std_logic lab=INN_stage}
 C {lab_pin.sym} 60 1980 0 1 {name=l153 sig_type=std_logic lab=OUTP_stage}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 60 2020 0 1 {name=l154 sig_type=std_logic lab=OUTN_stage}
 C {lab_pin.sym} -20 1930 0 0 {name=l155 sig_type=std_logic lab=VS_stage}
 C {lab_pin.sym} 20 1930 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 2070 0 0 {name=l157 sig_type=std_logic lab=VSS}
-C {lazuli/ringstage.sym} 400 2000 0 0 {name=S2 wn=0.3 wp=0.6 l=1 fingers=4 coupling=2}
+C {lazuli/ringstage.sym} 400 2000 0 0 {name=S2 wn=0.3 wp=0.6 l=0.3 wc=0.15 lc=3 fingers=2 coupling=2}
 C {lab_pin.sym} 340 1980 0 0 {name=l158 sig_type=std_logic lab=INP_medium}
 C {lab_pin.sym} 340 2020 0 0 {name=l159 sig_type=std_logic lab=INN_medium}
 C {lab_pin.sym} 460 1980 0 1 {name=l160 sig_type=std_logic lab=OUTP_medium}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 460 2020 0 1 {name=l161 sig_type=std_logic lab=OUTN_medium}
 C {lab_pin.sym} 380 1930 0 0 {name=l162 sig_type=std_logic lab=VS_medium}
 C {lab_pin.sym} 420 1930 0 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 2070 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {lazuli/ringstage.sym} 800 2000 0 0 {name=S3 wn=0.15 wp=0.3 l=1 fingers=2 coupling=2}
+C {lazuli/ringstage.sym} 800 2000 0 0 {name=S3 wn=0.5 wp=1 l=0.13 wc=0.15 lc=2 fingers=2 coupling=2}
 C {lab_pin.sym} 740 1980 0 0 {name=l165 sig_type=std_logic lab=INP_cco}
 C {lab_pin.sym} 740 2020 0 0 {name=l166 sig_type=std_logic lab=INN_cco}
 C {lab_pin.sym} 860 1980 0 1 {name=l167 sig_type=std_logic lab=OUTP_cco}

@@ -122,6 +122,9 @@ proc plan_faults {plan} {
 
 proc plan_of {generator arguments} {
     set p [lazuli::${generator}::check $arguments]
+    if {[info commands lazuli::${generator}::rows] ne ""} {
+        return [lazuli::cmos::plan [lazuli::${generator}::rows $p]]
+    }
     set devices [lazuli::${generator}::devices $p]
     if {$generator eq "gate"} {
         set n [lazuli::cmos::in_order $devices nmos]
@@ -215,6 +218,31 @@ test cmos-plan-garbled-unit {a unit of four items} -body {
     lazuli::cmos::plan [dict create nmos {{1 0.13 VSS A}} pmos {{1 0.13 VDD A Y}}]
 } -returnCodes error -match glob -result {*is not {w l left gate right}*}
 
+# ---- track order -------------------------------------------------------------
+
+test cmos-ordered-gap {opposite phases are parted by an empty level} -body {
+    lazuli::cmos::ordered {{INN 0 5} {INP 0 5} {OUTN 0 5} {OUTP 0 5}} \
+        {INP OUTN - VDD - OUTP INN} {VDD}
+} -result {{INP 0 5 0} {OUTN 0 5 1} {OUTP 0 5 3} {INN 0 5 4}}
+
+test cmos-ordered-quiet {a quiet net parts them without a gap} -body {
+    lazuli::cmos::ordered {{INN 0 5} {INP 0 5} {VDD 1 2}} {INP OUTN - VDD - OUTP INN} {VDD}
+} -result {{INP 0 5 0} {VDD 1 2 1} {INN 0 5 2}}
+
+test cmos-ordered-unlisted {nets missing from the order follow, by name} -body {
+    lazuli::cmos::ordered {{B 0 1} {A 0 1} {X 0 1}} {X} {}
+} -result {{X 0 1 0} {A 0 1 1} {B 0 1 2}}
+
+test cmos-plan-ringstage-order {the ring stage's channel A holds INP, OUTN, a gap, OUTP, INN} -body {
+    set plan [plan_of ringstage {wn 0.5 wp 1 l 0.13 wc 0.15 lc 1.5}]
+    set found {}
+    foreach track [lsort -real -command {apply {{a b} {
+            expr {[dict get $a y] < [dict get $b y] ? -1 : 1}}}} [dict get $plan tracks]] {
+        if {[dict get $track channel] eq "A"} {lappend found [dict get $track net] [dict get $track level]}
+    }
+    list $found [plan_faults $plan]
+} -result {{INP 0 OUTN 1 OUTP 3 INN 4} {}}
+
 # ---- plans -----------------------------------------------------------------
 
 test cmos-plan-inverter {an inverter: one connector each for A and Y} -body {
@@ -223,7 +251,7 @@ test cmos-plan-inverter {an inverter: one connector each for A and Y} -body {
 } -result {{A Y} {}}
 
 test cmos-plan-ringstage-rails {the ring stage's gates on VDD and VSS reach their strips} -body {
-    set plan [plan_of ringstage {wn 0.5 wp 1 l 0.13}]
+    set plan [plan_of ringstage {wn 0.5 wp 1 l 0.13 wc 0.15 lc 1.5}]
     list [expr {[dict exists $plan connectors VDD] && [dict exists $plan connectors VSS]}] \
         [plan_faults $plan]
 } -result {1 {}}
@@ -263,7 +291,8 @@ for {set k 0} {$k < 25} {incr k} {
         plan_faults [plan_of preamp $arguments]
     } -result {}
     set arguments [accepted_size ringstage {list wn [pick 0.15 10] wp [pick 0.15 10] \
-        l [pick 0.13 10] fingers [expr {2 * (1 + int(rand() * 8))}] \
+        l [pick 0.13 10] wc [pick 0.15 10] lc [pick 0.13 10] \
+        fingers [expr {2 * (1 + int(rand() * 8))}] \
         coupling [expr {2 * (1 + int(rand() * 8))}]}]
     test cmos-plan-ringstage-$k "ringstage $arguments" -body {
         plan_faults [plan_of ringstage $arguments]

@@ -54,18 +54,18 @@ proc with {base args} {
     return [dict merge $base $args]
 }
 
-set stage {wn 0.15 wp 0.3 l 1 fingers 8 coupling 2}
+set stage {wn 0.15 wp 0.3 l 1 wc 0.15 lc 4 fingers 8 coupling 2}
 
 # ---- required and unknown --------------------------------------------------
 
-foreach key {wn wp l} {
+foreach key {wn wp l wc lc} {
     test ringstage-$key-missing "$key is required" -body {
         refused [dict remove $stage $key] $key {missing}
     } -result ok
 }
 
 test ringstage-defaults {fingers and coupling default to 2} -body {
-    set p [lazuli::ringstage::check {wn 0.15 wp 0.3 l 1}]
+    set p [lazuli::ringstage::check {wn 0.15 wp 0.3 l 1 wc 0.15 lc 4}]
     list [dict get $p fingers] [dict get $p coupling]
 } -result {2 2}
 
@@ -83,7 +83,7 @@ test ringstage-odd-list {a name without a value} -body {
 
 # ---- widths and length -------------------------------------------------------
 
-foreach {key least} {wn 0.15 wp 0.15 l 0.13} {
+foreach {key least} {wn 0.15 wp 0.15 l 0.13 wc 0.15 lc 0.13} {
     set below [format %.2f [expr {$least - 0.01}]]
 
     test ringstage-$key-below "$key just under $least" -body {
@@ -120,6 +120,24 @@ foreach {key least} {wn 0.15 wp 0.15 l 0.13} {
         } -result ok
     }
 }
+
+# ---- widths that the kit draws against M1.b ----------------------------------
+
+test ringstage-kit-narrow-long {wn 0.16 with l 1} -body {
+    refused [with $stage wn 0.16] wn {0.16 M1.b}
+} -result ok
+
+test ringstage-kit-narrow-coupling {wc 0.16 with lc 0.3, the coupling gates' own size} -body {
+    refused [with $stage wc 0.16 l 0.29 lc 0.3] wc {0.16 lc M1.b}
+} -result ok
+
+test ringstage-kit-narrow-short {w 0.16 with l and lc of 0.29} -body {
+    accepted [with $stage wn 0.16 wp 0.16 wc 0.16 l 0.29 lc 0.29]
+} -result ok
+
+test ringstage-kit-wide-coupling {wn 0.16 at l 0.29 beside lc 4 is drawn} -body {
+    accepted [with $stage wn 0.16 l 0.29]
+} -result ok
 
 # ---- fingers and coupling ------------------------------------------------------
 
@@ -167,20 +185,20 @@ foreach key {fingers coupling} {
 
 test ringstage-name-cco {the CCO size} -body {
     lazuli::ringstage::name [lazuli::ringstage::check $stage]
-} -result ringstage_wn0p15_wp0p3_l1_f8_c2
+} -result ringstage_wn0p15_wp0p3_l1_wc0p15_lc4_f8_c2
 
 test ringstage-name-fractions {two-digit fractions and the default counts} -body {
-    lazuli::ringstage::name [lazuli::ringstage::check {wn 0.5 wp 1.25 l 0.13}]
-} -result ringstage_wn0p5_wp1p25_l0p13_f2_c2
+    lazuli::ringstage::name [lazuli::ringstage::check {wn 0.5 wp 1.25 l 0.13 wc 0.25 lc 2}]
+} -result ringstage_wn0p5_wp1p25_l0p13_wc0p25_lc2_f2_c2
 
 test ringstage-names {each parameter gives its own name} -body {
     set names {}
-    foreach change {{} {wn 0.16} {wp 0.31} {l 1.01} {fingers 10} {coupling 4}} {
+    foreach change {{} {wn 0.17} {wp 0.31} {l 1.01} {wc 0.17} {lc 4.01} {fingers 10} {coupling 4}} {
         lappend names [lazuli::ringstage::name [lazuli::ringstage::check \
             [with $stage {*}$change]]]
     }
     llength [lsort -unique $names]
-} -result 6
+} -result 8
 
 # ---- SPICE view -------------------------------------------------------------------
 
@@ -198,9 +216,9 @@ proc devices_of {p} {
 }
 
 foreach size {
-    {wn 0.15 wp 0.3 l 1 fingers 8 coupling 2}
-    {wn 0.3 wp 0.6 l 1 fingers 8 coupling 4}
-    {wn 0.5 wp 1 l 0.13 fingers 2 coupling 16}
+    {wn 0.15 wp 0.3 l 1 wc 0.2 lc 4 fingers 8 coupling 2}
+    {wn 0.3 wp 0.6 l 1 wc 0.25 lc 2 fingers 8 coupling 4}
+    {wn 0.5 wp 1 l 0.13 wc 0.35 lc 3 fingers 2 coupling 16}
 } {
     set p [lazuli::ringstage::check $size]
     set label [join $size _]
@@ -225,8 +243,8 @@ foreach size {
         set found {}
         foreach device [devices_of $p] {
             lassign $device name drain gate source bulk model w l count
-            set w [expr {$w == $wn ? "wn" : $w == $wp ? "wp" : $w}]
-            set l [expr {$l == [dict get $p l] ? "l" : $l}]
+            set w [expr {$w == $wn ? "wn" : $w == $wp ? "wp" : $w == [dict get $p wc] ? "wc" : $w}]
+            set l [expr {$l == [dict get $p l] ? "l" : $l == [dict get $p lc] ? "lc" : $l}]
             set count [expr {$count == $m ? "m" : $count == $c ? "c" : $count}]
             lappend found [list $name $drain $gate $source $bulk $model $w $l $count]
         }
@@ -236,14 +254,14 @@ foreach size {
         {XMNN OUTN INN VSS VSS sg13_lv_nmos wn l m} \
         {XMPP OUTP INP VS VDD sg13_lv_pmos wp l m} \
         {XMPN OUTN INN VS VDD sg13_lv_pmos wp l m} \
-        [list XTNP OUTN VDD INP VSS sg13_lv_nmos wn l [expr {$c == $m ? "m" : "c"}]] \
-        [list XTNN OUTP VDD INN VSS sg13_lv_nmos wn l [expr {$c == $m ? "m" : "c"}]] \
-        [list XTPP OUTN VSS INP VDD sg13_lv_pmos wp l [expr {$c == $m ? "m" : "c"}]] \
-        [list XTPN OUTP VSS INN VDD sg13_lv_pmos wp l [expr {$c == $m ? "m" : "c"}]]] \n]
+        [list XTNP OUTN VDD INP VSS sg13_lv_nmos wc lc [expr {$c == $m ? "m" : "c"}]] \
+        [list XTNN OUTP VDD INN VSS sg13_lv_nmos wc lc [expr {$c == $m ? "m" : "c"}]] \
+        [list XTPP OUTN VSS INP VDD sg13_lv_pmos wc lc [expr {$c == $m ? "m" : "c"}]] \
+        [list XTPN OUTP VSS INN VDD sg13_lv_pmos wc lc [expr {$c == $m ? "m" : "c"}]]] \n]
 }
 
 test ringstage-ports-fixed {ports do not follow the parameters} -body {
-    lsort -unique [lmap size {{wn 0.15 wp 0.3 l 1} {wn 1 wp 2 l 0.5 fingers 4 coupling 6}} {
+    lsort -unique [lmap size {{wn 0.15 wp 0.3 l 1 wc 0.15 lc 4} {wn 1 wp 2 l 0.5 wc 0.3 lc 2 fingers 4 coupling 6}} {
         lazuli::ringstage::ports [lazuli::ringstage::check $size]
     }]
 } -result {{INP INN OUTP OUTN VS VDD VSS}}

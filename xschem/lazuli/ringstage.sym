@@ -1,11 +1,13 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="tcleval(X@name @pinlist [lazuli::ringstage::name [lazuli::ringstage::check [list wn @wn wp @wp l @l fingers @fingers coupling @coupling ]]] )"
+format="tcleval(X@name @pinlist [lazuli::ringstage::name [lazuli::ringstage::check [list wn @wn wp @wp l @l wc @wc lc @lc fingers @fingers coupling @coupling ]]] )"
 template="name=S1
 wn=0.15
 wp=0.3
 l=1
+wc=0.15
+lc=4
 fingers=8
 coupling=2"}
 V {}
@@ -41,7 +43,7 @@ T {VDD} 25 -65 0 0 0.15 0.15 {}
 T {VSS} 5 55 0 0 0.15 0.15 {}
 T {@name} -40 -125 0 0 0.2 0.2 {}
 T {wn=@wn wp=@wp l=@l} -40 -110 0 0 0.2 0.2 {layer=13}
-T {fingers=@fingers coupling=@coupling} -40 -95 0 0 0.2 0.2 {layer=13}
+T {wc=@wc lc=@lc fingers=@fingers coupling=@coupling} -40 -95 0 0 0.2 0.2 {layer=13}
 T {Every @token in the format is followed by a space, because xschem
 reads a following ] or \} as part of the token name.} -60 -175 0 0 0.15 0.15 {hide=instance}
 T {----------------------------------------------------------------------
