@@ -257,7 +257,10 @@ C       PMOS sources and drains off VDD               PMOS row, ntap strip
 A stub never leaves its channel, so the stubs of the two rows never meet,
 and the stubs within one channel are at least 0.51 µm apart because they
 come from distinct contact columns or gates. A channel's tracks are packed
-left edge first, one net a track, 0.5 µm apart. A net with tracks in two or
+left edge first, one net a track, 0.5 µm apart. A generator may give an
+order of nets instead, and each net then takes a level of its own in that
+order, with an empty level where two nets that are not quiet would
+otherwise run side by side across a break in the order. A net with tracks in two or
 more channels is joined by one Metal4 connector with a Via3 at each of its
 tracks, and VDD or VSS with a track has a connector down or up to its strip
 through a via stack. Connectors are placed near the middle of their net's
@@ -286,21 +289,23 @@ every gate at drive 1 and 8.
 
 The sizes of ``tests/cases/random/step3.tcl`` (twelve of each generator,
 drawn by ``tests/cases/random/draw.py 2 12``) were built with ``lib/``
-replaced by that file, together with four mirrors at the edges of the new
-width rule (w 0.24 µm and l 0.3 µm, w 0.23 µm and l 0.29 µm, w 0.15 µm and
-l 0.29 µm, w 0.24 µm and l 2 µm). All 39 cells passed DRC, LVS and
-extraction in ``signoff run --only drc,lvs,pex``, and the geometry check
-passed on every preamplifier, ring stage and mirror among them (run of
-2026-12-20). Before the rules above, the same review had found the
-M1.b violations of a ring stage of wp 0.16 µm and l 4.06 µm and of two
-mirrors.
+replaced by that file. All 35 cells (two of the gates coincide) passed
+DRC, LVS and extraction in ``signoff run --only drc,lvs,pex``, and the
+geometry check passed on all 24 preamplifiers and ring stages among them
+(run of 2026-12-20, after the ring stage gained wc and lc). Four mirrors
+at the edges of the mirror's width rule (w 0.24 µm and l 0.3 µm, w 0.23 µm
+and l 0.29 µm, w 0.15 µm and l 0.29 µm, w 0.24 µm and l 2 µm) passed the
+same checks in an earlier run of the same day. Before the width rules
+above, an earlier draw had found the M1.b violations of a ring stage of
+wp 0.16 µm and l 4.06 µm and of two mirrors.
 
 The preamplifier's and the ring stage's rows are palindromes, so every
 member of a row has its centroid on the row's centre (section 8). The
 preamplifier alternates the fingers of inverters A and B as ABBA, with
 half of the enable fingers at each end. The ring stage spreads the halves
 of its four members (the inverters P and N and the transmission gates TP
-and TN) over the left half and mirrors them. The gates place each device's
+and TN) over the left half and mirrors them, and it orders its tracks by
+phase (section 6.4). The gates place each device's
 fingers side by side, in the order of the circuit table.
 
 1.6 Cells without a guard ring

@@ -37,7 +37,8 @@ def main(seed, count):
         lines.append(f"preamp r{index} {{wn {wn} wp {wp} l {l} fingers {fingers} "
                      f"enable {rng.randint(0, 1)} cross {rng.randint(0, 1)}}}")
         wn, wp, l = fingers_of_one_length()
-        lines.append(f"ringstage r{index} {{wn {wn} wp {wp} l {l} "
+        wc, _, lc = fingers_of_one_length()
+        lines.append(f"ringstage r{index} {{wn {wn} wp {wp} l {l} wc {wc} lc {lc} "
                      f"fingers {rng.choice([2, 4, 6])} coupling {rng.choice([2, 4, 6])}}}")
         lines.append(f"gate r{index} {{kind {rng.choice(GATES)} drive {rng.randint(1, 8)}}}")
     print("\n".join(f"lazuli::lib::size {line}" for line in lines))
