@@ -52,7 +52,10 @@ assigned, the fix in the design and the test or run that will cover it.
      - serious
      - Hazard 6. The input pair is sized for σVos near 1 mV, or the comparator is chopped. A
        locked row ``supply_sensitivity_mc`` holds the supply figure over 40 samples.
-     - Added at step 7 (``reading.sens_c_per_v`` over 40 samples). Does not exist yet.
+     - Added at step 7 (``reading.sens_c_per_v`` over 40 samples). Does not exist yet. Step 3
+       sized the comparator's preamplifier (wn 2 µm, wp 4 µm, l 10 µm) for σVos of 0.647 mV
+       on its schematic over 200 samples, and the row ``preamp_comparator_offset`` holds the
+       extracted cell below 0.91 mV over 30 samples (0.505 mV in the primitives run of step 3).
    * - 3
      - CI time far beyond 60 minutes
      - At about 1.8 CPU s per device for each simulated microsecond, one lock run of 260
@@ -87,7 +90,8 @@ assigned, the fix in the design and the test or run that will cover it.
        long-channel PMOS headers cut every VDD-to-VSS path, and the sizing code estimates the
        leakage.
      - Added at step 7 (``powerdown.pd_ua`` at -40 °C and 85 °C at every CI corner, with the
-       current of each block printed). Does not exist yet.
+       current of each block printed). Does not exist yet. The gates of step 3 draw every NMOS
+       at 0.13 µm, and the comparator's footer lies in series with its input pair.
    * - 6
      - Lock frequency without the resistor's own capacitance
      - With the kit's rsil and cap_cmim models a filter of 35 kΩ and 0.5 pF crossed at
@@ -329,3 +333,30 @@ named beside it.
      - A bare pair carries one ptap labelled SUB, and a bare mirror an ntap strip in its
        n-well tied to VDD.
      - Fixed. One bare size of each is in ``lib/``, and 18 more passed outside CI.
+   * - 6
+     - Ring stuck at one DC level
+     - The first ring stage gave its always-on coupling gates the inverters' own w and l.
+       Their gates see the whole supply while the inverters run from V(VS), so at a low
+       current they held every node of a nine-stage ring at one level (0.283 V at 10 µA and
+       tt on the schematic of the first CCO size), and extraction lowered every frequency
+       about threefold through the side-by-side tracks of opposite phase.
+     - The coupling gates have their own width and length (wc 0.15 µm, lc 2 µm to 3 µm), and
+       the ring stage orders its tracks by phase.
+     - Fixed. Every ring oscillates from 4 µA to its largest current at the three CI
+       corners.
+   * - 7
+     - CCO short of the top of its range
+     - The CCO size reaches 31.9 MHz at ff_cold at 23 µA on its extracted netlist, against
+       41 MHz for 4 f_lock at the fast passive corner with 10 % margin, and 36.9 MHz before
+       the margin.
+     - Open for the CCO block of step 5 (less wiring, more current or a larger R).
+     - Open in ``signoff/pending`` (``ringstage_cco_high_end``).
+   * - 8
+     - Comparator input capacitance
+     - The comparator's preamplifier loads each input with 1.41 pF at its trip point at tt
+       (1.23 pF to 1.56 pF over the CI corners), nearly three times the PPF's 0.5 pF, because
+       an offset near 1 mV needs 120 µm² of gate for each input.
+     - Open for steps 4 and 5. The hazard-1 remedy and the lock-frequency derivation must
+       include this load, or the comparator must sit behind a buffer or an attenuator that
+       hides it.
+     - Open in ``signoff/pending`` (``lazuli:case:comparator_input_capacitance``).

@@ -1151,11 +1151,9 @@ input from 0 V to VDD in 1 mV steps.
 7.3 Results
 -----------
 
-The results of ``signoff run signoff/primitives.toml`` on this worktree,
-with verdict ``SIGNOFF OPEN``, are listed below. The open items are the
-guard rings' LVS rows and the release row, each listed with its reason in
-``signoff/pending``. Every row is judged at tt, ss_hot and ff_cold, and
-the result is the worst of the three.
+The results of ``signoff run signoff/primitives.toml`` on the finished
+step 3 are listed below. Every row is judged at tt, ss_hot and ff_cold,
+and the result is the worst of the three.
 
 ============================== ============== ================ ==============
 Row                            Limit          Result           Where
@@ -1170,13 +1168,13 @@ flip-flop captures 1           1              1                all three
 flip-flop captures 0           1              1                all three
 flip-flop Q and QN opposite    1              1                all three
 flip-flop release, CK high     1              1                all three
-CK to Q rising                 1000 ps        688 ps           ss_hot
-CK to Q falling                1000 ps        806 ps           ss_hot
+CK to Q rising                 1000 ps        684 ps           ss_hot
+CK to Q falling                1000 ps        707 ps           ss_hot
 ============================== ============== ================ ==============
 
 The delays and trip points at each corner are listed below. The
 schematic delays come from ``signoff sim signoff/primitives.toml gate
---schematic`` on the same bench, and the extraction adds 38 % to 63 % to
+--schematic`` on the same bench, and the extraction adds 38 % to 58 % to
 them. The trip point is a DC figure, so the schematic gives the same
 value.
 
@@ -1184,9 +1182,9 @@ value.
 Corner    CK to Q rise   CK to Q fall   Schematic      Schematic      Inverter trip point
           (ps)           (ps)           rise (ps)      fall (ps)
 ========= ============== ============== ============== ============== ==================
-tt        425            495            295            317            0.621 V (51.8 %)
-ss_hot    688            806            462            494            0.557 V (51.6 %)
-ff_cold   277            320            200            213            0.686 V (52.0 %)
+tt        422            436            295            288            0.621 V (51.8 %)
+ss_hot    684            707            462            448            0.557 V (51.6 %)
+ff_cold   275            284            200            196            0.686 V (52.0 %)
 ========= ============== ============== ============== ============== ==================
 
 The delay limit follows from the sensor's fastest clock. The CCO runs at
@@ -1194,8 +1192,8 @@ most at 41 MHz (a 24 ns period at ff_cold), and the quadrature divider and
 the PFD hold four flip-flops. Even if all four lay in one chain and each
 needed a setup time equal to its delay, 1 ns each would use 8 ns of the
 period, a margin of three. The same limit holds at the slower corners,
-where the CCO runs slower. The fall delay at ss_hot leaves 19 % to the
-limit with this load, so a flip-flop of drive 1 must not drive more than
+where the CCO runs slower. The fall delay at ss_hot leaves 29 % to the
+limit with this load, so a flip-flop of drive 1 should not drive more than
 one inverter of drive 4 from each output.
 
 On copies of the schematic cells at tt, each of the following changes
