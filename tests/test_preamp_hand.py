@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+from hand_cases import run_folder_cases
+
 TOP = Path(__file__).resolve().parent.parent
 DECK = TOP / "build/xschem/preamp_op_tb.spice"
 LOG = TOP / "build/signoff/primitives.sim.preamp_op/spec/preamp_op/tt/run.log"
@@ -144,30 +146,8 @@ def run(deck_path, log_path, spice_folder):
 # ---- cases -----------------------------------------------------------
 
 def run_cases():
-    failures = 0
-    folders = sorted(path for path in CASES.iterdir() if path.is_dir() and path.name != "cells")
-    names = [path.name for path in folders]
-    if names != sorted(CASES_EXPECTED):
-        print(f"FAIL preamp hand cases: folders {names} differ from the table")
-        return 1
-    for folder in folders:
-        deck = folder / "deck.spice"
-        if not deck.exists():
-            deck = CASES / "deck.spice"
-        try:
-            passed, message = verdict(run(deck, folder / "run.log", CASES / "cells"))
-        except (OSError, ValueError) as error:
-            passed, message = False, str(error)
-        wanted = CASES_EXPECTED[folder.name]
-        if wanted is None:
-            good = passed
-        else:
-            good = not passed and wanted in message
-        failures += not good
-        print(f"{'pass' if good else 'FAIL'} preamp hand case {folder.name}: "
-              f"{'passed' if passed else 'failed'} with {message}")
-    print(f"{len(folders) - failures} passed, {failures} failed")
-    return 1 if failures else 0
+    return run_folder_cases("preamp hand", CASES, CASES_EXPECTED,
+                            lambda deck, log, cells: verdict(run(deck, log, cells)))
 
 
 # ---- main ------------------------------------------------------------

@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from hand_cases import run_cases as run_cases_of
+
 TOP = Path(__file__).resolve().parent.parent
 CORNER = "ss_hot"
 RING = "medium"
@@ -269,28 +271,14 @@ def case_file(folder, name):
 
 
 def run_cases():
-    failures = 0
-    folders = sorted(path for path in CASES.iterdir() if path.is_dir())
-    names = [path.name for path in folders]
-    if names != sorted(CASES_EXPECTED):
-        print(f"FAIL ringstage hand cases: folders {names} differ from the table")
-        return 1
-    for folder in folders:
-        try:
-            row = judge(case_file(folder, "deck.spice").read_text(),
-                        (folder / "run.log").read_text(),
-                        case_file(folder, "cells.spice").read_text(),
-                        case_file(folder, "probe.log").read_text())
-            passed, message = verdict(row)
-        except (OSError, ValueError) as error:
-            passed, message = False, str(error)
-        wanted = CASES_EXPECTED[folder.name]
-        good = passed if wanted is None else (not passed and wanted in message)
-        failures += not good
-        print(f"{'pass' if good else 'FAIL'} ringstage hand case {folder.name}: "
-              f"{'passed' if passed else 'failed'} with {message}")
-    print(f"{len(folders) - failures} passed, {failures} failed")
-    return 1 if failures else 0
+    def attempt(folder):
+        row = judge(case_file(folder, "deck.spice").read_text(),
+                    (folder / "run.log").read_text(),
+                    case_file(folder, "cells.spice").read_text(),
+                    case_file(folder, "probe.log").read_text())
+        return verdict(row)
+    folders = [path for path in CASES.iterdir() if path.is_dir()]
+    return run_cases_of("ringstage hand", folders, CASES_EXPECTED, attempt)
 
 
 # ---- main ------------------------------------------------------------

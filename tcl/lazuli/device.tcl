@@ -74,62 +74,44 @@ proc lazuli::dev::resistor_array {type w l ncolumns x y} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# One row of nf sg13_lv_pmos fingers on one diffusion from the kit's
-# generator, its lower left corner (the n-well edge) at x y. Gate contacts
-# are drawn at the top only, and every via, strap and label is left to the
-# caller.
-proc lazuli::dev::pmos_row {w l nf x y} {
+# A kit MOS device from the kit's generator, its lower left corner at x y,
+# without vias, straps or labels. The caller's wiring follows the frame's
+# width and height, so the device must land where the frame puts it.
+proc lazuli::dev::mos_device {device w l nf top frame x y} {
     set origin [list [format %.3fum $x] [format %.3fum $y]]
     magic::box values {*}$origin {*}$origin
-    set instance [lazuli::cell::instance_name sg13_lv_pmos]
-    magic::gencell sg13g2::sg13_lv_pmos $instance w $w l $l nf $nf m 1 \
-        guard 0 doports 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 \
-        conn_gates 0 gate_ring 0
-    magic::select cell $instance
-    lassign [magic::box values] x1 y1 x2 y2
-    magic::select clear
-
-    # The caller's wiring follows lazuli::kit::mos_frame, so the row must
-    # land where that frame puts it.
-    set frame [lazuli::kit::mos_frame $w $l $nf]
-    set expected [list $x $y [expr {$x + [dict get $frame width]}] \
-        [expr {$y + [dict get $frame height]}]]
-    foreach got [list $x1 $y1 $x2 $y2] want $expected {
-        if {abs($got - $want) > 1e-3} {
-            error "lazuli: sg13_lv_pmos row w $w l $l nf $nf spans\
-                $x1 $y1 $x2 $y2, not $expected"
-        }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# One finger of sg13_lv_nmos or sg13_lv_pmos from the kit's generator, its
-# lower left corner at x y, laid out as lazuli::kit::mos_unit describes:
-# the gate contact faces the other row, and every via, strap and label is
-# left to the caller.
-proc lazuli::dev::mos_unit {type w l x y} {
-    set origin [list [format %.3fum $x] [format %.3fum $y]]
-    magic::box values {*}$origin {*}$origin
-    set device sg13_lv_$type
     set instance [lazuli::cell::instance_name $device]
-    set top [expr {$type eq "nmos"}]
-    magic::gencell sg13g2::$device $instance w $w l $l nf 1 m 1 \
+    magic::gencell sg13g2::$device $instance w $w l $l nf $nf m 1 \
         guard 0 doports 0 topc $top botc [expr {!$top}] viasrc 0 viadrn 0 \
         viagate 0 conn_gates 0 gate_ring 0
     magic::select cell $instance
     lassign [magic::box values] x1 y1 x2 y2
     magic::select clear
 
-    set frame [lazuli::kit::mos_unit $type $w $l]
     set expected [list $x $y [expr {$x + [dict get $frame width]}] \
         [expr {$y + [dict get $frame height]}]]
     foreach got [list $x1 $y1 $x2 $y2] want $expected {
         if {abs($got - $want) > 1e-3} {
-            error "lazuli: $device finger w $w l $l spans $x1 $y1 $x2 $y2,\
+            error "lazuli: $device w $w l $l nf $nf spans $x1 $y1 $x2 $y2,\
                 not $expected"
         }
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# One row of nf sg13_lv_pmos fingers on one diffusion, its lower left
+# corner (the n-well edge) at x y, with the gate contacts at the top only.
+proc lazuli::dev::pmos_row {w l nf x y} {
+    return [mos_device sg13_lv_pmos $w $l $nf 1 \
+        [lazuli::kit::mos_frame $w $l $nf] $x $y]
+}
+
+# One finger of sg13_lv_nmos or sg13_lv_pmos, laid out as
+# lazuli::kit::mos_unit describes, with the gate contact facing the other
+# row.
+proc lazuli::dev::mos_unit {type w l x y} {
+    return [mos_device sg13_lv_$type $w $l 1 [expr {$type eq "nmos"}] \
+        [lazuli::kit::mos_unit $type $w $l] $x $y]
 }
 
 proc lazuli::dev::extra_box {layer datatype x1 y1 x2 y2} {

@@ -141,13 +141,11 @@ proc lazuli::kit::on_grid {value {step 0}} {
 }
 
 # ---- MOS rows ----------------------------------------------------------
-# Figures of the kit's Magic generator for sg13_lv_pmos with topc 1,
-# botc 0 and no vias, measured from its lower left corner (the n-well
-# edge). Below 0.30 um the diffusion widens to a 0.30 um dogbone at each
-# contact, which moves the contacts out from the gate and the gate contact
-# up. A narrow finger of 0.30 um or longer ends at its n-well, 0.31 um
-# above the diffusion, rather than at the gate contact.
-proc lazuli::kit::mos_frame {w l nf} {
+
+# Distances of the kit's generator from a gate's edge to its contact
+# columns and from the diffusion's edge to the gate contact's centre. A
+# diffusion below 0.30 um widens to a 0.30 um dogbone at each contact.
+proc lazuli::kit::mos_spacing {w l} {
     set small [expr {$w < 0.30 - 1e-9}]
     set gate_to_contact [expr {$small ? 0.22 : 0.19}]
     set gate_to_poly 0.22
@@ -156,6 +154,17 @@ proc lazuli::kit::mos_frame {w l nf} {
     } elseif {$w < 0.16 - 1e-9} {
         set gate_to_poly [expr {$gate_to_poly + 0.01}]
     }
+    return [list $gate_to_contact $gate_to_poly]
+}
+
+# Figures of the kit's Magic generator for sg13_lv_pmos with topc 1,
+# botc 0 and no vias, measured from its lower left corner (the n-well
+# edge). Below 0.30 um the diffusion widens to a 0.30 um dogbone at each
+# contact, which moves the contacts out from the gate and the gate contact
+# up. A narrow finger of 0.30 um or longer ends at its n-well, 0.31 um
+# above the diffusion, rather than at the gate contact.
+proc lazuli::kit::mos_frame {w l nf} {
+    lassign [mos_spacing $w $l] gate_to_contact gate_to_poly
     set pitch [expr {$l + 2.0 * $gate_to_contact}]
     set centre [expr {0.31 + max($w, 0.30) / 2.0}]
     set column_half [expr {max(0.08, $w / 2.0 - 0.07)}]
@@ -178,14 +187,7 @@ proc lazuli::kit::mos_frame {w l nf} {
 # carries its gate contact on top (topc 1), a PMOS below (botc 1), so that
 # both face the space between the rows. The PMOS corner is the n-well edge.
 proc lazuli::kit::mos_unit {type w l} {
-    set small [expr {$w < 0.30 - 1e-9}]
-    set gate_to_contact [expr {$small ? 0.22 : 0.19}]
-    set gate_to_poly 0.22
-    if {$l < 0.30 - 1e-9} {
-        if {$small} {set gate_to_poly [expr {$gate_to_poly + (0.30 - $w) / 2.0}]}
-    } elseif {$w < 0.16 - 1e-9} {
-        set gate_to_poly [expr {$gate_to_poly + 0.01}]
-    }
+    lassign [mos_spacing $w $l] gate_to_contact gate_to_poly
     set pitch [expr {$l + 2.0 * $gate_to_contact}]
     set column_half [expr {max(0.08, $w / 2.0 - 0.07)}]
     if {$type eq "nmos"} {

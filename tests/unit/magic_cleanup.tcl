@@ -268,10 +268,29 @@ proc run_cases {} {
         }
         try {
             expect_clean_stop {lazuli::mirror w 1 l 1 fingers 4 ratio {1 1}} \
-                [cells] $folder "lazuli: sg13_lv_pmos row * spans *"
+                [cells] $folder "lazuli: sg13_lv_pmos w * spans *"
         } finally {
             rename lazuli::kit::mos_frame {}
             rename lazuli::kit::mos_frame_kept lazuli::kit::mos_frame
+        }
+    }
+
+    # The same for one finger of the row engine, which must stop the
+    # preamplifier before any wiring is drawn.
+    run_case magic-finger-misplaced-preamp {
+        set folder [output_folder finger_preamp]
+        rename lazuli::kit::mos_unit lazuli::kit::mos_unit_kept
+        proc lazuli::kit::mos_unit {type w l} {
+            set frame [lazuli::kit::mos_unit_kept $type $w $l]
+            dict set frame height [expr {[dict get $frame height] + 0.01}]
+            return $frame
+        }
+        try {
+            expect_clean_stop {lazuli::preamp wn 1 wp 2 l 0.5} \
+                [cells] $folder "lazuli: sg13_lv_* w * spans *"
+        } finally {
+            rename lazuli::kit::mos_unit {}
+            rename lazuli::kit::mos_unit_kept lazuli::kit::mos_unit
         }
     }
 
