@@ -494,26 +494,27 @@ pump    2 µA    0.482 V      0.172 V
 
 The bench prints each output's current ratio I(Dk)/I(D0) and its error
 against the ratio of finger counts in %. The results of the sign-off run
-are listed below.
+of the finished step 3 are listed below, after the interdigitated row of
+the split size was reordered (section 1.4).
 
 ============================== ============== ================ ==============
 Row                            Limit          Result           Where
 ============================== ============== ================ ==============
 pair D1 ratio error            ±0.2 %         -0.028 %         ff_cold
-split D1 ratio error           ±0.2 %         +0.020 %         ff_cold
-split D2 ratio error           ±0.2 %         +0.011 %         ff_cold
+split D1 ratio error           ±0.2 %         +0.001 %         ff_cold
+split D2 ratio error           ±0.2 %         +0.030 %         ff_cold
 pump D1 ratio error            ±0.2 %         -0.024 %         ff_cold
 pump D2 ratio error            ±0.2 %         -0.028 %         ff_cold
 pair D1 ratio sigma            2.78 %         1.96 %           tt, 30 samples
-split D1 ratio sigma           3.44 %         2.20 %           tt, 30 samples
-split D2 ratio sigma           3.39 %         2.28 %           tt, 30 samples
+split D1 ratio sigma           3.44 %         2.01 %           tt, 30 samples
+split D2 ratio sigma           3.39 %         2.46 %           tt, 30 samples
 pump D1 ratio sigma            0.99 %         0.602 %          tt, 30 samples
 pump D2 ratio sigma            1.00 %         0.716 %          tt, 30 samples
 ============================== ============== ================ ==============
 
 Extracted with capacitance only, the mirrors give the schematics' ratio
 errors (at most 0.004 % at tt), so the rest of the error with ``rc``
-parasitics (up to 0.028 %) is the drop on the wiring. The ratio
+parasitics (up to 0.030 %) is the drop on the wiring. The ratio
 limit of 0.2 % is a third of the smallest mismatch sigma, and one finger
 more or less moves a ratio of these sizes by at least 12 %. At the four
 crossing corners (``signoff sim`` of the same bench) the largest ratio
@@ -527,7 +528,7 @@ with ``--schematic --samples 200`` at tt.
 ``tests/test_mirror_hand.py`` compares each ratio of the tt run with the
 ratio of summed W/L from the schematic's finger counts, within 0.5 %, which
 is less than one finger of the largest device that the generator accepts.
-The worst output of the sign-off run was pump D2 at -0.024 %.
+The worst output of the sign-off run was split D2 at +0.026 %.
 
 4.1 Further sizes
 -----------------
@@ -829,9 +830,9 @@ of each size. Stage k takes OUTP and OUTN of stage k - 1 on INP and INN,
 and stage 1 takes those of stage 9, so each path is a ring of nine
 inverters. The VS pins of a ring are joined and fed from VDD by an ideal
 current source. Each ring starts from node voltages of 0 V and 0.6 V in
-turn round the ring. A first transient of 3 µs (0.5 ns step) runs every
-ring at its floor current, and a second one of 0.8 µs runs it at its
-largest current.
+turn round the ring. A first transient of 3 µs (1 ns step) runs every
+ring at its floor current, and a second one of 0.8 µs (0.5 ns step) runs
+it at its largest current.
 
 In each run the bench measures OUTP of stage 9 from 1.2 µs (0.4 µs in the
 second run). Five rising crossings of its mean level give the frequency
@@ -1340,7 +1341,9 @@ of two pitches, which fails.
 
 The lines of ``make geometry`` for the 22 cells of ``lib/`` that carry a
 description are listed below, from the run of ``make test`` on the
-finished step 3 (2026-12-20). Every line passes.
+finished step 3 (2026-12-20). Every line passes. The six gates hold no
+matched group and no ring, so they write no description and the check
+has nothing to judge on them.
 
 ============================================ ============= ====================================================
 Cell                                         Item          Figures
@@ -1439,3 +1442,7 @@ its two transients take 3000 points at a 1 ns step and 1600 points at a
 ("lazuli-therm architecture", section 4.8), before DRC, LVS and
 extraction of its 29 cells.
 
+A whole ``.ci/run`` on a clean clone of step 3 took 3 min 28 s of wall
+time and 14.9 CPU minutes (859 s user and 33 s system, 428 % of one
+core). Its sign-off run spent 135 s on the benches, 18 s on DRC and 16 s
+on the three faults.
