@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# hand_cases.py  case runner of the hand-calculation tests
+# hand_cases.py  shared parts of the hand-calculation tests
 # ----------------------------------------------------------------------
 
 
@@ -38,3 +38,22 @@ def run_folder_cases(label, cases, expected, check):
         return check(deck, folder / "run.log", cases / "cells")
     folders = [path for path in cases.iterdir() if path.is_dir() and path.name != "cells"]
     return run_cases(label, folders, expected, attempt)
+
+
+def figure_value(name, text, already):
+    """The number of one printed figure; a figure printed twice or one
+    that is no number stops the check."""
+    if already:
+        raise ValueError(f"figure {name} is printed twice")
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"figure {name} = '{text}' is no number") from None
+
+
+def judge_files(judge, deck_path, log_path, spice_folder):
+    """judge(deck, log, read_cell) on a bench deck, its log and a folder of
+    cells named CELL.spice."""
+    def read_cell(cell):
+        return (spice_folder / f"{cell}.spice").read_text()
+    return judge(deck_path.read_text(), log_path.read_text(), read_cell)

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from hand_cases import run_folder_cases
+from hand_cases import judge_files, run_folder_cases
 
 TOP = Path(__file__).resolve().parent.parent
 DECK = TOP / "build/xschem/mirror_tb.spice"
@@ -124,9 +124,7 @@ def verdict(rows):
 
 
 def run(deck_path, log_path, spice_folder):
-    def read_cell(cell):
-        return (spice_folder / f"{cell}.spice").read_text()
-    return judge(deck_path.read_text(), log_path.read_text(), read_cell)
+    return judge_files(judge, deck_path, log_path, spice_folder)
 
 
 # ---- cases -----------------------------------------------------------

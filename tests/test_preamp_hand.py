@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from hand_cases import run_folder_cases
+from hand_cases import figure_value, judge_files, run_folder_cases
 
 TOP = Path(__file__).resolve().parent.parent
 DECK = TOP / "build/xschem/preamp_op_tb.spice"
@@ -79,12 +79,7 @@ def measured(log):
             continue
         name = f"{kind}_{tag}_{side}"
         key = (tag, "gain" if kind == "gain" else f"{kind}_{side}")
-        if key in figures:
-            raise ValueError(f"figure {name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"figure {name} = '{text}' is no number")
+        value = figure_value(name, text, key in figures)
         if not math.isfinite(value):
             raise ValueError(f"figure {name} = {value}")
         figures[key] = value
@@ -138,9 +133,7 @@ def verdict(rows):
 
 
 def run(deck_path, log_path, spice_folder):
-    def read_cell(cell):
-        return (spice_folder / f"{cell}.spice").read_text()
-    return judge(deck_path.read_text(), log_path.read_text(), read_cell)
+    return judge_files(judge, deck_path, log_path, spice_folder)
 
 
 # ---- cases -----------------------------------------------------------

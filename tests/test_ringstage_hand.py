@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from hand_cases import run_cases as run_cases_of
+from hand_cases import figure_value, run_cases as run_cases_of
 
 TOP = Path(__file__).resolve().parent.parent
 CORNER = "ss_hot"
@@ -113,12 +113,7 @@ def measured(log):
             continue
         name, text = match.groups()
         key = names[name]
-        if key in figures:
-            raise ValueError(f"figure {name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"figure {name} = '{text}' is no number")
+        value = figure_value(name, text, key in figures)
         if not math.isfinite(value) or value <= 0:
             raise ValueError(f"figure {name} = {value:g}, not a positive number")
         figures[key] = value

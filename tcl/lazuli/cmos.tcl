@@ -84,7 +84,6 @@ proc lazuli::cmos::pins {units} {
 # connectors, strips and the cell's box.
 proc lazuli::cmos::plan {rows} {
     variable strip
-    variable track_width
     variable track_pitch
     variable track_gap
     variable strip_gap
@@ -327,14 +326,14 @@ proc lazuli::cmos::draw {rows ports} {
     # connectors, rails down to their strips
     dict for {net x} [dict get $plan connectors] {
         set ys [lmap track [tracks_of $plan $net] {dict get $track y}]
-        foreach y $ys {via3 $x $y}
+        foreach y $ys {lazuli::dev::cut via3 $x $y}
         if {$net eq "VSS"} {
             set y [expr {$strip / 2.0}]
-            stack $x $y
+            lazuli::dev::stack_to_metal4 $x $y
             lappend ys $y
         } elseif {$net eq "VDD"} {
             set y [expr {$top_strip + $strip / 2.0}]
-            stack $x $y
+            lazuli::dev::stack_to_metal4 $x $y
             lappend ys $y
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
@@ -411,8 +410,7 @@ proc lazuli::cmos::draw_unit {unit tracks strip top_strip} {
             set track [dict get $tracks $net,A]
             lazuli::dev::rect m1 [expr {$column - 0.13}] [expr {$low - 0.21}] \
                 [expr {$column + 0.13}] [expr {$low + 0.16}]
-            lazuli::dev::rect via1 [expr {$column - 0.1}] [expr {$low - 0.09}] \
-                [expr {$column + 0.1}] [expr {$low + 0.11}]
+            lazuli::dev::cut via1 $column [expr {$low + 0.01}]
             lazuli::dev::rect m2 [expr {$column - 0.1}] [expr {$track - 0.15}] \
                 [expr {$column + 0.1}] [expr {$low + 0.16}]
         } else {
@@ -424,12 +422,11 @@ proc lazuli::cmos::draw_unit {unit tracks strip top_strip} {
             set track [dict get $tracks $net,C]
             lazuli::dev::rect m1 [expr {$column - 0.13}] [expr {$high - 0.16}] \
                 [expr {$column + 0.13}] [expr {$high + 0.21}]
-            lazuli::dev::rect via1 [expr {$column - 0.1}] [expr {$high - 0.11}] \
-                [expr {$column + 0.1}] [expr {$high + 0.09}]
+            lazuli::dev::cut via1 $column [expr {$high - 0.01}]
             lazuli::dev::rect m2 [expr {$column - 0.1}] [expr {$high - 0.16}] \
                 [expr {$column + 0.1}] [expr {$track + 0.15}]
         }
-        via2 $column $track
+        lazuli::dev::cut via2 $column $track
     }
 
     # gate: a landing over the kit's pad, then a stub into the gate channel
@@ -439,56 +436,47 @@ proc lazuli::cmos::draw_unit {unit tracks strip top_strip} {
         set track [dict get $tracks $net,Bn]
         lazuli::dev::rect m1 [expr {$gate_x - $halfwidth}] [expr {$gate_y - 0.08}] \
             [expr {$gate_x + $halfwidth}] [expr {$gate_y + 0.27}]
-        lazuli::dev::rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y + 0.02}] \
-            [expr {$gate_x + 0.1}] [expr {$gate_y + 0.22}]
+        lazuli::dev::cut via1 $gate_x [expr {$gate_y + 0.12}]
         lazuli::dev::rect m2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.03}] \
             [expr {$gate_x + 0.1}] [expr {$track + 0.15}]
     } else {
         set track [dict get $tracks $net,Bp]
         lazuli::dev::rect m1 [expr {$gate_x - $halfwidth}] [expr {$gate_y - 0.27}] \
             [expr {$gate_x + $halfwidth}] [expr {$gate_y + 0.08}]
-        lazuli::dev::rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.22}] \
-            [expr {$gate_x + 0.1}] [expr {$gate_y - 0.02}]
+        lazuli::dev::cut via1 $gate_x [expr {$gate_y - 0.12}]
         lazuli::dev::rect m2 [expr {$gate_x - 0.1}] [expr {$track - 0.15}] \
             [expr {$gate_x + 0.1}] [expr {$gate_y + 0.03}]
     }
-    via2 $gate_x $track
-}
-
-proc lazuli::cmos::via2 {x y} {
-    lazuli::dev::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] \
-        [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc lazuli::cmos::via3 {x y} {
-    lazuli::dev::rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] \
-        [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# From a strip's Metal1 up to Metal4, each landing at the minimum area.
-proc lazuli::cmos::stack {x y} {
-    foreach layer {m2 m3} {
-        lazuli::dev::rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] \
-            [expr {$x + 0.19}] [expr {$y + 0.19}]
-    }
-    foreach cut {via1 via2 via3} {
-        lazuli::dev::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] \
-            [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+    lazuli::dev::cut via2 $gate_x $track
 }
 
 # ---- orders ---------------------------------------------------------------
 
-# A palindrome of member indices, each count even: the halves are spread
-# evenly over the left half and mirrored.
+# A centroid order of even counts, for rows whose members all split in
+# two.
 proc lazuli::cmos::centroid_order {counts} {
-    set halves {}
     foreach count $counts {
         if {$count % 2} {error "lazuli: centroid order needs even counts, not $counts"}
-        lappend halves [expr {$count / 2}]
     }
-    set left [lazuli::mirror::spread $halves]
-    return [concat $left [lreverse $left]]
+    return [lazuli::order::centroid $counts]
+}
+
+# ---- descriptions -------------------------------------------------------
+
+# A centroid group of one row for the geometry check, without dummies.
+# Each member is {name units nets}.
+proc lazuli::cmos::group {name type w l members} {
+    return [dict create \
+        name    $name \
+        device  sg13_lv_$type \
+        pattern centroid \
+        w       $w \
+        l       $l \
+        members [lmap member $members {
+            lassign $member member_name units nets
+            dict create name $member_name units $units nets $nets
+        }] \
+        dummies [dict create units 0 nets {}]]
 }
 
 # ---- devices ----------------------------------------------------------

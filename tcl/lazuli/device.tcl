@@ -26,6 +26,22 @@ proc lazuli::dev::via1 {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# One via cut of the minimum size (via1 to via4) centred at x y. Magic
+# draws the metal on either side under the cut.
+proc lazuli::dev::cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# A stack of vias from Metal1 up to Metal4 at x y, the Metal2 and Metal3
+# landings at their minimum area.
+proc lazuli::dev::stack_to_metal4 {x y} {
+    foreach layer {m2 m3} {
+        rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] \
+            [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+    foreach layer {via1 via2 via3} {cut $layer $x $y}
+}
+
 # A port label on a metal shape that the caller has drawn in the top cell.
 proc lazuli::dev::port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

@@ -54,7 +54,7 @@ proc lazuli::mirror::check {arguments} {
 
     if {[dict get $p pattern] eq "interdigitated"} {
         set counts [group_counts $p]
-        set order [interleave $counts]
+        set order [lazuli::order::interleave $counts]
         set centre [expr {([llength $order] - 1) / 2.0}]
         set index 0
         foreach count $counts {
@@ -104,126 +104,13 @@ proc lazuli::mirror::group_counts {p} {
     return [lmap count [dict get $p ratio] {expr {$half * $count}}]
 }
 
-# Device of each group, left to right. A centroid row is a palindrome with
-# the one odd member, if any, in the middle.
+# Device of each group, left to right.
 proc lazuli::mirror::order {p} {
     set counts [group_counts $p]
     if {[dict get $p pattern] eq "interdigitated"} {
-        return [interleave $counts]
+        return [lazuli::order::interleave $counts]
     }
-    set halves {}
-    set middle {}
-    set index 0
-    foreach count $counts {
-        lappend halves [expr {$count / 2}]
-        if {$count % 2} {lappend middle $index}
-        incr index
-    }
-    set left [spread $halves]
-    return [concat $left $middle [lreverse $left]]
-}
-
-# Spreads each device's groups evenly: group i of c wants the place
-# (i + 1/2) n / c of n, and places are handed out in that order, ties to
-# the lower device.
-proc lazuli::mirror::spread {counts} {
-    set total [tcl::mathop::+ {*}$counts]
-    set wishes {}
-    set index 0
-    foreach count $counts {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend wishes [list [expr {($i + 0.5) * $total / double($count)}] $index]
-        }
-        incr index
-    }
-    return [lmap wish [lsort -real -index 0 $wishes] {lindex $wish 1}]
-}
-
-# Interleaves each device's groups about the row's centre. Devices with
-# fewer groups go first, because one place off moves their centroid
-# furthest, and each group takes the free place nearest to (i + 1/2) n / c
-# of n, the lower one on a tie. Handing out places in the order of those
-# wishes instead can push a lone group off the centre when several devices
-# want the middle place.
-proc lazuli::mirror::interleave {counts} {
-    set total [tcl::mathop::+ {*}$counts]
-    set order [lrepeat $total -1]
-    set devices {}
-    set index 0
-    foreach count $counts {
-        lappend devices [list $count $index]
-        incr index
-    }
-    foreach device [lsort -integer -index 0 $devices] {
-        lassign $device count index
-        for {set i 0} {$i < $count} {incr i} {
-            set wish [expr {($i + 0.5) * $total / double($count) - 0.5}]
-            set best -1
-            for {set place 0} {$place < $total} {incr place} {
-                if {[lindex $order $place] >= 0} continue
-                set distance [expr {abs($place - $wish)}]
-                if {$best < 0 || $distance < $nearest - 1e-9} {
-                    set best $place
-                    set nearest $distance
-                }
-            }
-            lset order $best $index
-        }
-    }
-    return [settle $order $counts]
-}
-
-# Swaps pairs of places while a swap lowers the largest distance of a
-# device's mean place from the row's centre, or keeps it and lowers the
-# sum of their squares.
-proc lazuli::mirror::settle {order counts} {
-    set total [llength $order]
-    set centre [expr {($total - 1) / 2.0}]
-    set sums [lrepeat [llength $counts] 0]
-    set place 0
-    foreach device $order {
-        lset sums $device [expr {[lindex $sums $device] + $place}]
-        incr place
-    }
-    set score [offsets $sums $counts $centre]
-    set improved 1
-    while {$improved} {
-        set improved 0
-        for {set p 0} {$p < $total - 1} {incr p} {
-            for {set q [expr {$p + 1}]} {$q < $total} {incr q} {
-                set a [lindex $order $p]
-                set b [lindex $order $q]
-                if {$a == $b} continue
-                set trial $sums
-                lset trial $a [expr {[lindex $trial $a] - $p + $q}]
-                lset trial $b [expr {[lindex $trial $b] - $q + $p}]
-                set new [offsets $trial $counts $centre]
-                if {[lindex $new 0] < [lindex $score 0] - 1e-9
-                        || ([lindex $new 0] < [lindex $score 0] + 1e-9
-                            && [lindex $new 1] < [lindex $score 1] - 1e-9)} {
-                    lset order $p $b
-                    lset order $q $a
-                    set sums $trial
-                    set score $new
-                    set improved 1
-                }
-            }
-        }
-    }
-    return $order
-}
-
-# The largest distance of a device's mean place from the centre, and the
-# sum of their squares.
-proc lazuli::mirror::offsets {sums counts centre} {
-    set worst 0.0
-    set squares 0.0
-    foreach sum $sums count $counts {
-        set offset [expr {abs($sum / double($count) - $centre)}]
-        set worst [expr {max($worst, $offset)}]
-        set squares [expr {$squares + $offset * $offset}]
-    }
-    return [list $worst $squares]
+    return [lazuli::order::centroid $counts]
 }
 
 # Net of each source and drain column, end dummies included.
@@ -248,16 +135,7 @@ proc lazuli::mirror::ports {p} {
 # unconnected, where xschem names its net netN, because it is dropped.
 proc lazuli::mirror::pins {words ratio} {
     variable symbol_drains
-    set nets {}
-    set width 1
-    foreach word $words {
-        if {[regexp {^\?([0-9]+)$} $word -> width]} continue
-        if {$width != 1} {
-            error "mirror: pin net $word is a bus of $width, and every pin\
-                takes one net"
-        }
-        lappend nets $word
-    }
+    set nets [lazuli::views::symbol_nets mirror $words]
     if {[catch {llength $ratio} count] || [llength $nets] != $symbol_drains + 2} {
         error "mirror: symbol nets '$nets' do not fit ratio = '$ratio'"
     }

@@ -59,16 +59,7 @@ proc lazuli::preamp::ports {p} {
 # unconnected, where xschem names its net netN, because it is dropped.
 proc lazuli::preamp::pins {words enable cross} {
     set symbol_pins {INP INN OUTP OUTN EN ENB VDD VSS}
-    set nets {}
-    set width 1
-    foreach word $words {
-        if {[regexp {^\?([0-9]+)$} $word -> width]} continue
-        if {$width != 1} {
-            error "preamp: pin net $word is a bus of $width, and every pin\
-                takes one net"
-        }
-        lappend nets $word
-    }
+    set nets [lazuli::views::symbol_nets preamp $words]
     if {[llength $nets] != [llength $symbol_pins]} {
         error "preamp: symbol nets '$nets' do not fit the pins\
             [join $symbol_pins {, }]"
@@ -151,28 +142,14 @@ proc lazuli::preamp::groups {p} {
     set m [dict get $p fingers]
     set sn [expr {[dict get $p enable] ? "SN" : "VSS"}]
     set sp [expr {[dict get $p enable] ? "SP" : "VDD"}]
-    set record [dict create cell [name $p]]
     set groups {}
-    foreach type {nmos pmos} source [list $sn $sp] w [list [dict get $p wn] [dict get $p wp]] {
-        set members [list \
-            [dict create name A units $m nets [list OUTN $source]] \
-            [dict create name B units $m nets [list OUTP $source]]]
-        if {[dict get $p enable]} {
-            set gate [expr {$type eq "nmos" ? "EN" : "ENB"}]
-            lappend members [dict create name E units $m nets [list $gate]]
-        }
-        lappend groups [dict create \
-            name    $type \
-            device  sg13_lv_$type \
-            pattern centroid \
-            w       $w \
-            l       [dict get $p l] \
-            members $members \
-            dummies [dict create units 0 nets {}]]
+    foreach type {nmos pmos} source [list $sn $sp] w [list [dict get $p wn] [dict get $p wp]] \
+            gate {EN ENB} {
+        set members [list [list A $m [list OUTN $source]] [list B $m [list OUTP $source]]]
+        if {[dict get $p enable]} {lappend members [list E $m [list $gate]]}
+        lappend groups [lazuli::cmos::group $type $type $w [dict get $p l] $members]
     }
-    dict set record groups $groups
-    dict set record rings {}
-    return [lazuli::views::json $record]
+    return [lazuli::views::json [dict create cell [name $p] groups $groups rings {}]]
 }
 
 # ---- drawing -----------------------------------------------------------

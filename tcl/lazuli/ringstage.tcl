@@ -101,26 +101,10 @@ proc lazuli::ringstage::groups {p} {
     set c [dict get $p coupling]
     set groups {}
     foreach type {nmos pmos} source {VSS VS} w [list [dict get $p wn] [dict get $p wp]] {
-        lappend groups [dict create \
-            name    $type \
-            device  sg13_lv_$type \
-            pattern centroid \
-            w       $w \
-            l       [dict get $p l] \
-            members [list \
-                [dict create name P units $m nets [list OUTP $source]] \
-                [dict create name N units $m nets [list OUTN $source]]] \
-            dummies [dict create units 0 nets {}]]
-        lappend groups [dict create \
-            name    ${type}_coupling \
-            device  sg13_lv_$type \
-            pattern centroid \
-            w       [dict get $p wc] \
-            l       [dict get $p lc] \
-            members [list \
-                [dict create name TP units $c nets {INP OUTN}] \
-                [dict create name TN units $c nets {INN OUTP}]] \
-            dummies [dict create units 0 nets {}]]
+        lappend groups [lazuli::cmos::group $type $type $w [dict get $p l] [list \
+            [list P $m [list OUTP $source]] [list N $m [list OUTN $source]]]]
+        lappend groups [lazuli::cmos::group ${type}_coupling $type [dict get $p wc] \
+            [dict get $p lc] [list [list TP $c {INP OUTN}] [list TN $c {INN OUTP}]]]
     }
     return [lazuli::views::json [dict create cell [name $p] groups $groups rings {}]]
 }

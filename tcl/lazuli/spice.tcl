@@ -88,6 +88,24 @@ proc lazuli::views::is_dict {value} {
     return 1
 }
 
+# ---- symbols -----------------------------------------------------------
+
+# The nets of a symbol's pins as xschem gives them inside tcleval, each
+# after a mark ?WIDTH, with the marks dropped. Every pin takes one net.
+proc lazuli::views::symbol_nets {generator words} {
+    set nets {}
+    set width 1
+    foreach word $words {
+        if {[regexp {^\?([0-9]+)$} $word -> width]} continue
+        if {$width != 1} {
+            error "$generator: pin net $word is a bus of $width, and every pin\
+                takes one net"
+        }
+        lappend nets $word
+    }
+    return $nets
+}
+
 # ---- files -------------------------------------------------------------
 
 # Writes every view of a cell, or none: each lands under a partial name

@@ -194,6 +194,14 @@ test cmos-centroid-four {four members of unequal counts keep one centre} -body {
         [lmap sum $sums count $counts {expr {double($sum) / $count}}]
 } -result {1 {4 4 2 2} {5.5 5.5 5.5 5.5}}
 
+test cmos-order-odd-middle {one odd count takes the middle of a centroid order} -body {
+    lazuli::order::centroid {2 3 2}
+} -result {0 1 2 1 2 1 0}
+
+test cmos-order-two-odd {two odd counts have no centroid order} -body {
+    lazuli::order::centroid {1 3}
+} -returnCodes error -match glob -result {*one odd count*}
+
 test cmos-centroid-odd {an odd count is refused} -body {
     lazuli::cmos::centroid_order {2 3}
 } -returnCodes error -match glob -result {*even counts*}

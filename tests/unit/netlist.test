@@ -524,17 +524,17 @@ proc worst_offset {order} {
 }
 
 test netlist-mirror-interleave-middle {three odd counts that all want the middle place} -body {
-    set order [lazuli::mirror::interleave {1 2 3 4 5 6}]
+    set order [lazuli::order::interleave {1 2 3 4 5 6}]
     list [lindex $order 10] [expr {[worst_offset $order] <= 0.5}]
 } -result {0 1}
 
 test netlist-mirror-interleave-middle-reversed {the same counts listed from the largest} -body {
-    set order [lazuli::mirror::interleave {6 5 4 3 2 1}]
+    set order [lazuli::order::interleave {6 5 4 3 2 1}]
     list [lindex $order 10] [expr {[worst_offset $order] <= 0.5}]
 } -result {5 1}
 
 test netlist-mirror-interleave-both-orders {a lone group takes the same place listed first or last} -body {
-    list [lazuli::mirror::interleave {1 3}] [lazuli::mirror::interleave {3 1}]
+    list [lazuli::order::interleave {1 3}] [lazuli::order::interleave {3 1}]
 } -result {{1 0 1 1} {0 1 0 0}}
 
 # Two lone groups in a row of an odd count of places cannot both lie
@@ -546,7 +546,7 @@ test netlist-mirror-interleave-offsets {every row of two or three devices of 1 t
             foreach c {0 1 3 8} {
                 set counts [list $a $b]
                 if {$c} {lappend counts $c}
-                set offset [worst_offset [lazuli::mirror::interleave $counts]]
+                set offset [worst_offset [lazuli::order::interleave $counts]]
                 set lone [llength [lsearch -all -exact $counts 1]]
                 set odd [expr {[tcl::mathop::+ {*}$counts] % 2}]
                 if {$offset > 0.5 + 1e-9 && !($lone >= 2 && $odd)} {
@@ -564,7 +564,7 @@ test netlist-mirror-interleave-refused {two lone groups in three places are refu
 } -match glob -result {*leaves D* finger pitches from the row's centre*more than one*}
 
 test netlist-mirror-spread-both-orders {a large count spreads the same listed first or last} -body {
-    list [lazuli::mirror::spread {1 3}] [lazuli::mirror::spread {3 1}]
+    list [lazuli::order::spread {1 3}] [lazuli::order::spread {3 1}]
 } -result {{1 0 1 1} {0 0 1 0}}
 
 # ---- mirror description ------------------------------------------------------
