@@ -82,6 +82,7 @@ test: all
 	tests/unit/magic_cleanup.sh
 	tests/test_symbols.sh
 	tests/test_cappair_hand_cases.sh
+	tests/test_respair_hand_cases.sh
 	tests/test_bare_lvs.sh
 	python3 tests/test_mirror_hand.py --cases
 	python3 tests/test_ringstage_hand.py --cases

@@ -28,8 +28,12 @@ guardring_ntap_20x10_w0p5_p0p5_nw            ntap with n-well, opening 20 x 10 �
 guardring_ntap_60x40_w1_p0p68_nw             ntap with n-well, opening 60 x 40 µm              2668.9
 respair_rppd_10k_w0p5_n4_cc                  rppd, 10 kΩ, w 0.5 µm, 4 segments                 129.81
 respair_rhigh_200k_w1_n6_id                  rhigh, 200 kΩ, w 1 µm, 6 segments                 653.62
-respair_rsil_60k_w0p5_n50_cc                 rsil, 60 kΩ, w 0.5 µm, 50 segments                6575.3
-respair_rppd_10k_w0p5_n4_id_bare             rppd, 10 kΩ, w 0.5 µm, 4 segments, bare            80.19
+respair_rsil_60k_w0p5_n50_cc                 rsil, 60 kΩ, w 0.5 µm, 50 segments                6570.3
+respair_rppd_10k_w0p5_n4_id_bare             rppd, 10 kΩ, w 0.5 µm, 4 segments, bare            86.02
+respair_rsil_1k913_w2p17_n6_cc               rsil, 1913 Ω, w 2.17 µm, 6 segments               3441.0
+respair_rsil_1k006_w2p11_n6_id               rsil, 1006 Ω, w 2.11 µm, 6 segments               1703.6
+respair_rsil_1k379_w1p17_n4_cc               rsil, 1379 Ω, w 1.17 µm, 4 segments                935.89
+respair_rhigh_4k083_w1p77_n4_cc              rhigh, 4083 Ω, w 1.77 µm, 4 segments               188.17
 cappair_200f_a2                              200 fF, 2 x 2 array                               672.84
 cappair_600f_a4_dm                           600 fF, 4 x 4 array, dummy ring                   3667.5
 cappair_500f_a2                              500 fF, 2 x 2 array, the PPF pair                 1260.6
@@ -61,16 +65,45 @@ which also names the run of their areas.
 1.2 Resistance arithmetic
 -------------------------
 
-Each segment is set for its extracted resistance at the typical corner:
+Each resistor is set for its extracted resistance at the typical corner,
+its segments and their heads together with its wiring:
 
-    R_segment = rsh l / (w + 2 dw) + 2 ((rz - rqrc) / w + 15 Ω / cuts + 9 Ω)
+    R = nseg R_segment + R_wiring
 
-The first term is the body with the kit's sheet resistance and width bias.
-Each head keeps the model's remainder once the netlist is extracted, and
-gains its contact cuts and its one Via1 from the extraction. The schematic
-simulates with the model's full head (rz / w) instead, so a pair simulated
-from its schematic reads low by 2 (15 / cuts + 9 - rqrc / w) a segment
-(2.5 % for the PPF pair).
+    R_segment = rsh l / (w + 2 dw)
+                + 2 ((rz - rqrc) / w + 15 Ω / cuts + 0.0448 Ω/µm (w - 0.38 µm) + 9 Ω)
+
+    R_wiring = 0.110 Ω/sq L_metal1 / 0.3 µm + 0.088 Ω/sq L_metal2 / 0.3 µm
+
+The first term of R_segment is the body with the kit's sheet resistance
+and width bias. Each head keeps the model's remainder once the netlist is
+extracted, and gains from the extraction its contact cuts, the Metal1
+strip over them (section 2.2) and its one Via1. L_metal1 is the length of
+the Metal1 stubs from each head's contacts to its Via1 on a routing row
+(0.45 µm for the near row, 1.05 µm for the far one and 1.65 µm for the
+pins), and L_metal2 that of the Metal2 links and straps between those
+vias, both 0.3 µm wide, at Magic's sheet resistance. The segment length
+is set from (r - R_wiring) / nseg and rounded to 0.01 µm, the grid that
+the kit's centred resistor needs. That rounding is the largest error left
+(section 2.3). The schematic simulates with the model's full head
+(rz / w) and no wiring instead, so a pair simulated from its schematic
+reads low by 2 (15 / cuts + 0.0448 Ω/µm (w - 0.38 µm) + 9 - rqrc / w) a
+segment and by its wiring (2.6 % for the PPF pair).
+
+The two resistors of a pair are wired alike. A's links lie on the near
+row at the top and on the far row at the bottom, and B's the other way
+round. A enters its first column at the bottom and B at the top, so that
+each has as many links on the near rows as the other. In the
+interdigitated pattern every link spans two column pitches. In the
+centroid pattern A's columns lie one pitch outside B's at both ends, so B
+takes its first and its last pair of columns in reverse, which lengthens
+its links by the two pitches that A's span more. A centroid pair of two
+segments has no pair to reverse, and B's two pins stand one pitch out from
+their columns, at the ends of Metal2 straps as wide as the links. Both
+resistors then have the same Metal1 and Metal2 lengths, vias and contact
+cuts, which ``tests/unit/arithmetic.test`` checks at 301 sizes. A pin over
+its own column has a Metal2 pad 0.4 µm square, and a pin at the end of a
+strap has none, so that the strap's squares are the ones counted.
 
 1.3 Capacitor-pair layout
 -------------------------
@@ -365,41 +398,160 @@ first of their three places to the lowest device, D0. The same size with
 guard 1 fails in the same way, so the fault lies in the interdigitated
 spread and not in the tie. It is open in ``signoff/pending``.
 
+After the pairs were rerouted (section 1.2), the nine pairs of that file
+were built again in the same way on 2026-12-20, and each passed DRC, LVS,
+extraction and the geometry check. Their areas changed with B's pins,
+which now lie on their own row at the top, and with the segment lengths:
+432.16 µm² (rsil 2 kΩ), 6231.5 µm² (rsil 60 kΩ), 14704 µm² (rsil 380 Ω),
+86.02 µm² (rppd 10 kΩ), 20442 µm² (rppd 500 kΩ), 69.69 µm² (rppd
+3.3 kΩ), 41.70 µm² (rhigh 20 kΩ), 550.88 µm² (rhigh 200 kΩ) and
+6531.6 µm² (rhigh 10 MΩ).
+
 One bare size of each generator is in ``lib/`` and is signed off in CI
 with the other cells. Their areas in section 1.1 come from ``signoff run
-signoff/primitives.toml`` on the tree that added them, in which the other
-areas of section 1.1 came out unchanged.
+signoff/primitives.toml`` of the CI run that section 1 names.
 
 2 Resistor-pair characterisation
 ================================
 
-The testbench ``xschem/benches/respair_tb.sch`` holds all three pairs,
-drives A1 and B1 from VDD with A2, B2 and SUB grounded, and prints the
-resistance of A, its error against the requested value and the ratio
-RA / RB - 1. The results of the sign-off run are listed below.
+The testbench ``xschem/benches/respair_tb.sch`` holds the seven pairs of
+``lib/`` that have a ring: small, medium and PPF, and four sizes that were
+once drawn at random within the parameter bounds (rsil 1913 Ω, 1006 Ω and
+1379 Ω, rhigh 4083 Ω), at which the pairs missed their rows while the
+segment length left out the wiring and the two resistors were wired
+unequally. It drives A1 and B1 from VDD with A2, B2 and SUB grounded, and
+prints the resistance of each resistor, the error of A against the
+requested value and the ratio RA / RB - 1. The results of the sign-off
+run are listed below; a ratio is the largest in size of the three
+corners.
 
 ============================== ============== ================ ==============
 Row                            Limit          Result           Where
 ============================== ============== ================ ==============
 small resistance error         ±1 %           +0.082 %         tt
 medium resistance error        ±1 %           +0.014 %         tt
-PPF resistance error           ±1 %           +0.083 %         tt
-small systematic ratio         ±0.02 %        +0.0015 %        ff_cold
-medium systematic ratio        ±0.02 %        -0.00025 %       ff_cold
-PPF systematic ratio           ±0.02 %        -0.00010 %       ff_cold
+PPF resistance error           ±1 %           +0.0044 %        tt
+1913 Ω resistance error        ±1 %           -0.0072 %        tt
+1006 Ω resistance error        ±1 %           -0.0100 %        tt
+1379 Ω resistance error        ±1 %           +0.0049 %        tt
+4083 Ω resistance error        ±1 %           -0.0089 %        tt
+small systematic ratio         ±0.02 %        +1.4e-11 %       ff_cold
+medium systematic ratio        ±0.02 %        +2.3e-10 %       tt
+PPF systematic ratio           ±0.02 %        -2.4e-7 %        ff_cold
+1913 Ω systematic ratio        ±0.02 %        +0.00024 %       ff_cold
+1006 Ω systematic ratio        ±0.02 %        -0.00022 %       ff_cold
+1379 Ω systematic ratio        ±0.02 %        +2.4e-11 %       ff_cold
+4083 Ω systematic ratio        ±0.02 %        +2.7e-6 %        ff_cold
 small ratio sigma              1.31 %         0.950 %          tt, 30 samples
 medium ratio sigma             0.87 %         0.696 %          tt, 30 samples
 PPF ratio sigma                0.082 %        0.0607 %         tt, 30 samples
 ============================== ============== ================ ==============
 
-The PPF pair measured 60050 Ω on the extracted netlist, 0.080 % above the
-closed-form 60002 Ω from 50 segments of 85.58 µm (``tests/test_respair_hand.py``
-in the same run).
+The four further sizes have no mismatch row: their limits would need the
+schematic's sigma over 200 samples, which has not been run for them.
+
+``tests/test_respair_hand.py`` adds up resistor A of two pairs from the
+kit's figures, the segment lengths of the pair's schematic and the routing
+of section 1.2, in four parts: bodies, heads, links (their heads' cuts,
+strips and vias, Metal1 stubs and Metal2) and the two port straps (each
+port's head cuts, strip and via, and its stub to the pin row). In the same
+run the PPF pair came to 60003.0 Ω by hand against 60002.6 Ω on the
+extracted netlist (-0.001 %), and the 1006 Ω pair to 1005.95 Ω against
+1005.90 Ω (-0.005 %), with a limit of 0.3 %. The bench lies 2.5 % above
+the 1006 Ω pair's hand figure without its port straps, and the test fails
+if that figure would pass its own limit, so a hand calculation that drops
+a port strap (1.2 % at 1 kΩ) cannot pass. ``tests/test_respair_hand_cases.sh``
+holds the test's cases: figures just inside and just past 0.3 % on both
+sides, a doubled and a halved one, a figure without the straps, a view
+whose straps are too small a share to be caught, and missing, empty,
+garbled, doubled and non-numeric inputs.
 
 The mismatch limits are 1.4 times the sigma that the kit's mismatch model
 gives the schematics over 200 samples (small 0.93 %, medium 0.62 %, PPF
 0.059 %), from ``signoff sim`` of the same bench with ``--schematic
 --samples 200`` at tt.
+
+2.1 Wiring of the two resistors
+-------------------------------
+
+Before the routing of section 1.2, the 1913 Ω pair measured 1925.1 Ω for
+A and 1924.2 Ω for B on its extracted netlist at tt. Each port reached its
+resistor through 12.2 Ω (2.5 Ω of six contact cuts, 9 Ω of Via1 and 0.7 Ω
+of Metal1), which the head term already held, apart from the Metal1. What
+the segment length left out was the Metal1 of every stub, the Metal2 of
+every link and the strips over the contacts (section 2.2), 12 Ω in all. B was 0.94 Ω lower than A, because
+B's links spanned two column pitches less Metal2 (1.38 Ω) and B had two
+more stubs to the far row (0.44 Ω the other way). The interdigitated
+1006 Ω pair had equal Metal2 but the same surplus of far stubs in B, and
+read -0.043 %. Both faults are planted in CI on the 1006 Ω pair:
+``respair_chain_unequal`` lets B enter at the bottom as A does, and must
+fail its ratio row, and ``respair_wiring_dropped`` leaves the wiring out
+of the segment length, and must fail its resistance row.
+
+2.2 Head strip
+--------------
+
+The kit draws a head's contact cuts under a Metal1 strip 0.16 µm tall, and
+the generator's stub, 0.3 µm wide, meets that strip at its middle. The
+extraction gives the strip a resistance that grows with the head's width.
+It was measured on one-segment pairs of rsil and rppd (same figures for
+both) at ten widths, each with ``signoff run --only lvs,pex`` and ``rc``
+parasitics on a copy of the project whose ``lib/`` held only them
+(2026-12-20). The port resistance was read from the wiring resistor of
+port A1 in each extracted netlist and compared with 15 Ω / cuts + 9 Ω and
+the stub to the pin row (0.605 Ω).
+
+====== ===== ============== ============= =============
+w (µm) Cuts  Port (Ω)       Excess (Ω)    Fit (Ω)
+====== ===== ============== ============= =============
+0.5    1     24.6055        0.0005        0.0054
+0.64   2     17.1134        0.0084        0.0116
+1      3     14.6354        0.0304        0.0278
+1.5    4     13.3919        0.0369        0.0502
+2      6     12.1776        0.0726        0.0726
+3      8     11.5879        0.1079        0.1174
+4      11    11.1366        0.1680        0.1622
+5      14    10.8901        0.2137        0.2070
+7.5    22    10.6233        0.3365        0.3190
+10     29    10.5534        0.4312        0.4310
+====== ===== ============== ============= =============
+
+The fit, 0.0448 Ω/µm (w - 0.38 µm), passes through the points at 2 and
+10 µm and meets the others within 0.018 Ω. Without it a pair of rsil
+10 µm wide and one segment read +4.1 % at 21 Ω.
+
+2.3 Smallest resistance
+-----------------------
+
+``study/respair_low/run.sh`` builds, for each type and for seven shapes
+(w 0.5 µm with one segment, two centroid, two interdigitated and four
+centroid; w 2 µm with two centroid; w 10 µm with one segment and with two
+centroid), the smallest whole resistance that the parameter check accepts
+and 1.5, 2, 4 and 10 times it where the check accepts that too: 103 pairs.
+It judges each with the resistance row (1 %, tt) and the systematic-ratio
+row (0.02 %, the three CI corners) on its extracted netlist, through
+``signoff run --only drc,lvs,pex,spec`` of a copy of the project whose
+``lib/`` holds only those sizes. In its run of 2026-12-20 all 103 pairs
+passed DRC, LVS and extraction and all 207 rows held, with resistance
+errors from -0.45 % to +0.91 % and ratios within ±0.0002 %. So each type
+holds both rows down to the smallest resistance that the generator
+accepts:
+
+====== ========================== =============== ===================== ================
+Type   Smallest accepted          Error there     Largest error, sweep  Largest ratio
+====== ========================== =============== ===================== ================
+rsil   22 Ω (w 10 µm, 1 segment)  +0.005 %        -0.115 %              -0.00020 %
+rppd   41 Ω (w 10 µm, 1 segment)  -0.057 %        +0.609 %              -0.00012 %
+rhigh  105 Ω (w 10 µm, 1 segment) -0.153 %        +0.914 %              -0.000049 %
+====== ========================== =============== ===================== ================
+
+At w 0.5 µm the smallest accepted values are 56 Ω (rsil), 423 Ω (rppd)
+and 1955 Ω (rhigh) with one segment. The errors grow at the shortest
+segments of rppd and rhigh, where rounding l to 0.01 µm moves a segment by
+up to 0.005 µm of a 0.5 µm body: for rhigh 0.5 µm wide that is 0.82 % of
+a segment, and the 1955 Ω pair read +0.91 %. The run took 64 s of wall
+time and 5.6 CPU minutes (297 s user, 40 s system) with 8 jobs; it is not
+run in CI.
 
 3 Capacitor-pair characterisation
 =================================
@@ -1339,9 +1491,9 @@ of two pitches, which fails.
 8.4 Results
 -----------
 
-The lines of ``make geometry`` for the 22 cells of ``lib/`` that carry a
-description are listed below, from the run of ``make test`` on the
-finished step 3 (2026-12-20). Every line passes. The six gates hold no
+The lines of ``make geometry`` for the 26 cells of ``lib/`` that carry a
+description are listed below, from the run of ``make geometry`` after the
+four resistor pairs of section 2 were added (2026-12-20). Every line passes. The six gates hold no
 matched group and no ring, so they write no description and the check
 has nothing to judge on them.
 
@@ -1380,9 +1532,18 @@ respair_rhigh_200k_w1_n6_id                  pair          A 6, B 6, dummies 2, 
                                                            pitch of 1.4800 µm
 respair_rhigh_200k_w1_n6_id                  ring1         198 contacts, longest stretch 0.990 µm
 respair_rsil_60k_w0p5_n50_cc                 pair          A 50, B 50, dummies 2, centroid distance 0 µm
-respair_rsil_60k_w0p5_n50_cc                 ring1         646 contacts, longest stretch 0.980 µm
+respair_rsil_60k_w0p5_n50_cc                 ring1         646 contacts, longest stretch 0.910 µm
 respair_rppd_10k_w0p5_n4_id_bare             pair          A 4, B 4, dummies 2, centroid offset 0.4900 µm at a
                                                            pitch of 0.9800 µm
+respair_rsil_1k913_w2p17_n6_cc               pair          A 6, B 6, dummies 2, centroid distance 0 µm
+respair_rsil_1k913_w2p17_n6_cc               ring1         526 contacts, longest stretch 0.920 µm
+respair_rsil_1k006_w2p11_n6_id               pair          A 6, B 6, dummies 2, centroid offset 1.1450 µm at a
+                                                           pitch of 2.2900 µm
+respair_rsil_1k006_w2p11_n6_id               ring1         330 contacts, longest stretch 0.840 µm
+respair_rsil_1k379_w1p17_n4_cc               pair          A 4, B 4, dummies 2, centroid distance 0 µm
+respair_rsil_1k379_w1p17_n4_cc               ring1         298 contacts, longest stretch 0.520 µm
+respair_rhigh_4k083_w1p77_n4_cc              pair          A 4, B 4, dummies 2, centroid distance 0 µm
+respair_rhigh_4k083_w1p77_n4_cc              ring1         122 contacts, longest stretch 0.720 µm
 ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 nmos          P 2, N 2, dummies 0, centroid distance 0 µm
 ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 nmos_coupling TP 2, TN 2, dummies 0, centroid distance 0 µm
 ringstage_wn0p15_wp0p3_l0p5_wc0p15_lc2_f2_c2 pmos          P 2, N 2, dummies 0, centroid distance 0 µm
@@ -1413,10 +1574,9 @@ layouts and runs ``make geometry``:
 9 Bench cost
 ============
 
-The cost of each bench is listed below. The respair figure comes from
-``signoff run signoff/primitives.toml --only spec``, and those of cappair,
-mirror, gate and ringstage from ``/usr/bin/time`` on ``signoff sim`` of
-the bench alone at the three corners (and over the 30 samples where a row
+The cost of each bench is listed below. The figures of respair (seven
+pairs, 2026-12-20), cappair, mirror, gate and ringstage come from
+``/usr/bin/time`` on ``signoff sim`` of the bench alone at the three corners (and over the 30 samples where a row
 asks for them), on this machine (8 cores). The preamp figure comes from
 ``/usr/bin/time`` on ``signoff run --only spec -j 3`` of a configuration
 that holds only the three preamp cells, the preamp bench and its rows,
@@ -1425,7 +1585,7 @@ extraction included, and that of preamp_op from its ``signoff sim`` run.
 ============ ==================================== ============ ===========
 Bench        Runs                                 CPU minutes  Wall time
 ============ ==================================== ============ ===========
-respair      3 corners and 30 samples at tt       3.3          30 s
+respair      3 corners and 30 samples at tt       4.0          43 s
 cappair      3 corners and 30 samples at tt       0.48         10 s
 mirror       3 corners and 30 samples at tt       0.40         8 s
 preamp       3 corners and 30 samples at tt       1.4          31 s
@@ -1437,10 +1597,11 @@ ringstage    3 corners                            4.4          95 s
 The ring-stage bench is the most costly. Its extracted rings hold 432
 devices (the extracted cells split every finger into its own device), and
 its two transients take 3000 points at a 1 ns step and 1600 points at a
-0.5 ns step. Together the benches take 10.6 CPU minutes, above the
+0.5 ns step. Together the benches take 11.3 CPU minutes, above the
 10 minutes that the plan gives the whole primitives configuration
 ("lazuli-therm architecture", section 4.8), before DRC, LVS and
-extraction of its 29 cells.
+extraction of its 33 cells. Each of the resistor bench's 33 runs (three
+corners and 30 samples) simulates all seven pairs.
 
 A whole ``.ci/run`` on a clean clone of step 3 took 3 min 28 s of wall
 time and 14.9 CPU minutes (859 s user and 33 s system, 428 % of one

@@ -26,6 +26,18 @@ namespace eval lazuli::kit {
     variable rqrc         4.5
     variable contact_ohms 15.0
     variable via1_ohms    9.0
+    # Metal1 and Metal2 sheet resistance (ohm/sq), Magic's typical figures
+    variable metal1_ohms  0.110
+    variable metal2_ohms  0.088
+    # A head's contacts sit under a Metal1 strip 0.16 um tall, which
+    # carries their current sideways to a stub 0.3 um wide at its middle.
+    # Magic's extraction gives that strip 0.0448 ohm for each um of head
+    # width beyond 0.38 um: the fit through the ports of one-segment rsil
+    # and rppd pairs 2 and 10 um wide, which the eight other widths from
+    # 0.5 to 7.5 um meet within 0.018 ohm (document of the generator
+    # cells, section 2.2, Head strip).
+    variable head_spread    0.0448
+    variable head_spread_w0 0.38
 
     # ---- contacts, vias and metal ------------------------------------
     variable contact       0.16
@@ -71,13 +83,17 @@ proc lazuli::kit::head_cuts {w} {
 }
 
 # Resistance of one head as extracted (ohm): the model's remainder, the
-# contact cuts, and the single via that each head of a respair carries.
+# contact cuts, the Metal1 strip over them, and the single via that each
+# head of a respair carries.
 proc lazuli::kit::head_ohms {type w} {
     variable rqrc
     variable contact_ohms
     variable via1_ohms
+    variable head_spread
+    variable head_spread_w0
     set rz [res $type rz]
-    return [expr {($rz - $rqrc) / $w + $contact_ohms / [head_cuts $w] + $via1_ohms}]
+    set strip [expr {$head_spread * max(0.0, $w - $head_spread_w0)}]
+    return [expr {($rz - $rqrc) / $w + $contact_ohms / [head_cuts $w] + $strip + $via1_ohms}]
 }
 
 # Resistance of one straight segment as extracted, at the typical corner

@@ -7,6 +7,9 @@ namespace eval lazuli::respair {
     variable first_row  0.45
     variable row_pitch  0.60
     variable lmax       250.0
+    # width of the Metal1 stubs and of the Metal2 links and straps (um)
+    variable stub_width 0.30
+    variable link_width 0.30
 }
 
 lazuli::param::define respair {
@@ -59,18 +62,22 @@ proc lazuli::respair::check {arguments} {
 }
 
 # Body length of each segment, on a 0.01 um grid so that the heads stay
-# on the drawing grid.
+# on the drawing grid. The wiring of a chain (Metal1 stubs, Metal2 links
+# and straps) is taken from the requested value before it is shared out.
 proc lazuli::respair::segment_length {p} {
-    set ohms [expr {[dict get $p r] / double([dict get $p nseg])}]
+    set ohms [expr {([dict get $p r] - [wiring_ohms $p A]) \
+        / double([dict get $p nseg])}]
     set l [lazuli::kit::segment_length [dict get $p type] [dict get $p w] $ohms]
-    return [lazuli::kit::snap $l 0.01]
+    # hundredths divided by 100, the double nearest the written decimal
+    return [expr {round($l / 0.01) / 100.0}]
 }
 
-# Resistance of each resistor as drawn, at the typical corner.
-proc lazuli::respair::drawn_ohms {p} {
+# Resistance of each resistor as drawn, at the typical corner: its
+# segments with their heads, and its wiring.
+proc lazuli::respair::drawn_ohms {p {which A}} {
     set l [segment_length $p]
     set segment [lazuli::kit::segment_ohms [dict get $p type] [dict get $p w] $l]
-    return [expr {[dict get $p nseg] * $segment}]
+    return [expr {[dict get $p nseg] * $segment + [wiring_ohms $p $which]}]
 }
 
 proc lazuli::respair::name {p} {
@@ -97,7 +104,21 @@ proc lazuli::respair::columns {p} {
     return $order
 }
 
-# Column indices of one resistor, left to right, which is also its chain.
+# End at which each chain enters its first column. A takes the near row
+# at the top and B the near row at the bottom, and B enters at the top, so
+# that both chains have as many links on the near rows as on the far ones.
+proc lazuli::respair::entry {which} {
+    return [expr {$which eq "A" ? "bottom" : "top"}]
+}
+
+proc lazuli::respair::opposite {end} {
+    return [expr {$end eq "top" ? "bottom" : "top"}]
+}
+
+# Column indices of one resistor in the order of its chain. A runs left
+# to right. In the centroid pattern B's columns lie one pitch inside A's
+# at both ends, so B takes its first and its last pair in reverse, which
+# lengthens its links by the two pitches that A's span more.
 proc lazuli::respair::chain {p which} {
     set result {}
     set index 0
@@ -105,17 +126,24 @@ proc lazuli::respair::chain {p which} {
         if {$column eq $which} {lappend result $index}
         incr index
     }
+    if {$which eq "B" && [dict get $p pattern] eq "centroid" \
+            && [llength $result] >= 4} {
+        set result [lreplace $result 0 1 [lindex $result 1] [lindex $result 0]]
+        set result [lreplace $result end-1 end \
+            [lindex $result end] [lindex $result end-1]]
+    }
     return $result
 }
 
-# Links of one chain: {from to end}, end being top or bottom. The chain
-# enters at the bottom of its first column.
+# Links of one chain: {from to end}, end being top or bottom. The first
+# link lies at the end opposite the chain's entry.
 proc lazuli::respair::links {p which} {
     set chain [chain $p $which]
+    set end [opposite [entry $which]]
     set result {}
     for {set i 0} {$i < [llength $chain] - 1} {incr i} {
-        set end [expr {$i % 2 == 0 ? "top" : "bottom"}]
         lappend result [list [lindex $chain $i] [lindex $chain $i+1] $end]
+        set end [opposite $end]
     }
     return $result
 }
@@ -123,8 +151,89 @@ proc lazuli::respair::links {p which} {
 # Terminal ends: {column end} of the first and the second terminal.
 proc lazuli::respair::terminals {p which} {
     set chain [chain $p $which]
-    set last [expr {[llength $chain] % 2 == 1 ? "top" : "bottom"}]
-    return [list [list [lindex $chain 0] bottom] [list [lindex $chain end] $last]]
+    set first [entry $which]
+    set last [expr {[llength $chain] % 2 == 0 ? $first : [opposite $first]}]
+    return [list [list [lindex $chain 0] $first] [list [lindex $chain end] $last]]
+}
+
+# Pitches that the links of one chain span, summed.
+proc lazuli::respair::span {p which} {
+    set total 0
+    foreach link [links $p $which] {
+        lassign $link from to
+        incr total [expr {abs($to - $from)}]
+    }
+    return $total
+}
+
+# Column of each terminal's pin. A chain whose links span fewer pitches
+# than the other's makes up the difference in Metal2 straps along its pin
+# row, half at each terminal, pointing away from its other terminal. Only
+# the centroid pair of two segments has such a difference (A's link spans
+# three pitches, B's one).
+proc lazuli::respair::pins {p which} {
+    set other [expr {$which eq "A" ? "B" : "A"}]
+    set extra [expr {max(0, [span $p $other] - [span $p $which])}]
+    lassign [terminals $p $which] first last
+    set a [lindex $first 0]
+    set b [lindex $last 0]
+    set step [expr {$a <= $b ? 1 : -1}]
+    set half [expr {$extra / 2}]
+    return [list [expr {$a - $step * $half}] \
+                 [expr {$b + $step * ($extra - $half)}]]
+}
+
+# ---- wiring ------------------------------------------------------------
+
+# Column pitch (um).
+proc lazuli::respair::pitch {p} {
+    return [expr {[dict get $p w] + [lazuli::kit::res [dict get $p type] pitch_space]}]
+}
+
+# Distance from a head's contact centre to a routing row (um).
+proc lazuli::respair::offset {row} {
+    variable first_row
+    variable row_pitch
+    return [dict get [dict create \
+        a   $first_row \
+        b   [expr {$first_row + $row_pitch}] \
+        pin [expr {$first_row + 2.0 * $row_pitch}]] $row]
+}
+
+# Wiring of one chain: Metal1 stubs from each head's contacts to its via,
+# Metal2 links between columns, and Metal2 straps to the pins, as lengths
+# in um, with the vias that join them. Each head carries one via; its
+# contact cuts and its via are counted with the head (lazuli::kit::head_ohms).
+proc lazuli::respair::wiring {p which} {
+    set pitch [pitch $p]
+    set stub 0.0
+    set link 0.0
+    set vias 0
+    foreach item [links $p $which] {
+        lassign $item from to end
+        set stub [expr {$stub + 2.0 * [offset [row $which $end]]}]
+        set link [expr {$link + abs($to - $from) * $pitch}]
+        incr vias 2
+    }
+    set strap 0.0
+    foreach terminal [terminals $p $which] pin [pins $p $which] {
+        set stub [expr {$stub + [offset pin]}]
+        set strap [expr {$strap + abs($pin - [lindex $terminal 0]) * $pitch}]
+        incr vias
+    }
+    return [dict create stub_um $stub link_um $link strap_um $strap vias $vias]
+}
+
+# Resistance of one chain's wiring at the typical corner (ohm), beside
+# its heads: the Metal1 and Metal2 lengths in squares at Magic's sheet
+# resistance.
+proc lazuli::respair::wiring_ohms {p which} {
+    variable stub_width
+    variable link_width
+    set wiring [wiring $p $which]
+    set metal2 [expr {[dict get $wiring link_um] + [dict get $wiring strap_um]}]
+    return [expr {[dict get $wiring stub_um] / $stub_width * $lazuli::kit::metal1_ohms \
+        + $metal2 / $link_width * $lazuli::kit::metal2_ohms}]
 }
 
 # ---- views -------------------------------------------------------------
@@ -178,13 +287,11 @@ proc lazuli::respair::groups {p} {
 # Column pitch, head extent and contact centres, with the array's lower
 # left corner at the origin.
 proc lazuli::respair::frame {p} {
-    variable first_row
-    variable row_pitch
     set type [dict get $p type]
     set w [dict get $p w]
     set l [segment_length $p]
     set head [lazuli::kit::res $type head]
-    set pitch [expr {$w + [lazuli::kit::res $type pitch_space]}]
+    set pitch [pitch $p]
     set ncolumns [llength [columns $p]]
     set width [expr {$ncolumns * $pitch - [lazuli::kit::res $type pitch_space]}]
     set height [expr {$l + 2.0 * $head}]
@@ -194,9 +301,9 @@ proc lazuli::respair::frame {p} {
     set top [expr {$height - $inset}]
     return [dict create pitch $pitch width $width height $height \
         bottom $bottom top $top \
-        row_a  $first_row \
-        row_b  [expr {$first_row + $row_pitch}] \
-        row_pin [expr {$first_row + 2.0 * $row_pitch}]]
+        row_a  [offset a] \
+        row_b  [offset b] \
+        row_pin [offset pin]]
 }
 
 proc lazuli::respair::column_x {p index} {
@@ -272,25 +379,37 @@ proc lazuli::respair::draw {p} {
             foreach index [list $from $to] {
                 stub $p $index $end $y
             }
-            set xa [column_x $p $from]
-            set xb [column_x $p $to]
-            lazuli::dev::rect m2 [expr {$xa - 0.15}] [expr {$y - 0.15}] \
-                [expr {$xb + 0.15}] [expr {$y + 0.15}]
+            set xa [column_x $p [expr {min($from, $to)}]]
+            set xb [column_x $p [expr {max($from, $to)}]]
+            set half [expr {$lazuli::respair::link_width / 2.0}]
+            lazuli::dev::rect m2 [expr {$xa - $half}] [expr {$y - $half}] \
+                [expr {$xb + $half}] [expr {$y + $half}]
         }
     }
 
-    # terminals on the outer row
+    # terminals on the outer row. A pin over its terminal's column gets a
+    # pad 0.4 um square, which keeps the Metal2 space to a far-row link
+    # that passes over the column. A pin off its column ends a strap as
+    # wide as the links, without a pad, so that the strap's squares are
+    # the ones that the wiring arithmetic counts.
     foreach which {A B} {
         set number 1
-        foreach terminal [terminals $p $which] {
+        foreach terminal [terminals $p $which] pin [pins $p $which] {
             lassign $terminal index end
             set y [row_y $p $end pin]
             stub $p $index $end $y
             set x [column_x $p $index]
-            lazuli::dev::rect m2 [expr {$x - 0.2}] [expr {$y - 0.25}] \
-                [expr {$x + 0.2}] [expr {$y + 0.25}]
-            lazuli::dev::port $which$number m2 [expr {$x - 0.1}] [expr {$y - 0.1}] \
-                [expr {$x + 0.1}] [expr {$y + 0.1}]
+            set xp [column_x $p $pin]
+            if {$pin != $index} {
+                set half [expr {$lazuli::respair::link_width / 2.0}]
+                lazuli::dev::rect m2 [expr {min($x, $xp) - $half}] [expr {$y - $half}] \
+                    [expr {max($x, $xp) + $half}] [expr {$y + $half}]
+            } else {
+                lazuli::dev::rect m2 [expr {$xp - 0.2}] [expr {$y - 0.2}] \
+                    [expr {$xp + 0.2}] [expr {$y + 0.2}]
+            }
+            lazuli::dev::port $which$number m2 [expr {$xp - 0.1}] [expr {$y - 0.1}] \
+                [expr {$xp + 0.1}] [expr {$y + 0.1}]
             incr number
         }
     }
@@ -333,15 +452,17 @@ proc lazuli::respair::draw_tie {p} {
 
 # Metal1 from a head's contact to a row, with a via at the row.
 proc lazuli::respair::stub {p index end y} {
+    variable stub_width
     set f [frame $p]
     set x [column_x $p $index]
     set yc [dict get $f $end]
+    set half [expr {$stub_width / 2.0}]
     if {$end eq "top"} {
-        lazuli::dev::rect m1 [expr {$x - 0.15}] [expr {$yc - 0.08}] \
-            [expr {$x + 0.15}] [expr {$y + 0.15}]
+        lazuli::dev::rect m1 [expr {$x - $half}] [expr {$yc - 0.08}] \
+            [expr {$x + $half}] [expr {$y + $half}]
     } else {
-        lazuli::dev::rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] \
-            [expr {$x + 0.15}] [expr {$yc + 0.08}]
+        lazuli::dev::rect m1 [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$yc + 0.08}]
     }
     lazuli::dev::via1 $x $y
 }

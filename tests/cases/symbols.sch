@@ -31,6 +31,30 @@ C {lab_pin.sym} 1140 30 0 0 {name=l83 sig_type=std_logic lab=A2_bare}
 C {lab_pin.sym} 1260 -30 0 1 {name=l84 sig_type=std_logic lab=B1_bare}
 C {lab_pin.sym} 1260 30 0 1 {name=l85 sig_type=std_logic lab=B2_bare}
 C {lab_pin.sym} 1200 70 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 1600 0 0 0 {name=R5 type=rsil r=1913 w=2.17 nseg=6 pattern=centroid guard=1}
+C {lab_pin.sym} 1540 -30 0 0 {name=l271 sig_type=std_logic lab=A1_rsil_1k9}
+C {lab_pin.sym} 1540 30 0 0 {name=l272 sig_type=std_logic lab=A2_rsil_1k9}
+C {lab_pin.sym} 1660 -30 0 1 {name=l273 sig_type=std_logic lab=B1_rsil_1k9}
+C {lab_pin.sym} 1660 30 0 1 {name=l274 sig_type=std_logic lab=B2_rsil_1k9}
+C {lab_pin.sym} 1600 70 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 2000 0 0 0 {name=R6 type=rsil r=1006 w=2.11 nseg=6 pattern=interdigitated guard=1}
+C {lab_pin.sym} 1940 -30 0 0 {name=l276 sig_type=std_logic lab=A1_rsil_1k0}
+C {lab_pin.sym} 1940 30 0 0 {name=l277 sig_type=std_logic lab=A2_rsil_1k0}
+C {lab_pin.sym} 2060 -30 0 1 {name=l278 sig_type=std_logic lab=B1_rsil_1k0}
+C {lab_pin.sym} 2060 30 0 1 {name=l279 sig_type=std_logic lab=B2_rsil_1k0}
+C {lab_pin.sym} 2000 70 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 2400 0 0 0 {name=R7 type=rsil r=1379 w=1.17 nseg=4 pattern=centroid guard=1}
+C {lab_pin.sym} 2340 -30 0 0 {name=l281 sig_type=std_logic lab=A1_rsil_1k4}
+C {lab_pin.sym} 2340 30 0 0 {name=l282 sig_type=std_logic lab=A2_rsil_1k4}
+C {lab_pin.sym} 2460 -30 0 1 {name=l283 sig_type=std_logic lab=B1_rsil_1k4}
+C {lab_pin.sym} 2460 30 0 1 {name=l284 sig_type=std_logic lab=B2_rsil_1k4}
+C {lab_pin.sym} 2400 70 0 0 {name=l285 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 2800 0 0 0 {name=R8 type=rhigh r=4083 w=1.77 nseg=4 pattern=centroid guard=1}
+C {lab_pin.sym} 2740 -30 0 0 {name=l286 sig_type=std_logic lab=A1_rhigh_4k1}
+C {lab_pin.sym} 2740 30 0 0 {name=l287 sig_type=std_logic lab=A2_rhigh_4k1}
+C {lab_pin.sym} 2860 -30 0 1 {name=l288 sig_type=std_logic lab=B1_rhigh_4k1}
+C {lab_pin.sym} 2860 30 0 1 {name=l289 sig_type=std_logic lab=B2_rhigh_4k1}
+C {lab_pin.sym} 2800 70 0 0 {name=l290 sig_type=std_logic lab=VSS}
 C {lazuli/guardring.sym} 0 400 0 0 {name=G1 kind=ptap box="0 0 2 2" width=0.5 pitch=0.5 nwell=0 net=auto}
 C {lab_pin.sym} 0 460 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lazuli/guardring.sym} 300 400 0 0 {name=G2 kind=ptap box="0 0 20 10" width=0.5 pitch=0.5 nwell=0 net=auto}

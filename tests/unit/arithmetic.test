@@ -22,9 +22,12 @@ proc figure {type key} {
     return [dict get $::figures $type $key]
 }
 
-# One head as extracted, with its contact cuts written out.
+# One head as extracted, with its contact cuts written out, and the
+# extraction's 0.0448 ohm for each um of the contacts' Metal1 strip
+# beyond 0.38 um.
 proc hand_head {type w cuts} {
-    return [expr {([figure $type rz] - 4.5) / $w + 15.0 / $cuts + 9.0}]
+    return [expr {([figure $type rz] - 4.5) / $w + 15.0 / $cuts + 9.0
+        + 0.0448 * ($w - 0.38)}]
 }
 
 proc hand_segment {type w cuts l} {
@@ -68,13 +71,13 @@ foreach {w cuts} {
 
 # Expected ohms in closed form: body rsh l/(w + 2 dw) plus two heads.
 foreach {type w cuts l ohms} {
-    rsil   0.5   1  10   182.615385
-    rsil   1.0   3  10    96.627451
-    rppd   0.5   1   4  2201.250000
-    rppd   1.0   3   4  1116.667984
-    rppd  10.0  29  20   544.511231
-    rhigh  0.5   1   2  6826.190476
-    rhigh  1.0   3   2  3135.521739
+    rsil   0.5   1  10   182.626137
+    rsil   1.0   3  10    96.683003
+    rppd   0.5   1   4  2201.260752
+    rppd   1.0   3   4  1116.723536
+    rppd  10.0  29  20   545.373183
+    rhigh  0.5   1   2  6826.201228
+    rhigh  1.0   3   2  3135.577291
 } {
     test arith-segment-$type-w$w "one $type segment, w $w l $l" -body {
         list [close_to [hand_segment $type $w $cuts $l] $ohms 1e-8] \
@@ -83,11 +86,11 @@ foreach {type w cuts l ohms} {
 }
 
 test arith-head-rppd-w1 {one rppd head across 1 um} -body {
-    close_to [lazuli::kit::head_ohms rppd 1.0] [expr {30.5 + 5.0 + 9.0}]
+    close_to [lazuli::kit::head_ohms rppd 1.0] [expr {30.5 + 5.0 + 9.0 + 0.0448 * 0.62}]
 } -result ok
 
 test arith-head-rsil-w0p5 {an rsil head keeps no model remainder} -body {
-    close_to [lazuli::kit::head_ohms rsil 0.5] 24.0
+    close_to [lazuli::kit::head_ohms rsil 0.5] [expr {24.0 + 0.0448 * 0.12}]
 } -result ok
 
 # ---- segment length ------------------------------------------------------------
@@ -110,34 +113,178 @@ foreach {type w cuts} {
     }
 }
 
+# ---- wiring ---------------------------------------------------------------------
+
+# Wiring of chain A in closed form (ohm): Metal1 stubs 0.3 um wide from
+# each head's contacts to a row 0.45 um (near) or 1.05 um (far) beyond
+# them, or to the pins 1.65 um beyond them, at 0.110 ohm/sq, and Metal2
+# links 0.3 um wide at 0.088 ohm/sq. A's links alternate near and far,
+# starting near, and span 2 nseg - 1 column pitches in the centroid
+# pattern and 2 (nseg - 1) interdigitated.
+set spaces {rsil 0.18 rppd 0.48 rhigh 0.48}
+
+proc hand_wiring {type w nseg pattern} {
+    set pitch [expr {$w + [dict get $::spaces $type]}]
+    set links [expr {$nseg - 1}]
+    set near [expr {($links + 1) / 2}]
+    set far [expr {$links / 2}]
+    set stub [expr {2.0 * ($near * 0.45 + $far * 1.05) + 2.0 * 1.65}]
+    if {$links == 0} {
+        set span 0
+    } elseif {$pattern eq "centroid"} {
+        set span [expr {2 * $nseg - 1}]
+    } else {
+        set span [expr {2 * ($nseg - 1)}]
+    }
+    return [expr {$stub / 0.3 * 0.110 + $span * $pitch / 0.3 * 0.088}]
+}
+
+foreach {label parameters} {
+    small  {type rppd  r 10000  w 0.5 nseg 4  pattern centroid}
+    medium {type rhigh r 200000 w 1.0 nseg 6  pattern interdigitated}
+    ppf    {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}
+    one    {type rsil  r 500    w 0.5 nseg 1  pattern interdigitated}
+    two    {type rsil  r 500    w 0.5 nseg 2  pattern centroid}
+} {
+    test arith-wiring-$label "wiring of the $label pair in closed form" -body {
+        set p [lazuli::respair::check $parameters]
+        close_to [lazuli::respair::wiring_ohms $p A] \
+            [hand_wiring {*}[dict values [dict filter $p key type w nseg pattern]]]
+    } -result ok
+}
+
+# The two chains of a pair must be wired alike: the same Metal1 and
+# Metal2 lengths and the same vias. 300 sizes drawn with a fixed seed
+# within the parameter bounds, and the two-segment centroid pair, whose
+# B makes up its shorter link in straps.
+proc random_pair {} {
+    while 1 {
+        set type [lindex {rsil rppd rhigh} [expr {int(rand() * 3)}]]
+        set w [expr {(50 + int(rand() * 951)) / 100.0}]
+        set pattern [lindex {centroid interdigitated} [expr {int(rand() * 2)}]]
+        set nseg [expr {1 + int(rand() * 60)}]
+        if {$pattern eq "centroid" && $nseg % 2} {incr nseg}
+        # a resistance that gives segments of 2 to 200 um, with 10 ohm a
+        # segment for the wiring; a size that the check refuses (above
+        # 10 MOhm) is drawn again
+        set l [expr {2.0 + rand() * 198.0}]
+        set ohms [lazuli::kit::segment_ohms $type $w $l]
+        set r [expr {round($nseg * ($ohms + 10.0))}]
+        set parameters [list type $type r $r w $w nseg $nseg pattern $pattern]
+        if {![catch {lazuli::respair::check $parameters}]} {return $parameters}
+    }
+}
+
+expr {srand(8)}
+set pairs {{type rsil r 500 w 0.5 nseg 2 pattern centroid}}
+for {set i 0} {$i < 300} {incr i} {lappend pairs [random_pair]}
+
+test arith-wiring-equal {A and B have equal wiring at 301 sizes} -body {
+    set bad {}
+    foreach parameters $pairs {
+        set p [lazuli::respair::check $parameters]
+        set a [lazuli::respair::wiring $p A]
+        set b [lazuli::respair::wiring $p B]
+        set la [expr {[dict get $a link_um] + [dict get $a strap_um]}]
+        set lb [expr {[dict get $b link_um] + [dict get $b strap_um]}]
+        if {abs([dict get $a stub_um] - [dict get $b stub_um]) > 1e-9
+                || abs($la - $lb) > 1e-9 || [dict get $a vias] != [dict get $b vias]} {
+            lappend bad "$parameters: A $a, B $b"
+        }
+    }
+    join $bad \n
+} -result {}
+
+test arith-wiring-links {each chain visits its columns once, alternating ends} -body {
+    set bad {}
+    foreach parameters $pairs {
+        set p [lazuli::respair::check $parameters]
+        foreach which {A B} {
+            set chain [lazuli::respair::chain $p $which]
+            set columns [lazuli::respair::columns $p]
+            set own [lsearch -all $columns $which]
+            if {[lsort -integer $chain] ne $own} {
+                lappend bad "$parameters: $which visits $chain of $own"
+            }
+            set end [lazuli::respair::entry $which]
+            foreach link [lazuli::respair::links $p $which] {
+                if {[lindex $link 2] eq $end} {
+                    lappend bad "$parameters: $which link $link at its entry end"
+                }
+                set end [lindex $link 2]
+            }
+        }
+    }
+    join $bad \n
+} -result {}
+
+test arith-wiring-straps {only the two-segment centroid pair has straps} -body {
+    set strapped {}
+    foreach parameters $pairs {
+        set p [lazuli::respair::check $parameters]
+        foreach which {A B} {
+            if {[dict get [lazuli::respair::wiring $p $which] strap_um] > 0} {
+                lappend strapped "[dict get $p nseg] [dict get $p pattern] $which"
+            }
+        }
+    }
+    lsort -unique $strapped
+} -result {{2 centroid B}}
+
+# Pins of one end lie at least 3 column pitches apart or on different
+# ends, so that their 0.4 um pads keep the Metal2 space.
+test arith-wiring-pins {no two pins share a place} -body {
+    set bad {}
+    foreach parameters $pairs {
+        set p [lazuli::respair::check $parameters]
+        set places {}
+        foreach which {A B} {
+            foreach terminal [lazuli::respair::terminals $p $which] \
+                    pin [lazuli::respair::pins $p $which] {
+                lappend places [list [lindex $terminal 1] $pin]
+            }
+        }
+        if {[llength [lsort -unique $places]] != 4} {
+            lappend bad "$parameters: $places"
+        }
+    }
+    join $bad \n
+} -result {}
+
 # ---- rounding of l --------------------------------------------------------------
 
-test arith-round-down {raw length 0.49497 um rounds to 0.49} -body {
-    lazuli::respair::segment_length {type rppd r 842.7 w 0.5 nseg 2}
+# The wiring of this pair is 2.4024 ohm.
+test arith-round-down {raw length 0.49496 um rounds to 0.49} -body {
+    lazuli::respair::segment_length [lazuli::param::parse respair \
+        {type rppd r 845.1 w 0.5 nseg 2}]
 } -result 0.49
 
 test arith-round-up {raw length 0.49506 um rounds to 0.50} -body {
-    lazuli::respair::segment_length {type rppd r 842.8 w 0.5 nseg 2}
+    lazuli::respair::segment_length [lazuli::param::parse respair \
+        {type rppd r 845.2 w 0.5 nseg 2}]
 } -result 0.5
 
-# Raw lengths in closed form: small 4.5864, medium 22.4279, ppf 85.5771 um.
+# Raw lengths in closed form, with the wiring taken off: small 4.5860,
+# medium 22.4270, ppf 85.5063 um.
 foreach {label parameters cuts l} {
     small  {type rppd  r 10000  w 0.5 nseg 4  pattern centroid}        1  4.59
     medium {type rhigh r 200000 w 1.0 nseg 6  pattern interdigitated}  3 22.43
-    ppf    {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}        1 85.58
+    ppf    {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}        1 85.51
 } {
     test arith-round-$label "segment length of the $label pair" -body {
         set p [lazuli::respair::check $parameters]
         set drawn [lazuli::respair::segment_length $p]
+        set wiring [hand_wiring {*}[dict values [dict filter $p key type w nseg pattern]]]
         set raw [hand_length [dict get $p type] [dict get $p w] $cuts \
-            [expr {[dict get $p r] / [dict get $p nseg]}]]
+            [expr {([dict get $p r] - $wiring) / [dict get $p nseg]}]]
         list [close_to $drawn $l] [expr {abs($drawn - $raw) <= 0.005 ? "ok" : $raw}]
     } -result {ok ok}
 
     test arith-drawn-$label "drawn ohms of the $label pair in closed form" -body {
         set p [lazuli::respair::check $parameters]
+        set wiring [hand_wiring {*}[dict values [dict filter $p key type w nseg pattern]]]
         set expected [expr {[dict get $p nseg] * \
-            [hand_segment [dict get $p type] [dict get $p w] $cuts $l]}]
+            [hand_segment [dict get $p type] [dict get $p w] $cuts $l] + $wiring}]
         close_to [lazuli::respair::drawn_ohms $p] $expected
     } -result ok
 }

@@ -266,20 +266,32 @@ test params-respair-guard-off {guard of 0} -body {
 
 # ---- respair, segment length ----------------------------------------------------
 
-# The resistance of nseg segments of length l, written out from the kit
-# figures. Heads of 0.5 um carry one contact cut.
-proc pair_ohms {type nseg l} {
+# The resistance of a centroid pair of two segments of length l, written
+# out from the kit figures. Heads of 0.5 um carry one contact cut, under
+# a Metal1 strip that the extraction gives 0.0448 ohm/um beyond 0.38 um.
+# The wiring is 4.2 um of Metal1 stubs 0.3 um wide at 0.110 ohm/sq and a
+# Metal2 link 0.3 um wide across three column pitches (0.98 um for rppd,
+# 0.68 um for rsil) at 0.088 ohm/sq.
+proc pair_ohms {type l} {
+    set stubs [expr {4.2 / 0.3 * 0.110}]
+    set strip [expr {0.0448 * (0.5 - 0.38)}]
     switch -- $type {
-        rppd {set segment [expr {260.0 * $l / 0.512 + 2.0 * (30.5 / 0.5 + 15.0 + 9.0)}]}
-        rsil {set segment [expr {7.0 * $l / 0.52 + 2.0 * (15.0 + 9.0)}]}
+        rppd {
+            set segment [expr {260.0 * $l / 0.512 + 2.0 * (30.5 / 0.5 + 15.0 + 9.0 + $strip)}]
+            set link [expr {3 * 0.98 / 0.3 * 0.088}]
+        }
+        rsil {
+            set segment [expr {7.0 * $l / 0.52 + 2.0 * (15.0 + 9.0 + $strip)}]
+            set link [expr {3 * 0.68 / 0.3 * 0.088}]
+        }
     }
-    return [expr {$nseg * $segment}]
+    return [expr {2 * $segment + $stubs + $link}]
 }
 
 # Snapped lengths change at 0.495 um and at 250.005 um. Resistances are
 # whole ohms, so each case takes the nearest whole value on its side.
-set short_edge [pair_ohms rppd 2 0.495]
-set long_edge  [pair_ohms rsil 2 250.005]
+set short_edge [pair_ohms rppd 0.495]
+set long_edge  [pair_ohms rsil 250.005]
 
 test params-respair-length-below-minimum {segments that round to 0.49 um} -body {
     refused respair [list type rppd r [expr {int(floor($short_edge))}] w 0.5 nseg 2] \
@@ -291,7 +303,7 @@ test params-respair-length-at-minimum {segments that round to 0.50 um} -body {
 } -result ok
 
 test params-respair-length-exactly-minimum {segments of 0.5 um to the nearest ohm} -body {
-    accepted respair [list type rppd r [expr {round([pair_ohms rppd 2 0.5])}] w 0.5 nseg 2]
+    accepted respair [list type rppd r [expr {round([pair_ohms rppd 0.5])}] w 0.5 nseg 2]
 } -result ok
 
 test params-respair-length-above-maximum {segments that round to 250.01 um} -body {
@@ -304,7 +316,7 @@ test params-respair-length-at-maximum {segments that round to 250.00 um or less}
 } -result ok
 
 test params-respair-length-exactly-maximum {segments just under 250 um for whole ohms} -body {
-    accepted respair [list type rsil r [expr {int(floor([pair_ohms rsil 2 250.0]))}] w 0.5 nseg 2]
+    accepted respair [list type rsil r [expr {int(floor([pair_ohms rsil 250.0]))}] w 0.5 nseg 2]
 } -result ok
 
 # Names hold the resistance to the ohm, so a fraction is refused.

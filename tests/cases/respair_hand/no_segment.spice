@@ -1,0 +1,5 @@
+* respair_rsil_1k006_w2p11_n6_id without its resistor A
+* written by lazuli respair type rsil r 1006.0 w 2.11 nseg 6 pattern interdigitated guard 1
+.subckt respair_rsil_1k006_w2p11_n6_id A1 A2 B1 B2 SUB
+XB1 B1 B2 SUB rsil w=2.11u l=43.49u m=1 b=0
+.ends

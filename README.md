@@ -48,4 +48,5 @@ The folders are listed below.
 | `geometry/` | the geometry check of matched groups and guard rings |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
+| `study/` | studies run once outside CI, each with the script that repeats it (`study/respair_low/run.sh`: resistor pairs near the smallest resistance that respair accepts) |
 | `doc/` | the design review table, and the cells with their figures |
