@@ -1607,3 +1607,8 @@ A whole ``.ci/run`` on a clean clone of step 3 took 3 min 28 s of wall
 time and 14.9 CPU minutes (859 s user and 33 s system, 428 % of one
 core). Its sign-off run spent 135 s on the benches, 18 s on DRC and 16 s
 on the three faults.
+
+With the four further resistor pairs, their rows and two more faults, a
+whole ``.ci/run`` on a clean clone of commit 04c0d82 took 3 min 45 s of
+wall time and 15.8 CPU minutes (905 s user and 41 s system). Its sign-off
+run spent 124 s on the benches, 17 s on DRC and 37 s on the five faults.
