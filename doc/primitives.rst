@@ -455,10 +455,10 @@ kit's figures, the segment lengths of the pair's schematic and the routing
 of section 1.2, in four parts: bodies, heads, links (their heads' cuts,
 strips and vias, Metal1 stubs and Metal2) and the two port straps (each
 port's head cuts, strip and via, and its stub to the pin row). In the same
-run the PPF pair came to 60003.0 Ω by hand against 60002.6 Ω on the
-extracted netlist (-0.001 %), and the 1006 Ω pair to 1005.95 Ω against
-1005.90 Ω (-0.005 %), with a limit of 0.3 %. The bench lies 2.5 % above
-the 1006 Ω pair's hand figure without its port straps, and the test fails
+run the test's sum was 60003.0 Ω for the PPF pair against 60002.6 Ω on
+the extracted netlist (-0.001 %), and 1005.95 Ω for the 1006 Ω pair
+against 1005.90 Ω (-0.005 %), with a limit of 0.3 %. The bench lies 2.5 %
+above the 1006 Ω pair's sum without its port straps, and the test fails
 if that figure would pass its own limit, so a hand calculation that drops
 a port strap (1.2 % at 1 kΩ) cannot pass. ``tests/test_respair_hand_cases.sh``
 holds the test's cases: figures just inside and just past 0.3 % on both

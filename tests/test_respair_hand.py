@@ -14,6 +14,8 @@ import re
 import sys
 from pathlib import Path
 
+from hand_cases import figure_value
+
 TOP = Path(__file__).resolve().parent.parent
 LOG = TOP / "build/signoff/primitives/spec/respair/tt/run.log"
 SPICE = TOP / "build/spice"
@@ -91,15 +93,15 @@ def view(text, cell):
 
 def measured(text, tag):
     name = f"ra_{tag}_ohm"
-    found = re.findall(rf"^{name} = (\S*)$", text, re.M)
-    if len(found) != 1:
-        raise ValueError(f"the log holds {len(found)} lines '{name} = ...'")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ValueError(f"{name} = '{found[0]}' is no number") from None
+    value = None
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = (\S*)$", line)
+        if match and match.group(1) == name:
+            value = figure_value(name, match.group(2), value is not None)
+    if value is None:
+        raise ValueError(f"the log has no figure {name}")
     if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} = {found[0]}, not a positive number")
+        raise ValueError(f"figure {name} = {value:g}, not a positive number")
     return value
 
 

@@ -143,10 +143,18 @@ proc lazuli::kit::cmim_side {ff} {
 
 # ---- grid ------------------------------------------------------------
 
+# The nearest multiple of step (the drawing grid unless given), as the
+# double nearest its decimal: whole steps divided by the steps in one um,
+# so that 144.92 comes back as 144.92 and not 144.92000000000002. A step
+# must divide one um.
 proc lazuli::kit::snap {value {step 0}} {
     variable grid
     if {$step == 0} {set step $grid}
-    return [expr {round($value / $step) * $step}]
+    set per [expr {round(1.0 / $step)}]
+    if {abs($per * $step - 1.0) > 1e-9} {
+        error "lazuli: snap step $step does not divide one um"
+    }
+    return [expr {round($value / $step) / double($per)}]
 }
 
 proc lazuli::kit::on_grid {value {step 0}} {

@@ -68,16 +68,15 @@ proc lazuli::respair::segment_length {p} {
     set ohms [expr {([dict get $p r] - [wiring_ohms $p A]) \
         / double([dict get $p nseg])}]
     set l [lazuli::kit::segment_length [dict get $p type] [dict get $p w] $ohms]
-    # hundredths divided by 100, the double nearest the written decimal
-    return [expr {round($l / 0.01) / 100.0}]
+    return [lazuli::kit::snap $l 0.01]
 }
 
 # Resistance of each resistor as drawn, at the typical corner: its
-# segments with their heads, and its wiring.
-proc lazuli::respair::drawn_ohms {p {which A}} {
+# segments with their heads, and its wiring, which is the same for A and B.
+proc lazuli::respair::drawn_ohms {p} {
     set l [segment_length $p]
     set segment [lazuli::kit::segment_ohms [dict get $p type] [dict get $p w] $l]
-    return [expr {[dict get $p nseg] * $segment + [wiring_ohms $p $which]}]
+    return [expr {[dict get $p nseg] * $segment + [wiring_ohms $p A]}]
 }
 
 proc lazuli::respair::name {p} {
@@ -194,10 +193,8 @@ proc lazuli::respair::pitch {p} {
 proc lazuli::respair::offset {row} {
     variable first_row
     variable row_pitch
-    return [dict get [dict create \
-        a   $first_row \
-        b   [expr {$first_row + $row_pitch}] \
-        pin [expr {$first_row + 2.0 * $row_pitch}]] $row]
+    set steps [dict get {a 0 b 1 pin 2} $row]
+    return [expr {$first_row + $steps * $row_pitch}]
 }
 
 # Wiring of one chain: Metal1 stubs from each head's contacts to its via,

@@ -251,6 +251,22 @@ test arith-wiring-pins {no two pins share a place} -body {
     join $bad \n
 } -result {}
 
+# ---- snapping -------------------------------------------------------------------
+
+test arith-snap-decimal {a snapped length is the double of its decimal} -body {
+    list [expr {[lazuli::kit::snap 144.9213 0.01] == 144.92}] \
+         [expr {[lazuli::kit::snap 91.9561 0.01] == 91.96}] \
+         [lazuli::kit::snap 0.0074]
+} -result {1 1 0.005}
+
+test arith-snap-half {a value at half a step rounds as its quotient does} -body {
+    list [lazuli::kit::snap 0.015 0.01] [lazuli::kit::snap -0.0125]
+} -result {0.02 -0.015}
+
+test arith-snap-step {a step that does not divide one um is refused} -body {
+    list [catch {lazuli::kit::snap 1.0 0.3} message] $message
+} -result {1 {lazuli: snap step 0.3 does not divide one um}}
+
 # ---- rounding of l --------------------------------------------------------------
 
 # The wiring of this pair is 2.4024 ohm.
