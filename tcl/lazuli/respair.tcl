@@ -18,6 +18,7 @@ lazuli::param::define respair {
     {w        real 0.5 min 0.5 max 10.0 grid 0.01}
     {nseg     int  2   min 1 max 200}
     {pattern  enum centroid values {centroid interdigitated}}
+    {run      int  1   min 1}
     {guard    bool 1}
 }
 
@@ -29,6 +30,8 @@ proc lazuli::respair::check {arguments} {
     set type [dict get $p type]
     set w [dict get $p w]
     set nseg [dict get $p nseg]
+    set pattern [dict get $p pattern]
+    set run [dict get $p run]
 
     set r [dict get $p r]
     if {$r != round($r)} {
@@ -41,9 +44,18 @@ proc lazuli::respair::check {arguments} {
         lazuli::param::fail respair "parameter w = $w is below the kit\
             minimum $wmin um for $type"
     }
-    if {[dict get $p pattern] eq "centroid" && $nseg % 2 != 0} {
+    if {$pattern eq "interdigitated" && $run > 1} {
+        lazuli::param::fail respair "parameter run = $run is above 1, and the\
+            interdigitated pattern allows only run = 1"
+    }
+    if {$pattern eq "centroid" && $run == 1 && $nseg % 2 != 0} {
         lazuli::param::fail respair "parameter nseg = $nseg is odd, and the\
             centroid pattern needs an even count"
+    }
+    if {$pattern eq "centroid" && $nseg % (2 * $run) != 0} {
+        lazuli::param::fail respair "parameter nseg = $nseg is not a multiple\
+            of [expr {2 * $run}], and the centroid pattern with run = $run\
+            needs a multiple of 2 run"
     }
 
     set l [segment_length $p]
@@ -84,6 +96,7 @@ proc lazuli::respair::name {p} {
     append name _w[lazuli::param::tag [dict get $p w]]
     append name _n[dict get $p nseg]
     append name _[expr {[dict get $p pattern] eq "centroid" ? "cc" : "id"}]
+    if {[dict get $p run] > 1} {append name _r[dict get $p run]}
     if {![dict get $p guard]} {append name _bare}
     return $name
 }
@@ -91,11 +104,17 @@ proc lazuli::respair::name {p} {
 # ---- arrangement -------------------------------------------------------
 
 # Column order, end dummies included: D ABBA ABBA ... D or D ABAB ... D.
+# With run k each letter of the centroid pattern stands for k columns, in
+# groups A^k B^2k A^k.
 proc lazuli::respair::columns {p} {
     set nseg [dict get $p nseg]
+    set run [dict get $p run]
     set order D
     if {[dict get $p pattern] eq "centroid"} {
-        for {set i 0} {$i < $nseg / 2} {incr i} {lappend order A B B A}
+        for {set i 0} {$i < $nseg / (2 * $run)} {incr i} {
+            lappend order {*}[lrepeat $run A] {*}[lrepeat [expr {2 * $run}] B] \
+                {*}[lrepeat $run A]
+        }
     } else {
         for {set i 0} {$i < $nseg} {incr i} {lappend order A B}
     }
@@ -115,9 +134,12 @@ proc lazuli::respair::opposite {end} {
 }
 
 # Column indices of one resistor in the order of its chain. A runs left
-# to right. In the centroid pattern B's columns lie one pitch inside A's
-# at both ends, so B takes its first and its last pair in reverse, which
-# lengthens its links by the two pitches that A's span more.
+# to right. In the centroid pattern B's columns lie run pitches inside
+# A's at both ends, so B takes its first and its last pair in reverse,
+# which lengthens its links by two pitches. That is all that A's span
+# more at run 1. A longer reversal would lay a link of B over another
+# on the same row, so the rest at a larger run is left to the straps of
+# pins.
 proc lazuli::respair::chain {p which} {
     set result {}
     set index 0
@@ -168,8 +190,9 @@ proc lazuli::respair::span {p which} {
 # Column of each terminal's pin. A chain whose links span fewer pitches
 # than the other's makes up the difference in Metal2 straps along its pin
 # row, half at each terminal, pointing away from its other terminal. Only
-# the centroid pair of two segments has such a difference (A's link spans
-# three pitches, B's one).
+# centroid pairs have such a difference: two pitches in the pair of two
+# segments (A's link spans three pitches, B's one), and 2 (run - 1)
+# pitches with a run above 1.
 proc lazuli::respair::pins {p which} {
     set other [expr {$which eq "A" ? "B" : "A"}]
     set extra [expr {max(0, [span $p $other] - [span $p $which])}]
@@ -254,8 +277,12 @@ proc lazuli::respair::spice {p} {
         lappend lines [lazuli::spice::resistor XD$side $node $node SUB \
             $type $w $l]
     }
+    # run 1 is left out, so that the views of the cells drawn before run
+    # existed stay as they were
+    set shown $p
+    if {[dict get $p run] == 1} {dict unset shown run}
     return [lazuli::spice::subckt [name $p] {A1 A2 B1 B2 SUB} $lines \
-        "lazuli respair [lazuli::spice::params_line $p]"]
+        "lazuli respair [lazuli::spice::params_line $shown]"]
 }
 
 proc lazuli::respair::groups {p} {
