@@ -20,7 +20,7 @@ TOP = Path(__file__).resolve().parent.parent
 LOG = TOP / "build/signoff/primitives/spec/respair/tt/run.log"
 SPICE = TOP / "build/spice"
 PAIRS = {
-    "ppf": "respair_rsil_60k_w0p5_n50_cc",
+    "ppf": "respair_rsil_60k_w0p5_n48_cc_r8",
     "rsil_1k0": "respair_rsil_1k006_w2p11_n6_id",
 }
 # The pair that must show that a missing port strap fails the limit.
@@ -108,8 +108,9 @@ def measured(text, tag):
 def hand(kind, w, lengths, pattern):
     """Resistor A in parts (ohm): bodies, heads, links and port straps.
     A's links span one column pitch fewer than twice its segments in the
-    centroid pattern (ABBA ... ABBA), and two pitches each when the
-    pattern is interdigitated."""
+    centroid pattern at any run (ABBA ... ABBA, or A^k B^2k A^k groups),
+    because A holds both end columns and runs left to right, and two
+    pitches each when the pattern is interdigitated."""
     k = KIT[kind]
     nseg = len(lengths)
     pitch = w + k["space"]

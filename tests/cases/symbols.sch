@@ -19,7 +19,7 @@ C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=A2_medium}
 C {lab_pin.sym} 460 -30 0 1 {name=l8 sig_type=std_logic lab=B1_medium}
 C {lab_pin.sym} 460 30 0 1 {name=l9 sig_type=std_logic lab=B2_medium}
 C {lab_pin.sym} 400 70 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {lazuli/respair.sym} 800 0 0 0 {name=R3 type=rsil r=60000 w=0.5 nseg=50 pattern=centroid guard=1}
+C {lazuli/respair.sym} 800 0 0 0 {name=R3 type=rsil r=60000 w=0.5 nseg=48 pattern=centroid run=8 guard=1}
 C {lab_pin.sym} 740 -30 0 0 {name=l11 sig_type=std_logic lab=A1_ppf}
 C {lab_pin.sym} 740 30 0 0 {name=l12 sig_type=std_logic lab=A2_ppf}
 C {lab_pin.sym} 860 -30 0 1 {name=l13 sig_type=std_logic lab=B1_ppf}

@@ -120,7 +120,7 @@ foreach {type w cuts} {
 # them, or to the pins 1.65 um beyond them, at 0.110 ohm/sq, and Metal2
 # links 0.3 um wide at 0.088 ohm/sq. A's links alternate near and far,
 # starting near, and span 2 nseg - 1 column pitches in the centroid
-# pattern and 2 (nseg - 1) interdigitated.
+# pattern at any run and 2 (nseg - 1) interdigitated.
 set spaces {rsil 0.18 rppd 0.48 rhigh 0.48}
 
 proc hand_wiring {type w nseg pattern} {
@@ -142,9 +142,11 @@ proc hand_wiring {type w nseg pattern} {
 foreach {label parameters} {
     small  {type rppd  r 10000  w 0.5 nseg 4  pattern centroid}
     medium {type rhigh r 200000 w 1.0 nseg 6  pattern interdigitated}
-    ppf    {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}
+    ppf    {type rsil  r 60000  w 0.5 nseg 48 pattern centroid run 8}
+    abba   {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}
     one    {type rsil  r 500    w 0.5 nseg 1  pattern interdigitated}
     two    {type rsil  r 500    w 0.5 nseg 2  pattern centroid}
+    run2   {type rppd  r 10000  w 0.5 nseg 4  pattern centroid run 2}
 } {
     test arith-wiring-$label "wiring of the $label pair in closed form" -body {
         set p [lazuli::respair::check $parameters]
@@ -175,29 +177,56 @@ proc random_pair {} {
     }
 }
 
+# A centroid size with a run of 2 to 12 and one to six groups of
+# 2 run segments of each resistor, drawn as random_pair draws the rest.
+proc random_run_pair {} {
+    while 1 {
+        set type [lindex {rsil rppd rhigh} [expr {int(rand() * 3)}]]
+        set w [expr {(50 + int(rand() * 951)) / 100.0}]
+        set run [expr {2 + int(rand() * 11)}]
+        set nseg [expr {2 * $run * (1 + int(rand() * 6))}]
+        set l [expr {2.0 + rand() * 198.0}]
+        set ohms [lazuli::kit::segment_ohms $type $w $l]
+        set r [expr {round($nseg * ($ohms + 10.0))}]
+        set parameters [list type $type r $r w $w nseg $nseg pattern centroid \
+            run $run]
+        if {![catch {lazuli::respair::check $parameters}]} {return $parameters}
+    }
+}
+
 expr {srand(8)}
 set pairs {{type rsil r 500 w 0.5 nseg 2 pattern centroid}}
 for {set i 0} {$i < 300} {incr i} {lappend pairs [random_pair]}
 
-test arith-wiring-equal {A and B have equal wiring at 301 sizes} -body {
+expr {srand(48)}
+set run_pairs {}
+for {set i 0} {$i < 300} {incr i} {lappend run_pairs [random_run_pair]}
+
+# ---- checks over many sizes ------------------------------------------------------
+
+proc unequal_wiring {sizes} {
     set bad {}
-    foreach parameters $pairs {
+    foreach parameters $sizes {
         set p [lazuli::respair::check $parameters]
         set a [lazuli::respair::wiring $p A]
         set b [lazuli::respair::wiring $p B]
         set la [expr {[dict get $a link_um] + [dict get $a strap_um]}]
         set lb [expr {[dict get $b link_um] + [dict get $b strap_um]}]
         if {abs([dict get $a stub_um] - [dict get $b stub_um]) > 1e-9
-                || abs($la - $lb) > 1e-9 || [dict get $a vias] != [dict get $b vias]} {
+                || abs($la - $lb) > 1e-9 || [dict get $a vias] != [dict get $b vias]
+                || abs([lazuli::respair::wiring_ohms $p A]
+                       - [lazuli::respair::wiring_ohms $p B]) > 1e-9} {
             lappend bad "$parameters: A $a, B $b"
         }
     }
-    join $bad \n
-} -result {}
+    return [join $bad \n]
+}
 
-test arith-wiring-links {each chain visits its columns once, alternating ends} -body {
+# Each chain visits its own columns once, and its links alternate ends,
+# the first at the end opposite its entry.
+proc bad_chains {sizes} {
     set bad {}
-    foreach parameters $pairs {
+    foreach parameters $sizes {
         set p [lazuli::respair::check $parameters]
         foreach which {A B} {
             set chain [lazuli::respair::chain $p $which]
@@ -215,7 +244,91 @@ test arith-wiring-links {each chain visits its columns once, alternating ends} -
             }
         }
     }
-    join $bad \n
+    return [join $bad \n]
+}
+
+# Two links of one chain at one end lie on one routing row, so their
+# column spans must not meet.
+proc overlapping_links {sizes} {
+    set bad {}
+    foreach parameters $sizes {
+        set p [lazuli::respair::check $parameters]
+        foreach which {A B} {
+            foreach end {top bottom} {
+                set spans {}
+                foreach link [lazuli::respair::links $p $which] {
+                    lassign $link from to at
+                    if {$at eq $end} {
+                        lappend spans [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
+                    }
+                }
+                set last -1
+                foreach span [lsort -integer -index 0 $spans] {
+                    if {[lindex $span 0] <= $last} {
+                        lappend bad "$parameters: $which links at the $end meet at $span"
+                    }
+                    set last [lindex $span 1]
+                }
+            }
+        }
+    }
+    return [join $bad \n]
+}
+
+# Links of A and B on the near and on the far rows, counted.
+proc unequal_rows {sizes} {
+    set bad {}
+    foreach parameters $sizes {
+        set p [lazuli::respair::check $parameters]
+        set counts {}
+        foreach which {A B} {
+            set count [dict create a 0 b 0]
+            foreach link [lazuli::respair::links $p $which] {
+                dict incr count [lazuli::respair::row $which [lindex $link 2]]
+            }
+            lappend counts $count
+        }
+        if {[lindex $counts 0] ne [lindex $counts 1]} {
+            lappend bad "$parameters: A [lindex $counts 0], B [lindex $counts 1]"
+        }
+    }
+    return [join $bad \n]
+}
+
+# Pins of one end lie at least 3 column pitches apart or on different
+# ends, so that their 0.4 um pads keep the Metal2 space.
+proc shared_pins {sizes} {
+    set bad {}
+    foreach parameters $sizes {
+        set p [lazuli::respair::check $parameters]
+        set places {}
+        foreach which {A B} {
+            foreach terminal [lazuli::respair::terminals $p $which] \
+                    pin [lazuli::respair::pins $p $which] {
+                lappend places [list [lindex $terminal 1] $pin]
+            }
+        }
+        if {[llength [lsort -unique $places]] != 4} {
+            lappend bad "$parameters: $places"
+        }
+    }
+    return [join $bad \n]
+}
+
+test arith-wiring-equal {A and B have equal wiring at 301 sizes} -body {
+    unequal_wiring $pairs
+} -result {}
+
+test arith-wiring-links {each chain visits its columns once, alternating ends} -body {
+    bad_chains $pairs
+} -result {}
+
+test arith-wiring-overlap {links of one chain on one row never meet} -body {
+    overlapping_links $pairs
+} -result {}
+
+test arith-wiring-rows {A and B have as many links on the near and far rows} -body {
+    unequal_rows $pairs
 } -result {}
 
 test arith-wiring-straps {only the two-segment centroid pair has straps} -body {
@@ -231,24 +344,105 @@ test arith-wiring-straps {only the two-segment centroid pair has straps} -body {
     lsort -unique $strapped
 } -result {{2 centroid B}}
 
-# Pins of one end lie at least 3 column pitches apart or on different
-# ends, so that their 0.4 um pads keep the Metal2 space.
 test arith-wiring-pins {no two pins share a place} -body {
-    set bad {}
-    foreach parameters $pairs {
-        set p [lazuli::respair::check $parameters]
-        set places {}
-        foreach which {A B} {
-            foreach terminal [lazuli::respair::terminals $p $which] \
-                    pin [lazuli::respair::pins $p $which] {
-                lappend places [list [lindex $terminal 1] $pin]
-            }
+    shared_pins $pairs
+} -result {}
+
+# ---- runs ---------------------------------------------------------------------------
+
+foreach {label parameters columns} {
+    abba   {nseg 4 pattern centroid}        {D A B B A A B B A D}
+    run2   {nseg 4 pattern centroid run 2}  {D A A B B B B A A D}
+    run2x2 {nseg 8 pattern centroid run 2}  {D A A B B B B A A A A B B B B A A D}
+    run3   {nseg 6 pattern centroid run 3}  {D A A A B B B B B B A A A D}
+} {
+    test arith-columns-$label "columns of a pair with $parameters" -body {
+        lazuli::respair::columns [lazuli::respair::check \
+            [concat {type rsil r 5000 w 0.5} $parameters]]
+    } -result $columns
+}
+
+# B enters one column in from its first pair and leaves one column in
+# from its last, at every run.
+foreach {label parameters a b} {
+    abba   {nseg 4 pattern centroid}        {1 4 5 8}         {3 2 7 6}
+    run2   {nseg 4 pattern centroid run 2}  {1 2 7 8}         {4 3 6 5}
+    run2x2 {nseg 8 pattern centroid run 2}  {1 2 7 8 9 10 15 16} {4 3 5 6 11 12 14 13}
+    run3   {nseg 6 pattern centroid run 3}  {1 2 3 10 11 12} {5 4 6 7 9 8}
+} {
+    test arith-chains-$label "chains of a pair with $parameters" -body {
+        set p [lazuli::respair::check [concat {type rsil r 5000 w 0.5} $parameters]]
+        list [lazuli::respair::chain $p A] [lazuli::respair::chain $p B]
+    } -result [list $a $b]
+}
+
+# Column boundaries between A and B: two in each ABBA group, and six in
+# the PPF pair's 48 segments at run 8.
+test arith-run-boundaries {A-to-B boundaries of the PPF pair at run 1 and 8} -body {
+    lmap parameters {
+        {type rsil r 60000 w 0.5 nseg 50 pattern centroid}
+        {type rsil r 60000 w 0.5 nseg 48 pattern centroid run 8}
+    } {
+        set columns [lazuli::respair::columns [lazuli::respair::check $parameters]]
+        set count 0
+        foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+            if {"$left$right" in {AB BA}} {incr count}
         }
-        if {[llength [lsort -unique $places]] != 4} {
-            lappend bad "$parameters: $places"
+        set count
+    }
+} -result {50 6}
+
+test arith-run-centroid {A and B share the centroid of their columns at every run} -body {
+    set bad {}
+    foreach parameters $run_pairs {
+        set columns [lazuli::respair::columns [lazuli::respair::check $parameters]]
+        set sums {}
+        foreach which {A B} {
+            set sum 0
+            foreach index [lsearch -all $columns $which] {incr sum $index}
+            lappend sums $sum
+        }
+        if {[lindex $sums 0] != [lindex $sums 1]} {lappend bad "$parameters: $sums"}
+    }
+    join $bad \n
+} -result {}
+
+test arith-run-wiring-equal {A and B have equal wiring at 300 sizes with a run} -body {
+    unequal_wiring $run_pairs
+} -result {}
+
+test arith-run-wiring-links {each chain visits its columns once at 300 sizes with a run} -body {
+    bad_chains $run_pairs
+} -result {}
+
+test arith-run-wiring-overlap {links of one chain on one row never meet with a run} -body {
+    overlapping_links $run_pairs
+} -result {}
+
+test arith-run-wiring-rows {near and far links of A and B agree with a run} -body {
+    unequal_rows $run_pairs
+} -result {}
+
+# A keeps its pins over its end columns, and B's straps make up
+# 2 (run - 1) pitches, half at each terminal.
+test arith-run-wiring-straps {straps of B take run - 1 pitches at each terminal} -body {
+    set bad {}
+    foreach parameters $run_pairs {
+        set p [lazuli::respair::check $parameters]
+        set run [dict get $p run]
+        set a_pins [lazuli::respair::pins $p A]
+        set a_ends [lmap terminal [lazuli::respair::terminals $p A] {lindex $terminal 0}]
+        set b_straps [lmap terminal [lazuli::respair::terminals $p B] \
+            pin [lazuli::respair::pins $p B] {expr {abs($pin - [lindex $terminal 0])}}]
+        if {$a_pins ne $a_ends || $b_straps ne [list [expr {$run - 1}] [expr {$run - 1}]]} {
+            lappend bad "$parameters: A pins $a_pins at $a_ends, B straps $b_straps"
         }
     }
     join $bad \n
+} -result {}
+
+test arith-run-wiring-pins {no two pins share a place with a run} -body {
+    shared_pins $run_pairs
 } -result {}
 
 # ---- snapping -------------------------------------------------------------------
@@ -281,11 +475,12 @@ test arith-round-up {raw length 0.49506 um rounds to 0.50} -body {
 } -result 0.5
 
 # Raw lengths in closed form, with the wiring taken off: small 4.5860,
-# medium 22.4270, ppf 85.5063 um.
+# medium 22.4270, ppf 89.2198, abba 85.5063 um.
 foreach {label parameters cuts l} {
     small  {type rppd  r 10000  w 0.5 nseg 4  pattern centroid}        1  4.59
     medium {type rhigh r 200000 w 1.0 nseg 6  pattern interdigitated}  3 22.43
-    ppf    {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}        1 85.51
+    ppf    {type rsil  r 60000  w 0.5 nseg 48 pattern centroid run 8}  1 89.22
+    abba   {type rsil  r 60000  w 0.5 nseg 50 pattern centroid}        1 85.51
 } {
     test arith-round-$label "segment length of the $label pair" -body {
         set p [lazuli::respair::check $parameters]

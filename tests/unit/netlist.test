@@ -140,6 +140,7 @@ set pairs {
     rhigh_id   {type rhigh r 200000 w 1.0 nseg 6 pattern interdigitated guard 0}
     rsil_one   {type rsil  r 2000   w 0.5 nseg 1 pattern interdigitated guard 1}
     rsil_bare  {type rsil  r 60000  w 0.5 nseg 50 pattern centroid guard 0}
+    rsil_run   {type rsil  r 60000  w 0.5 nseg 48 pattern centroid run 8 guard 1}
 }
 
 foreach {label parameters} $pairs {
@@ -226,6 +227,17 @@ foreach {label parameters} $pairs {
         }
     } -result ok
 }
+
+# A run of 1 stays out of the header, as in the decks written before the
+# parameter existed.
+test netlist-respair-header-run {the header names run only above 1} -body {
+    lmap parameters {
+        {type rsil r 60000 w 0.5 nseg 50 pattern centroid}
+        {type rsil r 60000 w 0.5 nseg 48 pattern centroid run 8}
+    } {
+        lindex [split [lazuli::respair::spice [lazuli::respair::check $parameters]] \n] 1
+    }
+} -result {{* written by lazuli respair type rsil r 60000.0 w 0.5 nseg 50 pattern centroid guard 1} {* written by lazuli respair type rsil r 60000.0 w 0.5 nseg 48 pattern centroid run 8 guard 1}}
 
 # ---- guardring deck ----------------------------------------------------------
 
@@ -322,13 +334,13 @@ foreach {label parameters} $pairs {
     } -result {1 1}
 
     test netlist-$label-json-rings "rings of $name follow guard" -body {
-        set rings [dict get $record rings]
+        set found [dict get $record rings]
         if {![dict get $p guard]} {
-            return [llength $rings]
+            return [llength $found]
         }
-        set ring [lindex $rings 0]
+        set ring [lindex $found 0]
         lassign [dict get $ring box] x1 y1 x2 y2
-        list [llength $rings] [dict get $ring kind] [dict get $ring net] \
+        list [llength $found] [dict get $ring kind] [dict get $ring net] \
             [llength [dict get $ring box]] [expr {$x2 > $x1 && $y2 > $y1}]
     } -result [expr {[dict get $p guard] ? {1 ptap SUB 4 1} : 0}]
 }

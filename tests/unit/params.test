@@ -248,6 +248,48 @@ test params-respair-pattern-unknown {a pattern that does not exist} -body {
     refused respair [with $pair pattern checkerboard] pattern {centroid interdigitated}
 } -result ok
 
+# ---- respair, run ---------------------------------------------------------------
+
+test params-respair-run-default {run is 1 when left out} -body {
+    dict get [lazuli::respair::check $pair] run
+} -result 1
+
+test params-respair-run-below-minimum {run of 0} -body {
+    refused respair [with $pair run 0] run {1 minimum}
+} -result ok
+
+test params-respair-run-garbled {run given as 'two'} -body {
+    refused respair [with $pair run two] run {"not an integer"}
+} -result ok
+
+test params-respair-run-multiple {nseg of 8, a multiple of 2 run = 4} -body {
+    accepted respair [with $pair nseg 8 run 2]
+} -result ok
+
+test params-respair-run-not-multiple {nseg of 6, not a multiple of 2 run = 4} -body {
+    refused respair [with $pair nseg 6 run 2] nseg {6 4 centroid "run = 2"}
+} -result ok
+
+test params-respair-run-below-group {nseg of 2, below one group of run 2} -body {
+    refused respair [with $pair nseg 2 run 2] nseg {2 4 centroid}
+} -result ok
+
+test params-respair-run-ppf-not-multiple {nseg of 50 at run 8} -body {
+    refused respair {type rsil r 60000 w 0.5 nseg 50 run 8} nseg {50 16 "run = 8"}
+} -result ok
+
+test params-respair-run-odd-centroid {an odd count at run 1 keeps its message} -body {
+    refused respair [with $pair nseg 3 run 1] nseg {3 centroid even}
+} -result ok
+
+test params-respair-run-interdigitated {run of 2, interdigitated} -body {
+    refused respair [with $pair nseg 8 run 2 pattern interdigitated] run {2 1 interdigitated}
+} -result ok
+
+test params-respair-run-one-interdigitated {run of 1, interdigitated} -body {
+    accepted respair [with $pair nseg 3 run 1 pattern interdigitated]
+} -result ok
+
 # ---- respair, guard ------------------------------------------------------------
 
 foreach {label value} {

@@ -41,7 +41,7 @@ C {gnd.sym} 540 30 0 0 {name=l11 lab=0}
 C {gnd.sym} 660 30 0 0 {name=l12 lab=0}
 C {gnd.sym} 760 30 0 0 {name=l13 lab=0}
 C {gnd.sym} 600 70 0 0 {name=l14 lab=0}
-C {lazuli/respair.sym} 1200 0 0 0 {name=P type=rsil r=60000 w=0.5 nseg=50 pattern=centroid guard=1}
+C {lazuli/respair.sym} 1200 0 0 0 {name=P type=rsil r=60000 w=0.5 nseg=48 pattern=centroid run=8 guard=1}
 C {vsource.sym} 1040 0 0 0 {name=VAP value=\{vdd\} savecurrent=false}
 C {vsource.sym} 1360 0 0 0 {name=VBP value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 1140 -30 0 0 {name=l15 sig_type=std_logic lab=A1P}

@@ -1,13 +1,14 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="tcleval(X@name @pinlist [lazuli::respair::name [lazuli::respair::check [list type @type r @r w @w nseg @nseg pattern @pattern guard @guard ]]] )"
+format="tcleval(X@name @pinlist [lazuli::respair::name [lazuli::respair::check [list type @type r @r w @w nseg @nseg pattern @pattern run @run guard @guard ]]] )"
 template="name=R1
 type=rppd
 r=10000
 w=0.5
 nseg=2
 pattern=centroid
+run=1
 guard=1"}
 V {}
 S {}
@@ -36,7 +37,7 @@ T {SUB} 5 55 0 0 0.15 0.15 {}
 T {@name} -40 -110 0 0 0.2 0.2 {}
 T {@type @r} -40 -95 0 0 0.2 0.2 {layer=13}
 T {w=@w nseg=@nseg} -40 -80 0 0 0.2 0.2 {layer=13}
-T {@pattern guard=@guard} -40 -65 0 0 0.2 0.2 {layer=13}
+T {@pattern run=@run guard=@guard} -40 -65 0 0 0.2 0.2 {layer=13}
 T {Every @token in the format is followed by a space, because xschem
 reads a following ] or \} as part of the token name.} -60 -160 0 0 0.15 0.15 {hide=instance}
 T {----------------------------------------------------------------------
