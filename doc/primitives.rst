@@ -28,7 +28,7 @@ guardring_ntap_20x10_w0p5_p0p5_nw            ntap with n-well, opening 20 x 10 �
 guardring_ntap_60x40_w1_p0p68_nw             ntap with n-well, opening 60 x 40 µm              2668.9
 respair_rppd_10k_w0p5_n4_cc                  rppd, 10 kΩ, w 0.5 µm, 4 segments                 129.81
 respair_rhigh_200k_w1_n6_id                  rhigh, 200 kΩ, w 1 µm, 6 segments                 653.62
-respair_rsil_60k_w0p5_n50_cc                 rsil, 60 kΩ, w 0.5 µm, 50 segments                6570.3
+respair_rsil_60k_w0p5_n48_cc_r8              rsil, 60 kΩ, w 0.5 µm, 48 segments, run 8         6575.1
 respair_rppd_10k_w0p5_n4_id_bare             rppd, 10 kΩ, w 0.5 µm, 4 segments, bare            86.02
 respair_rsil_1k913_w2p17_n6_cc               rsil, 1913 Ω, w 2.17 µm, 6 segments               3441.0
 respair_rsil_1k006_w2p11_n6_id               rsil, 1006 Ω, w 2.11 µm, 6 segments               1703.6
@@ -55,10 +55,13 @@ gate_tg_x1                                   transmission gate, drive 1         
 gate_dff_x1                                  D flip-flop with reset, drive 1                   249.05
 ============================================ ============================================ ===========
 
-Every cell passes DRC and extraction, and every cell that holds a device
-passes LVS. The six lone rings hold no device, which ``signoff`` does not
-judge, so ``checks/bare_lvs.sh`` compares their extracted ports with the
-schematic in its place (open row in ``signoff/pending``).
+The PPF pair's area comes from the sign-off run of ``make test`` on commit
+033cb7d (2026-12-20), which drew it with 48 segments at run 8
+(section 1.2). Every cell passes DRC and extraction, and every cell that
+holds a device passes LVS. The six lone rings hold no device, which
+``signoff`` does not judge, so ``checks/bare_lvs.sh`` compares their
+extracted ports with the schematic in its place (open row in
+``signoff/pending``).
 The two cells without a ring (``guard 0``) are described in section 1.6,
 which also names the run of their areas.
 
@@ -88,22 +91,60 @@ the kit's centred resistor needs. That rounding is the largest error left
 (section 2.3). The schematic simulates with the model's full head
 (rz / w) and no wiring instead, so a pair simulated from its schematic
 reads low by 2 (15 / cuts + 0.0448 Ω/µm (w - 0.38 µm) + 9 - rqrc / w) a
-segment and by its wiring (2.6 % for the PPF pair).
+segment and by its wiring (2.5 % for the PPF pair, which read 2.48 % low
+at tt in the schematic run on commit 033cb7d that section 2 names).
 
 The two resistors of a pair are wired alike. A's links lie on the near
 row at the top and on the far row at the bottom, and B's the other way
 round. A enters its first column at the bottom and B at the top, so that
 each has as many links on the near rows as the other. In the
 interdigitated pattern every link spans two column pitches. In the
-centroid pattern A's columns lie one pitch outside B's at both ends, so B
-takes its first and its last pair of columns in reverse, which lengthens
-its links by the two pitches that A's span more. A centroid pair of two
-segments has no pair to reverse, and B's two pins stand one pitch out from
-their columns, at the ends of Metal2 straps as wide as the links. Both
-resistors then have the same Metal1 and Metal2 lengths, vias and contact
-cuts, which ``tests/unit/arithmetic.test`` checks at 301 sizes. A pin over
-its own column has a Metal2 pad 0.4 µm square, and a pin at the end of a
-strap has none, so that the strap's squares are the ones counted.
+centroid pattern at run 1, A's columns lie one pitch outside B's at both
+ends, so B takes its first and its last pair of columns in reverse, which
+lengthens its links by the two pitches that A's span more. A centroid
+pair of two segments has no pair to reverse, and B's two pins stand one
+pitch out from their columns, at the ends of Metal2 straps as wide as the
+links. Both resistors then have the same Metal1 and Metal2 lengths, vias
+and contact cuts. A pin over its own column has a Metal2 pad 0.4 µm
+square, and a pin at the end of a strap has none, so that the strap's
+squares are the ones counted.
+
+With ``run`` k above 1 (default 1), each resistor takes k columns side by
+side in the centroid pattern. The columns are placed in groups of k
+columns of A, 2k of B and k of A, so that a pair reads
+D A^k B^2k A^2k B^2k ... A^k D, and every group has A and B centred on its
+own middle. A pair then has nseg / k boundaries between a column of A and
+a column of B, in place of nseg at run 1. The parameter check refuses a
+centroid nseg that is not a multiple of 2k, and every run above 1 with
+the interdigitated pattern, because the geometry check allows an
+interdigitated member centroid only one pitch from the group's
+(section 8.2). The cell name gains ``_rK`` after the pattern tag when k is
+above 1, and a pair of run 1 keeps its name and its views.
+
+B's columns lie k pitches inside A's at both ends, so B's links would span
+2k pitches fewer than A's. B takes its first and its last pair of columns
+in reverse as at run 1, which gains two pitches. A longer reversal gains
+nothing more, because a chain that turns back across more than one column
+lays two of its links on one routing row over each other. B makes up the
+other 2 (k - 1) pitches in Metal2 straps along its pin row at the top,
+k - 1 pitches at each terminal. Only B's pins lie on that row, so the
+straps meet no other Metal2.
+
+The PPF pair (48 segments, run 8) has 6 boundaries between A and B, where
+the former pair of 50 segments in ABBA groups had 50, and B's straps are
+7 pitches (4.76 µm) long at each terminal. A and B carry anti-phase
+signals in the sensor's polyphase filter, so each boundary couples them
+through the bodies on either side. The extraction of the sign-off run
+couples neighbouring bodies of the PPF pair by 6.54 fF (6.26 fF for the
+former pair's shorter segments, from ``signoff run --only pex`` on commit
+7cf643f), which gives 39 fF between the bodies of A and B in place of
+313 fF.
+
+``tests/unit/arithmetic.test`` checks the wiring at 301 sizes of run 1
+and at 300 centroid sizes with runs of 2 to 12 (seed 48), each drawn at
+random within the parameter bounds. At every size both resistors have the
+same Metal1 and Metal2 lengths and vias, as many links on the near rows,
+and no two links of one chain on one row that meet.
 
 1.3 Capacitor-pair layout
 -------------------------
@@ -423,28 +464,30 @@ unequally. It drives A1 and B1 from VDD with A2, B2 and SUB grounded, and
 prints the resistance of each resistor, the error of A against the
 requested value and the ratio RA / RB - 1. The results of the sign-off
 run are listed below; a ratio is the largest in size of the three
-corners.
+corners. The PPF rows come from the sign-off run of ``make test`` on
+commit 033cb7d (48 segments at run 8), which gave every other row the
+figure listed.
 
 ============================== ============== ================ ==============
 Row                            Limit          Result           Where
 ============================== ============== ================ ==============
 small resistance error         ±1 %           +0.082 %         tt
 medium resistance error        ±1 %           +0.014 %         tt
-PPF resistance error           ±1 %           +0.0044 %        tt
+PPF resistance error           ±1 %           -0.00039 %       tt
 1913 Ω resistance error        ±1 %           -0.0072 %        tt
 1006 Ω resistance error        ±1 %           -0.0100 %        tt
 1379 Ω resistance error        ±1 %           +0.0049 %        tt
 4083 Ω resistance error        ±1 %           -0.0089 %        tt
 small systematic ratio         ±0.02 %        +1.4e-11 %       ff_cold
 medium systematic ratio        ±0.02 %        +2.3e-10 %       tt
-PPF systematic ratio           ±0.02 %        -2.4e-7 %        ff_cold
+PPF systematic ratio           ±0.02 %        +1.0e-10 %       tt
 1913 Ω systematic ratio        ±0.02 %        +0.00024 %       ff_cold
 1006 Ω systematic ratio        ±0.02 %        -0.00022 %       ff_cold
 1379 Ω systematic ratio        ±0.02 %        +2.4e-11 %       ff_cold
 4083 Ω systematic ratio        ±0.02 %        +2.7e-6 %        ff_cold
 small ratio sigma              1.31 %         0.950 %          tt, 30 samples
 medium ratio sigma             0.87 %         0.696 %          tt, 30 samples
-PPF ratio sigma                0.082 %        0.0607 %         tt, 30 samples
+PPF ratio sigma                0.082 %        0.0487 %         tt, 30 samples
 ============================== ============== ================ ==============
 
 The four further sizes have no mismatch row: their limits would need the
@@ -454,13 +497,16 @@ schematic's sigma over 200 samples, which has not been run for them.
 kit's figures, the segment lengths of the pair's schematic and the routing
 of section 1.2, in four parts: bodies, heads, links (their heads' cuts,
 strips and vias, Metal1 stubs and Metal2) and the two port straps (each
-port's head cuts, strip and via, and its stub to the pin row). In the same
-run the test's sum was 60003.0 Ω for the PPF pair against 60002.6 Ω on
-the extracted netlist (-0.001 %), and 1005.95 Ω for the 1006 Ω pair
-against 1005.90 Ω (-0.005 %), with a limit of 0.3 %. The bench lies 2.5 %
-above the 1006 Ω pair's sum without its port straps, and the test fails
-if that figure would pass its own limit, so a hand calculation that drops
-a port strap (1.2 % at 1 kΩ) cannot pass. ``tests/test_respair_hand_cases.sh``
+port's head cuts, strip and via, and its stub to the pin row). A holds
+both end columns and runs left to right at every run, so its links span
+2 nseg - 1 pitches in the centroid pattern and it has no Metal2 strap. In
+the run of ``make test`` on commit 033cb7d the test's sum was 60000.15 Ω
+for the PPF pair against 59999.80 Ω on the extracted netlist (-0.001 %),
+and 1005.95 Ω for the 1006 Ω pair against 1005.90 Ω (-0.005 %), with a
+limit of 0.3 %. The bench lies 2.5 % above the 1006 Ω pair's sum without
+its port straps, and the test fails if that figure would pass its own
+limit, so a hand calculation that drops a port strap (1.2 % at 1 kΩ)
+cannot pass. ``tests/test_respair_hand_cases.sh``
 holds the test's cases: figures just inside and just past 0.3 % on both
 sides, a doubled and a halved one, a figure without the straps, a view
 whose straps are too small a share to be caught, and missing, empty,
@@ -469,7 +515,8 @@ garbled, doubled and non-numeric inputs.
 The mismatch limits are 1.4 times the sigma that the kit's mismatch model
 gives the schematics over 200 samples (small 0.93 %, medium 0.62 %, PPF
 0.059 %), from ``signoff sim`` of the same bench with ``--schematic
---samples 200`` at tt.
+--samples 200`` at tt. That command on commit 033cb7d gave 0.0590 % for
+the PPF pair of 48 segments at run 8, so its limit stands.
 
 2.1 Wiring of the two resistors
 -------------------------------
@@ -1493,7 +1540,9 @@ of two pitches, which fails.
 
 The lines of ``make geometry`` for the 26 cells of ``lib/`` that carry a
 description are listed below, from the run of ``make geometry`` after the
-four resistor pairs of section 2 were added (2026-12-20). Every line passes. The six gates hold no
+four resistor pairs of section 2 were added (2026-12-20), apart from the
+PPF pair's two lines, which come from ``make geometry`` in the run of
+``make test`` on commit 033cb7d. Every line passes. The six gates hold no
 matched group and no ring, so they write no description and the check
 has nothing to judge on them.
 
@@ -1531,8 +1580,8 @@ respair_rppd_10k_w0p5_n4_cc                  ring1         86 contacts, longest 
 respair_rhigh_200k_w1_n6_id                  pair          A 6, B 6, dummies 2, centroid offset 0.7400 µm at a
                                                            pitch of 1.4800 µm
 respair_rhigh_200k_w1_n6_id                  ring1         198 contacts, longest stretch 0.990 µm
-respair_rsil_60k_w0p5_n50_cc                 pair          A 50, B 50, dummies 2, centroid distance 0 µm
-respair_rsil_60k_w0p5_n50_cc                 ring1         646 contacts, longest stretch 0.910 µm
+respair_rsil_60k_w0p5_n48_cc_r8              pair          A 48, B 48, dummies 2, centroid distance 0 µm
+respair_rsil_60k_w0p5_n48_cc_r8              ring1         652 contacts, longest stretch 0.660 µm
 respair_rppd_10k_w0p5_n4_id_bare             pair          A 4, B 4, dummies 2, centroid offset 0.4900 µm at a
                                                            pitch of 0.9800 µm
 respair_rsil_1k913_w2p17_n6_cc               pair          A 6, B 6, dummies 2, centroid distance 0 µm
@@ -1575,17 +1624,22 @@ layouts and runs ``make geometry``:
 ============
 
 The cost of each bench is listed below. The figures of respair (seven
-pairs, 2026-12-20), cappair, mirror, gate and ringstage come from
+pairs), cappair, mirror, gate and ringstage come from
 ``/usr/bin/time`` on ``signoff sim`` of the bench alone at the three corners (and over the 30 samples where a row
 asks for them), on this machine (8 cores). The preamp figure comes from
 ``/usr/bin/time`` on ``signoff run --only spec -j 3`` of a configuration
 that holds only the three preamp cells, the preamp bench and its rows,
 extraction included, and that of preamp_op from its ``signoff sim`` run.
+The respair figures are the mean of two runs of commit 033cb7d (the PPF
+pair at run 8), taken in turn with two runs of commit 7cf643f (the
+former PPF pair of 50 segments) on 2026-12-20. The former pair's bench
+took 3.5 CPU minutes and 38 s in those runs, where an earlier run had
+given it 4.0 CPU minutes and 43 s.
 
 ============ ==================================== ============ ===========
 Bench        Runs                                 CPU minutes  Wall time
 ============ ==================================== ============ ===========
-respair      3 corners and 30 samples at tt       4.0          43 s
+respair      3 corners and 30 samples at tt       2.9          32 s
 cappair      3 corners and 30 samples at tt       0.48         10 s
 mirror       3 corners and 30 samples at tt       0.40         8 s
 preamp       3 corners and 30 samples at tt       1.4          31 s
@@ -1597,7 +1651,7 @@ ringstage    3 corners                            4.4          95 s
 The ring-stage bench is the most costly. Its extracted rings hold 432
 devices (the extracted cells split every finger into its own device), and
 its two transients take 3000 points at a 1 ns step and 1600 points at a
-0.5 ns step. Together the benches take 11.3 CPU minutes, above the
+0.5 ns step. Together the benches take 10.2 CPU minutes, above the
 10 minutes that the plan gives the whole primitives configuration
 ("lazuli-therm architecture", section 4.8), before DRC, LVS and
 extraction of its 33 cells. Each of the resistor bench's 33 runs (three

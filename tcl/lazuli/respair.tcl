@@ -136,10 +136,9 @@ proc lazuli::respair::opposite {end} {
 # Column indices of one resistor in the order of its chain. A runs left
 # to right. In the centroid pattern B's columns lie run pitches inside
 # A's at both ends, so B takes its first and its last pair in reverse,
-# which lengthens its links by two pitches. That is all that A's span
-# more at run 1. A longer reversal would lay a link of B over another
-# on the same row, so the rest at a larger run is left to the straps of
-# pins.
+# which lengthens its links by two pitches, all that A's span more at
+# run 1. A longer reversal would lay two links of B on one row over each
+# other, so the rest at a larger run is left to the straps of pins.
 proc lazuli::respair::chain {p which} {
     set result {}
     set index 0
@@ -277,8 +276,8 @@ proc lazuli::respair::spice {p} {
         lappend lines [lazuli::spice::resistor XD$side $node $node SUB \
             $type $w $l]
     }
-    # run 1 is left out, so that the views of the cells drawn before run
-    # existed stay as they were
+    # A run of 1 is left out of the header, so that the views of pairs
+    # drawn before the parameter existed stay as they were.
     set shown $p
     if {[dict get $p run] == 1} {dict unset shown run}
     return [lazuli::spice::subckt [name $p] {A1 A2 B1 B2 SUB} $lines \
