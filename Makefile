@@ -83,6 +83,7 @@ test: all
 	tests/test_symbols.sh
 	tests/test_cappair_hand_cases.sh
 	tests/test_respair_hand_cases.sh
+	python3 tests/test_resistor_study.py
 	tests/test_bare_lvs.sh
 	python3 tests/test_mirror_hand.py --cases
 	python3 tests/test_ringstage_hand.py --cases
@@ -92,6 +93,7 @@ test: all
 	tests/test_geometry.sh
 	$(MAKE) signoff
 	python3 tests/test_respair_hand.py
+	python3 study/resistor/study.py --short
 	python3 tests/test_cappair_hand.py
 	python3 tests/test_mirror_hand.py
 	python3 tests/test_ringstage_hand.py

@@ -15,8 +15,9 @@ work order (section 6).
 Steps 1 to 3 are built (generator package, device layer, guard rings, resistor, capacitor
 and PMOS mirror arrays, the inverter-pair preamplifier and latch, the current-starved ring
 stage, the logic gates with the D flip-flop, the geometry check and the primitives signoff
-configuration). No sensor block or sensor bench exists yet. Every covering test below is therefore named by the
-step that will add it, and none of the sensor's tests has run.
+configuration), and so is the resistor study of step 4 (``doc/resistor_study.rst``). No
+sensor block or sensor bench exists yet. Every other covering test below is therefore named by
+the step that will add it, and none of the sensor's tests has run.
 
 The table below gives, for each finding, the failing case, the severity that the review
 assigned, the fix in the design and the test or run that will cover it.
@@ -101,10 +102,14 @@ assigned, the fix in the design and the test or run that will cover it.
      - The sympy derivation models each resistor as the segment ladder that respair draws, and
        the CCO range is recentred from its result.
      - Added at step 4 (sympy result checked against an .ac run and a transient with the kit's
-       devices). Does not exist yet. Step 1 provides the ladder, because the SPICE view of
-       respair writes one kit rsil device for each segment (50 for each resistor at the
-       sensor's size).
-       The derivation, both checks and the recentred CCO range are still open.
+       devices). Step 1 provides the ladder, because the SPICE view of respair writes one kit
+       rsil device for each segment (48 for each resistor at the sensor's size). The resistor
+       study's .ac run of the filter (``doc/resistor_study.rst``, section 6.3, run of
+       ``study/resistor/study.py`` on 2026-12-20) puts the -90° frequency of the drawn 60 kΩ
+       pair with 499.8 fF at 4.53 MHz against 5.31 MHz for plain resistors, and shows that the
+       coupling between neighbouring bodies, which the extraction leaves on floating nodes,
+       lowers it by a further 3.3 %. The derivation, its transient check and the recentred CCO
+       range are still open.
    * - 7
      - A frequency reading cannot meet the residual row
      - With rsil's temperature coefficients and a two-point trim, a straight line fitted to
@@ -112,8 +117,12 @@ assigned, the fix in the design and the test or run that will cover it.
        allows ±1.0 °C.
      - serious
      - The reading is the period. The plan states this, and the datasheet must state it too.
-     - Added at step 4 (unit test of the trim arithmetic with a quadratic R(T), which must give
-       0.38 °C). Does not exist yet.
+     - Covered at step 4. ``tests/test_resistor_study.py`` (in ``make test``) feeds the
+       study's trim arithmetic R(T) with 3100 ppm/K and 0.3 ppm/K² on its 26 temperatures and
+       requires the closed-form residuals, -0.378 °C for the period and 12.0 °C for the
+       frequency, within 0.02 °C. The resistor study measures the drawn rsil pair at -0.378 °C
+       and 11.99 °C at each of res_typ, res_bcs and res_wcs (``doc/resistor_study.rst``,
+       section 2).
    * - 8
      - Period finder cannot resolve its share
      - The finder's share of about 6 ps of period is 1.3 ps at the PFD, a change of V_B of
@@ -360,3 +369,32 @@ named beside it.
        include this load, or the comparator must sit behind a buffer or an attenuator that
        hides it.
      - Open in ``signoff/pending`` (``lazuli:case:comparator_input_capacitance``).
+
+5 Findings while building step 4
+================================
+
+The case below was found by the resistor study, which measured the extracted PPF pair in an
+.ac run of the filter. The run that shows its state is named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 36 26 18
+
+   * - No.
+     - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - Coupling between A and B in the PPF pair
+     - Neighbouring rsil bodies couple by 6.3 fF to 6.5 fF, which an estimate by hand from the
+       SG13G2 Process Specification brackets. In the ABBA columns of the 50-segment pair A met
+       B at 50 boundaries (313 fF), and A and B carry opposite phases in the filter, so the
+       coupling lowered its -90° frequency by 19.9 % at tt. Magic extracts every body as a
+       floating node, so the extracted netlist keeps none of this coupling, and its
+       body-to-substrate capacitance repeats the model card's own.
+     - ``respair`` takes a run of columns, and the PPF pair is drawn with 48 segments in
+       groups of 8 A, 16 B and 8 A, so A meets B at 6 boundaries (39 fF). The move is 3.3 %
+       and the coefficient of the period stays within 0.01 %.
+     - Fixed for the pair (``doc/resistor_study.rst``, section 6). The extraction's floating
+       bodies stay open in ``signoff/pending`` (``lazuli:case:extracted_body_coupling``).

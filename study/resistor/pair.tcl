@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------
+# pair.tcl  60 kOhm pairs of each resistor type, from respair
+# ----------------------------------------------------------------------
+
+set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $top tcl]
+package require lazuli
+lazuli::lib::load [file join $top lib]
+
+set ohms  60000
+set width 0.5
+
+# Magic's GDS output grows the ring's p+ diffusion by the kit's pSD
+# enclosure, so the cell's outline lies that far beyond the ring.
+set psd_enclose 0.03
+
+# ---- outline ----------------------------------------------------------
+
+proc outline {p} {
+    if {![dict get $p guard]} {
+        error "pair.tcl: the outline of a pair without its ring is not known here"
+    }
+    lassign [lazuli::guardring::extent [lazuli::respair::ring $p]] x1 y1 x2 y2
+    set e $::psd_enclose
+    set wide [expr {$x2 - $x1 + 2.0 * $e}]
+    set tall [expr {$y2 - $y1 + 2.0 * $e}]
+    return [list $wide $tall]
+}
+
+# ---- segment count ----------------------------------------------------
+
+# The even count whose outline comes closest to a square, among those
+# the parameter check accepts.
+proc squarest {type} {
+    set best {}
+    for {set nseg 2} {$nseg <= 200} {incr nseg 2} {
+        set arguments [list type $type r $::ohms w $::width nseg $nseg pattern centroid]
+        if {[catch {lazuli::respair::check $arguments} p]} continue
+        lassign [outline $p] wide tall
+        set skew [expr {abs(log($wide / $tall))}]
+        if {$best eq {} || $skew < [lindex $best 0]} {
+            set best [list $skew $p]
+        }
+    }
+    if {$best eq {}} {
+        error "pair.tcl: respair accepts no $::ohms ohm $type pair $::width um wide"
+    }
+    return [lindex $best 1]
+}
+
+proc lib_size {label} {
+    foreach record [lazuli::lib::cells] {
+        lassign $record name generator size parameters
+        if {$generator eq "respair" && $size eq $label} {
+            return [lazuli::respair::check $parameters]
+        }
+    }
+    error "pair.tcl: lib/ holds no respair size labelled $label"
+}
+
+# ---- chain ends -------------------------------------------------------
+
+# Subcircuit nodes at the bottom and top head of every column, in column
+# order; the dummies' heads lie on SUB, or on DUMMYL and DUMMYR.
+proc column_nodes {p} {
+    set count [llength [lazuli::respair::columns $p]]
+    set nseg [dict get $p nseg]
+    set guard [dict get $p guard]
+    set nodes [lrepeat $count {}]
+    lset nodes 0 [lrepeat 2 [expr {$guard ? "SUB" : "DUMMYL"}]]
+    lset nodes end [lrepeat 2 [expr {$guard ? "SUB" : "DUMMYR"}]]
+    foreach which {A B} {
+        set end [lazuli::respair::entry $which]
+        set index 1
+        foreach column [lazuli::respair::chain $p $which] {
+            set plus  [expr {$index == 1 ? "${which}1" : "${which}_[expr {$index - 1}]"}]
+            set minus [expr {$index == $nseg ? "${which}2" : "${which}_$index"}]
+            if {$end eq "bottom"} {
+                lset nodes $column [list $plus $minus]
+            } else {
+                lset nodes $column [list $minus $plus]
+            }
+            set end [lazuli::respair::opposite $end]
+            incr index
+        }
+    }
+    return $nodes
+}
+
+# ---- main -------------------------------------------------------------
+
+lassign $argv what out
+if {$what eq "outline"} {
+    set p [lazuli::respair::check [lindex [lazuli::lib::find $out] 3]]
+    lassign [outline $p] wide tall
+    puts [format "area_um2 %.4f" [expr {$wide * $tall}]]
+    exit 0
+}
+if {$out eq ""} {
+    puts stderr "usage: pair.tcl TYPE OUT | pair.tcl outline CELL"
+    exit 1
+}
+switch -- $what {
+    ppf                {set p [lib_size ppf]}
+    rsil - rppd - rhigh {set p [squarest $what]}
+    default {
+        puts stderr "pair.tcl: unknown type $what (known: rsil rppd rhigh ppf)"
+        exit 1
+    }
+}
+
+set channel [open $out w]
+puts -nonewline $channel [lazuli::respair::spice $p]
+close $channel
+
+lassign [outline $p] wide tall
+puts "cell       [lazuli::respair::name $p]"
+puts "type       [dict get $p type]"
+puts "w          [dict get $p w]"
+puts "nseg       [dict get $p nseg]"
+puts "l          [lazuli::respair::segment_length $p]"
+puts "space      [lazuli::kit::res [dict get $p type] pitch_space]"
+puts [format "width_um   %.4f" $wide]
+puts [format "height_um  %.4f" $tall]
+puts [format "area_um2   %.4f" [expr {$wide * $tall}]]
+puts "columns    [lazuli::respair::columns $p]"
+set index 0
+foreach pair [column_nodes $p] {
+    puts "ends       $index [join $pair { }]"
+    incr index
+}

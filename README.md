@@ -33,7 +33,7 @@ Two commands are needed.
 
 `make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It also netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
 
-`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml` and the hand calculations that read its benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, and the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
 
 ## 4 Layout of the repository
 
@@ -48,5 +48,5 @@ The folders are listed below.
 | `geometry/` | the geometry check of matched groups and guard rings |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
-| `study/` | studies run once outside CI, each with the script that repeats it (`study/respair_low/run.sh`: resistor pairs near the smallest resistance that respair accepts) |
-| `doc/` | the design review table, and the cells with their figures |
+| `study/` | studies run outside CI, each with the script that repeats it (`study/respair_low/run.sh`: resistor pairs near the smallest resistance that respair accepts; `study/resistor/study.py`: rsil, rppd and rhigh compared, and the PPF pair's extracted capacitance, written to `doc/resistor_study.rst`) |
+| `doc/` | the design review table, the cells with their figures, and the resistor study |
