@@ -570,7 +570,7 @@ The fit, 0.0448 Ω/µm (w - 0.38 µm), passes through the points at 2 and
 2.3 Smallest resistance
 -----------------------
 
-``study/respair_low/run.sh`` builds, for each type and for seven shapes
+``study/respair_signoff.sh respair_low`` builds, for each type and for seven shapes
 (w 0.5 µm with one segment, two centroid, two interdigitated and four
 centroid; w 2 µm with two centroid; w 10 µm with one segment and with two
 centroid), the smallest whole resistance that the parameter check accepts
@@ -578,9 +578,12 @@ and 1.5, 2, 4 and 10 times it where the check accepts that too: 103 pairs.
 It judges each with the resistance row (1 %, tt) and the systematic-ratio
 row (0.02 %, the three CI corners) on its extracted netlist, through
 ``signoff run --only drc,lvs,pex,spec`` of a copy of the project whose
-``lib/`` holds only those sizes. In its run of 2026-12-20 all 103 pairs
-passed DRC, LVS and extraction and all 207 rows held, with resistance
-errors from -0.45 % to +0.91 % and ratios within ±0.0002 %. So each type
+``lib/`` holds only those sizes, after the geometry check of each. In its
+run of 2026-12-20 all 103 pairs passed DRC, LVS and extraction and all 207
+rows held, with resistance errors from -0.45 % to +0.91 % and ratios
+within ±0.0002 %. Its run of 2026-12-21 on commit 9f29442, with the run
+parameter in the generator, gave the same errors and ratios, and every
+pair and ring passed the geometry check. So each type
 holds both rows down to the smallest resistance that the generator
 accepts:
 
@@ -596,9 +599,36 @@ At w 0.5 µm the smallest accepted values are 56 Ω (rsil), 423 Ω (rppd)
 and 1955 Ω (rhigh) with one segment. The errors grow at the shortest
 segments of rppd and rhigh, where rounding l to 0.01 µm moves a segment by
 up to 0.005 µm of a 0.5 µm body: for rhigh 0.5 µm wide that is 0.82 % of
-a segment, and the 1955 Ω pair read +0.91 %. The run took 64 s of wall
-time and 5.6 CPU minutes (297 s user, 40 s system) with 8 jobs; it is not
-run in CI.
+a segment, and the 1955 Ω pair read +0.91 %. The run of 2026-12-20 took
+64 s of wall time and 5.6 CPU minutes (297 s user, 40 s system) with 8
+jobs. It is not run in CI.
+
+2.4 Pairs with a run
+--------------------
+
+``study/respair_signoff.sh respair_run`` builds eight centroid pairs with
+a run above 1, drawn by ``study/respair_run/sizes.tcl`` (Tcl's
+``srand(2048)``): each takes the next type in turn, a width of 0.5, 0.8, 1,
+2 or 3.5 µm, a run of 2 to 8, one to three groups and a segment from 2 to
+120 µm. Its run of 2026-12-21 on commit 9f29442 passed DRC, LVS,
+extraction and the geometry check for every pair and held all 16 rows.
+The errors and the largest ratio of the three CI corners are listed below.
+
+======================================  ==========  ============  ==========
+Cell                                    Error (tt)  Worst ratio   Area (µm²)
+======================================  ==========  ============  ==========
+respair_rsil_2k943_w0p8_n8_cc_r2        -0.0051 %   +4.8e-06 %    898.2
+respair_rppd_264k011_w0p5_n12_cc_r3     +0.0051 %   +8.5e-08 %    1352.4
+respair_rhigh_479k648_w0p8_n8_cc_r4     -0.0102 %   -2.4e-08 %    949.1
+respair_rsil_21k102_w1_n30_cc_r5        +0.0049 %   -1.4e-06 %    7876.9
+respair_rppd_177k659_w3p5_n24_cc_r6     +0.0016 %   -3.9e-06 %    21292.7
+respair_rhigh_1M855217_w1_n42_cc_r7     +0.0040 %   -1.0e-08 %    4695.2
+respair_rsil_2k321_w3p5_n16_cc_r8       +0.0043 %   +3.6e-04 %    8568.2
+respair_rppd_293k087_w0p8_n8_cc_r2      -0.0010 %   +3.8e-08 %    2995.5
+======================================  ==========  ============  ==========
+
+The run took 19 s of wall time and 1.0 CPU minute with 4 jobs, beside
+the run of ``respair_low``. It is not run in CI.
 
 3 Capacitor-pair characterisation
 =================================

@@ -88,8 +88,10 @@ def render(results, run):
                       "Period residual (°C)", "Frequency residual (°C)"], body))
     worst = results["worst"]
     out.append("The worst corner of each type for the period residual is "
-               + ", ".join(f"{worst[name][0]} for {name} ({worst[name][1]:+.3f} °C)"
-                           for name in TYPES) + ".\n")
+               + ", ".join(f"{worst[name][0]} for {name} ({worst[name][1]:+.4f} °C)"
+                           for name in TYPES)
+               + ". The sheet resistance of a corner scales every segment alike, so the "
+               "corners of one type differ only in the head's share of R.\n")
 
     # ---- voltage
     out.append(heading("3 Voltage coefficient", "-"))
@@ -101,8 +103,8 @@ def render(results, run):
         "pair at res_typ, at +1.3 V and -1.3 V, give R(+1.3 V)/R(-1.3 V) - 1 = "
         f"{results['ends']['simulated'] * 1e6:+.2f} ppm against {results['ends']['fitted'] * 1e6:+.2f} "
         "ppm from the fit, and the study stops if they differ in sign or by more than 25 %.\n")
-    body = [[name, corner, f"{rows[(name, corner)]['vc1'] * 1e6:+.1f}",
-             f"{rows[(name, corner)]['vc2'] * 1e6:+.1f}"]
+    body = [[name, corner, signed(rows[(name, corner)]["vc1"] * 1e6, 1),
+             signed(rows[(name, corner)]["vc2"] * 1e6, 1)]
             for name in TYPES for corner in CORNERS]
     out.append(table(["Type", "Corner", "VC1 (ppm/V)", "VC2 (ppm/V²)"], body))
 

@@ -48,5 +48,5 @@ The folders are listed below.
 | `geometry/` | the geometry check of matched groups and guard rings |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
-| `study/` | studies run outside CI, each with the script that repeats it (`study/respair_low/run.sh`: resistor pairs near the smallest resistance that respair accepts; `study/resistor/study.py`: rsil, rppd and rhigh compared, and the PPF pair's extracted capacitance, written to `doc/resistor_study.rst`) |
+| `study/` | studies run outside CI, each with the script that repeats it (`study/respair_signoff.sh respair_low`: resistor pairs near the smallest resistance that respair accepts; `study/respair_signoff.sh respair_run`: random pairs with a run above 1; `study/resistor/study.py`: rsil, rppd and rhigh compared, and the PPF pair's extracted capacitance, written to `doc/resistor_study.rst`) |
 | `doc/` | the design review table, the cells with their figures, and the resistor study |
