@@ -1,7 +1,7 @@
 Resistor study
 ==============
 
-This document is written by ``study/resistor/study.py`` (run 7e96b28, 2026-12-21, x86_64, 8 cores, 6.2 CPU minutes with 4 workers). Every figure below comes from that run. The script is edited, not this file.
+This document is written by ``study/resistor/study.py`` (run 155910b, 2026-12-21, x86_64, 8 cores, 5.1 CPU minutes with 4 workers). Every figure below comes from that run. The script is edited, not this file.
 
 1 Pairs compared
 ----------------
@@ -35,7 +35,7 @@ rhigh  res_bcs  45.189    -2300.0      2.100         +3.532 at 25 °C       -5.4
 rhigh  res_wcs  74.461    -2300.0      2.100         +3.532 at 20 °C       -5.40 at 25 °C
 =====  =======  ========  ===========  ============  ====================  =======================
 
-The worst corner of each type for the period residual is res_bcs for rsil (-0.378 °C), res_bcs for rppd (-10.668 °C), res_typ for rhigh (+3.532 °C).
+The worst corner of each type for the period residual is res_bcs for rsil (-0.3777 °C), res_bcs for rppd (-10.6679 °C), res_typ for rhigh (+3.5318 °C). The sheet resistance of a corner scales every segment alike, so the corners of one type differ only in the head's share of R.
 
 3 Voltage coefficient
 ---------------------
@@ -45,9 +45,9 @@ Resistor A was swept at 27 °C from -1.3 V to +1.3 V across its terminals, with 
 =====  =======  ===========  ============
 Type   Corner   VC1 (ppm/V)  VC2 (ppm/V²)
 =====  =======  ===========  ============
-rsil   res_typ  +1.5         -0.0
-rsil   res_bcs  +1.5         -0.0
-rsil   res_wcs  +1.5         -0.0
+rsil   res_typ  +1.5         +0.0
+rsil   res_bcs  +1.5         +0.0
+rsil   res_wcs  +1.5         +0.0
 rppd   res_typ  +1.5         +0.1
 rppd   res_bcs  +1.5         +0.1
 rppd   res_wcs  +1.5         +0.1
