@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------
 # sizes.tcl  resistor pairs near the smallest resistance respair accepts
 # ----------------------------------------------------------------------
-# Prints lib/ lines, one a size, then a line "# table" and a table of
-# tag, cell and requested ohms. For each resistor type and shape, the
-# smallest whole resistance that the parameter check accepts, and 1.5,
-# 2, 4 and 10 times it where the check accepts that too.
+# For each resistor type and shape, the smallest whole resistance that
+# the parameter check accepts, and 1.5, 2, 4 and 10 times it where the
+# check accepts that too.
 
 set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $top tcl]
 package require lazuli
+source [file join $top study sizes_table.tcl]
 
 set shapes {
     {w 0.5 nseg 1 pattern interdigitated}
@@ -30,7 +30,7 @@ proc smallest {type shape} {
     error "no accepted resistance up to 100 kOhm for $type $shape"
 }
 
-set rows {}
+set sizes {}
 foreach type {rsil rppd rhigh} {
     foreach shape $shapes {
         set low [smallest $type $shape]
@@ -38,12 +38,9 @@ foreach type {rsil rppd rhigh} {
             set r [expr {round($low * $factor)}]
             set parameters [concat [list type $type r $r] $shape]
             # a multiple past the longest segment is left out
-            if {[catch {lazuli::respair::check $parameters} p]} continue
-            set tag s[llength $rows]
-            puts "lazuli::lib::size respair $tag {$parameters}"
-            lappend rows [list $tag [lazuli::respair::name $p] $r]
+            if {[catch {lazuli::respair::check $parameters}]} continue
+            lappend sizes [list $parameters $r]
         }
     }
 }
-puts "# table"
-foreach row $rows {puts $row}
+print_sizes $sizes
