@@ -387,8 +387,8 @@ The case below was found by the resistor study, which measured the extracted PPF
      - Status
    * - 1
      - Coupling between A and B in the PPF pair
-     - Neighbouring rsil bodies couple by 6.3 fF to 6.5 fF, which an estimate by hand from the
-       SG13G2 Process Specification brackets. In the ABBA columns of the 50-segment pair A met
+     - Neighbouring rsil bodies couple by 6.3 fF to 6.5 fF, which a closed-form estimate from
+       the layer figures of the SG13G2 Process Specification brackets. In the ABBA columns of the 50-segment pair A met
        B at 50 boundaries (313 fF), and A and B carry opposite phases in the filter, so the
        coupling lowered its -90° frequency by 19.9 % at tt. Magic extracts every body as a
        floating node, so the extracted netlist keeps none of this coupling, and its

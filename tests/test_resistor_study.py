@@ -105,7 +105,7 @@ class Fits(unittest.TestCase):
         with self.assertRaises(StudyError):
             arith.temperature_coefficients([27.0], [60000.0])
 
-    def test_sigma_by_hand(self):
+    def test_sigma_of_three_pairs(self):
         pairs = [(101.0, 100.0), (99.0, 100.0), (100.0, 100.0)]
         self.assertAlmostEqual(arith.ratio_sigma_pct(pairs), 1.0, places=9)
 
@@ -252,15 +252,15 @@ class Extraction(unittest.TestCase):
         with self.assertRaises(StudyError):
             coupling.parse_extracted(case("extracted_row.spice"), "nokit_row")
 
-    def test_hand_estimate(self):
-        hand = coupling.hand_estimate(0.5, 0.18)
+    def test_closed_form_estimate(self):
+        estimate = coupling.closed_form_estimate(0.5, 0.18)
         # 8.854 aF/um x 3.95 / 0.4 um
-        self.assertAlmostEqual(hand["area_af_um2"], 87.433, places=2)
+        self.assertAlmostEqual(estimate["area_af_um2"], 87.433, places=2)
         # 8.854 aF/um x 4.1 x 0.16 / 0.18
-        self.assertAlmostEqual(hand["plate_af_um"], 32.27, places=2)
+        self.assertAlmostEqual(estimate["plate_af_um"], 32.27, places=2)
         # thin strips, k = 0.1525: (2/pi) ln(4/k) approaches K(k')/K(k)
         approximation = 8.854 * 4.1 * 2.0 / math.pi * math.log(4.0 / (0.18 / 1.18))
-        self.assertLess(abs(hand["strips_af_um"] / approximation - 1.0), 0.02)
+        self.assertLess(abs(estimate["strips_af_um"] / approximation - 1.0), 0.02)
 
 
 if __name__ == "__main__":

@@ -41,16 +41,15 @@ expect missing_line  fail "no figure ra_rsil_1k0_ohm" judge --log "$cases/missin
 expect garbled_log   fail "is no number" judge --log "$cases/garbled.log"
 expect nan_log       fail "not a positive number" judge --log "$cases/nan.log"
 expect twice         fail "ra_rsil_1k0_ohm is printed twice" judge --log "$cases/twice.log"
-expect missing_view  fail "No such file" \
-    judge --schematic "$work/nothing.spice" --log "$(log plain 1.0)"
-expect no_segment    fail "holds no segment of resistor A" \
-    judge --schematic "$cases/no_segment.spice" --log "$(log plain 1.0)"
-expect no_pattern    fail "names no pattern" \
-    judge --schematic "$cases/no_pattern.spice" --log "$(log plain 1.0)"
-expect unknown_type  fail "segment type rnokit" \
-    judge --schematic "$cases/unknown_type.spice" --log "$(log plain 1.0)"
-expect garbled_view  fail "no type, w or l" \
-    judge --schematic "$cases/garbled_segment.spice" --log "$(log plain 1.0)"
+# a view judged against a log of the hand figure
+plain=$(log plain 1.0)
+view() { judge --schematic "$1" --log "$plain"; }
+
+expect missing_view  fail "No such file" view "$work/nothing.spice"
+expect no_segment    fail "holds no segment of resistor A" view "$cases/no_segment.spice"
+expect no_pattern    fail "names no pattern" view "$cases/no_pattern.spice"
+expect unknown_type  fail "segment type rnokit" view "$cases/unknown_type.spice"
+expect garbled_view  fail "no type, w or l" view "$cases/garbled_segment.spice"
 
 # a pair so long that its port straps lie inside the limit must not pass
 long=$(python3 "$check" --tag rsil_1k0 --schematic "$cases/long.spice" --hand | cut -d' ' -f1)

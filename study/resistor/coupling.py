@@ -8,17 +8,13 @@ import re
 
 import arith
 from arith import StudyError
+from runs import MODELS, folder_for, ngspice, write
 
 TEMPS = [-40.0, -10.0, 27.0, 55.0, 85.0]
 VARIANTS = ("ideal", "schematic", "extracted", "attached")
 IDEAL_OHMS = 60000.0
 IDEAL_BOUND = 0.002
 
-# MIM plates of the filter: 18.2 um square gives 499.8 fF on the kit's
-# cmim card (1.5 fF/um2 and 0.04 fF/um of edge).
-CAP_SIDE_UM = 18.2
-CMIM_AREA_F_UM2 = 1.5e-15
-CMIM_EDGE_F_UM = 40e-18
 
 # Layer figures of the SG13G2 Process Specification (section 1.1,
 # Fig. 1.1.2, and section 2.16): shallow trench 400 nm of oxide with a
@@ -103,7 +99,7 @@ def body_x(node):
     return int(match.group(1))
 
 
-# ---- capacitance by hand --------------------------------------------------
+# ---- closed-form capacitance -----------------------------------------------
 
 def elliptic_k(modulus):
     a, b = 1.0, math.sqrt(1.0 - modulus * modulus)
@@ -116,7 +112,7 @@ def elliptic_k(modulus):
 # space s between bodies w wide (aF/um): the coplanar strips of the
 # conformal map, ε K(k')/K(k) with k = s/(s + 2w), and the plate between
 # the poly's own sides, ε t/s.
-def hand_estimate(w, space):
+def closed_form_estimate(w, space):
     area = EPSILON_0 * STI_EPSILON / STI_UM
     k = space / (space + 2.0 * w)
     strips = EPSILON_0 * ILD_EPSILON * elliptic_k(math.sqrt(1.0 - k * k)) / elliptic_k(k)
@@ -150,9 +146,8 @@ def model_capacitance(models, w, l):
 # ---- the study ----------------------------------------------------------
 
 class Study:
-    def __init__(self, work, pair, top, models, folder_for, ngspice, write):
-        self.work, self.pair, self.top, self.models = work, pair, top, models
-        self.folder_for, self.ngspice, self.write = folder_for, ngspice, write
+    def __init__(self, work, pair, top):
+        self.work, self.pair = work, pair
         self.cell = pair["cell"]
         self.extracted_path = os.path.join(top, "build", "signoff", "primitives", "netlists",
                                            f"{self.cell}.spice")
@@ -191,19 +186,17 @@ class Study:
         return [((variant,), self.run, variant) for variant in VARIANTS]
 
     def run(self, variant):
-        folder = self.folder_for(self.work, f"coupling_{variant}")
+        folder = folder_for(self.work, f"coupling_{variant}")
         netlist = os.path.join(folder, "pair.spice")
         with open(netlist, "w") as handle:
             handle.write(self.netlists[variant] + "\n")
         name = f"ppf_{variant}"
-        side = f"{CAP_SIDE_UM}u"
         lines = [f"* polyphase filter of the {variant} pair, phase at -90 degrees",
                  ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-                 f".include {netlist}",
+                 f".include {netlist}", f".include {self.pair['cap_netlist']}",
                  "VP p 0 dc 0.6 ac 0.5", "VN pb 0 dc 0.6 ac -0.5",
                  f"XR p o1 pb o2 0 {name}",
-                 f"XC1 o1 pb cap_cmim w={side} l={side}",
-                 f"XC2 o2 p cap_cmim w={side} l={side}",
+                 f"XC o1 pb o2 p 0 {self.pair['cap_cell']}",
                  ".control", "set numdgt=12", "set height=100000",
                  f"let temps = vector({len(TEMPS)})", f"let freqs = vector({len(TEMPS)})",
                  "let k = 0",
@@ -221,8 +214,8 @@ class Study:
                  "  let freqs[k] = fine",
                  "  let k = k + 1",
                  "end", "print temps freqs", ".endc", ".end"]
-        self.write(folder, "ac.sp", lines)
-        log = self.ngspice(folder, "ac.sp")
+        write(folder, "ac.sp", lines)
+        log = ngspice(folder, "ac.sp")
         temps, freqs = arith.printed_table(log, ("temps", "freqs"), len(TEMPS))
         if temps != TEMPS:
             raise StudyError(f"{log}: the temperatures differ from the deck's")
@@ -240,8 +233,8 @@ class Study:
                  "op",
                  "let ohms[0] = 0.01/(-i(VD))", "let ohms[1] = 0.01/(-i(VE))",
                  "print sides ohms", ".endc", ".end"]
-        self.write(folder, "resistance.sp", lines)
-        log = self.ngspice(folder, "resistance.sp")
+        write(folder, "resistance.sp", lines)
+        log = ngspice(folder, "resistance.sp")
         _, ohms = arith.printed_table(log, ("sides", "ohms"), 2)
         return ohms
 
@@ -252,13 +245,14 @@ class Study:
                    "tc1": {}}
 
         # the measurement against 1/(2 pi R C) on plain resistors
-        capacitance = cmim_farads(CAP_SIDE_UM)
-        hand = 1.0 / (2.0 * math.pi * IDEAL_OHMS * capacitance)
+        capacitance = self.pair["cap_ff"] * 1e-15
+        expected = 1.0 / (2.0 * math.pi * IDEAL_OHMS * capacitance)
         measured = frequency["ideal"][TEMPS.index(27.0)]
-        if abs(measured / hand - 1.0) > IDEAL_BOUND:
+        if abs(measured / expected - 1.0) > IDEAL_BOUND:
             raise StudyError(f"the plain-resistor filter reads {measured:.6g} Hz at -90 degrees, "
-                             f"1/(2 pi R C) gives {hand:.6g} Hz")
-        figures["ideal_hand"] = hand
+                             f"1/(2 pi R C) gives {expected:.6g} Hz")
+        figures["ideal_expected"] = expected
+        figures["cap_cell"] = self.pair["cap_cell"]
         figures["capacitance"] = capacitance
         for variant in VARIANTS:
             periods = [1.0 / f for f in frequency[variant]]
@@ -286,14 +280,10 @@ class Study:
                 joins[letters] = (total + value, count + 1)
         figures["joins"] = joins
         w, l = self.pair["w"], self.pair["l"]
-        figures["hand"] = hand_estimate(w, self.pair["space"])
-        figures["model_ff"] = model_capacitance(self.models, w, l)
+        figures["estimate"] = closed_form_estimate(w, self.pair["space"])
+        figures["model_ff"] = model_capacitance(MODELS, w, l)
         figures["w"], figures["l"], figures["space"] = w, l, self.pair["space"]
         return figures
-
-
-def cmim_farads(side):
-    return CMIM_AREA_F_UM2 * side * side + CMIM_EDGE_F_UM * 4.0 * side
 
 
 def ideal():

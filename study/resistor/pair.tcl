@@ -10,10 +10,6 @@ lazuli::lib::load [file join $top lib]
 set ohms  60000
 set width 0.5
 
-# Magic's GDS output grows the ring's p+ diffusion by the kit's pSD
-# enclosure, so the cell's outline lies that far beyond the ring.
-set psd_enclose 0.03
-
 # ---- outline ----------------------------------------------------------
 
 proc outline {p} {
@@ -21,10 +17,7 @@ proc outline {p} {
         error "pair.tcl: the outline of a pair without its ring is not known here"
     }
     lassign [lazuli::guardring::extent [lazuli::respair::ring $p]] x1 y1 x2 y2
-    set e $::psd_enclose
-    set wide [expr {$x2 - $x1 + 2.0 * $e}]
-    set tall [expr {$y2 - $y1 + 2.0 * $e}]
-    return [list $wide $tall]
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # ---- segment count ----------------------------------------------------
@@ -48,14 +41,14 @@ proc squarest {type} {
     return [lindex $best 1]
 }
 
-proc lib_size {label} {
+proc lib_size {generator label} {
     foreach record [lazuli::lib::cells] {
-        lassign $record name generator size parameters
-        if {$generator eq "respair" && $size eq $label} {
-            return [lazuli::respair::check $parameters]
+        lassign $record name kind size parameters
+        if {$kind eq $generator && $size eq $label} {
+            return [lazuli::${generator}::check $parameters]
         }
     }
-    error "pair.tcl: lib/ holds no respair size labelled $label"
+    error "pair.tcl: lib/ holds no $generator size labelled $label"
 }
 
 # ---- chain ends -------------------------------------------------------
@@ -63,45 +56,44 @@ proc lib_size {label} {
 # Subcircuit nodes at the bottom and top head of every column, in column
 # order; the dummies' heads lie on SUB, or on DUMMYL and DUMMYR.
 proc column_nodes {p} {
-    set count [llength [lazuli::respair::columns $p]]
-    set nseg [dict get $p nseg]
     set guard [dict get $p guard]
-    set nodes [lrepeat $count {}]
+    set nodes [lrepeat [llength [lazuli::respair::columns $p]] {}]
     lset nodes 0 [lrepeat 2 [expr {$guard ? "SUB" : "DUMMYL"}]]
     lset nodes end [lrepeat 2 [expr {$guard ? "SUB" : "DUMMYR"}]]
     foreach which {A B} {
-        set end [lazuli::respair::entry $which]
-        set index 1
-        foreach column [lazuli::respair::chain $p $which] {
-            set plus  [expr {$index == 1 ? "${which}1" : "${which}_[expr {$index - 1}]"}]
-            set minus [expr {$index == $nseg ? "${which}2" : "${which}_$index"}]
-            if {$end eq "bottom"} {
-                lset nodes $column [list $plus $minus]
-            } else {
-                lset nodes $column [list $minus $plus]
-            }
-            set end [lazuli::respair::opposite $end]
-            incr index
+        foreach segment [lazuli::respair::segments $p $which] {
+            lassign $segment column plus minus end
+            lset nodes $column [expr {$end eq "bottom" ? [list $plus $minus] \
+                                                       : [list $minus $plus]}]
         }
     }
     return $nodes
 }
 
+# ---- capacitors ---------------------------------------------------------
+
+# The PPF capacitor pair of lib/, its subcircuit and the capacitance of
+# each capacitor on the kit's cmim card.
+proc capacitors {out} {
+    set p [lib_size cappair ppf]
+    set channel [open $out w]
+    puts -nonewline $channel [lazuli::cappair::spice $p]
+    close $channel
+    set side [lazuli::cappair::side $p]
+    puts "cap_cell   [lazuli::cappair::name $p]"
+    puts "cap_netlist $out"
+    puts "cap_ff     [expr {[lazuli::cappair::units $p] * [lazuli::kit::cmim_ff $side $side]}]"
+}
+
 # ---- main -------------------------------------------------------------
 
 lassign $argv what out
-if {$what eq "outline"} {
-    set p [lazuli::respair::check [lindex [lazuli::lib::find $out] 3]]
-    lassign [outline $p] wide tall
-    puts [format "area_um2 %.4f" [expr {$wide * $tall}]]
-    exit 0
-}
 if {$out eq ""} {
-    puts stderr "usage: pair.tcl TYPE OUT | pair.tcl outline CELL"
+    puts stderr "usage: pair.tcl TYPE OUT"
     exit 1
 }
 switch -- $what {
-    ppf                {set p [lib_size ppf]}
+    ppf                {set p [lib_size respair ppf]}
     rsil - rppd - rhigh {set p [squarest $what]}
     default {
         puts stderr "pair.tcl: unknown type $what (known: rsil rppd rhigh ppf)"
@@ -128,4 +120,7 @@ set index 0
 foreach pair [column_nodes $p] {
     puts "ends       $index [join $pair { }]"
     incr index
+}
+if {$what eq "ppf"} {
+    capacitors [file rootname $out]_capacitors.spice
 }

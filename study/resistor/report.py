@@ -2,9 +2,6 @@
 # report.py  doc/resistor_study.rst from the study's figures
 # ----------------------------------------------------------------------
 
-TYPES = ("rsil", "rppd", "rhigh")
-CORNERS = ("res_typ", "res_bcs", "res_wcs")
-
 # Bounds on the coupling's effect beyond which the generator must change
 FREQUENCY_BOUND_PCT = 5.0
 COEFFICIENT_BOUND_PCT = 2.0
@@ -39,6 +36,7 @@ def heading(text, mark):
 
 def render(results, run):
     pairs, rows, coupling = results["pairs"], results["rows"], results["coupling"]
+    types, corners = results["types"], results["corners"]
     out = []
     out.append(heading("Resistor study", "="))
     out.append(
@@ -62,7 +60,7 @@ def render(results, run):
         f"{pairs['rsil']['area_um2']:.2f} µm² against {results['signed']:.2f} µm² of "
         "``area_um2`` in the sign-off run of the same build.\n")
     body = [[name, pairs[name]["cell"], f"{pairs[name]['w']:g}", f"{pairs[name]['nseg']:g}",
-             f"{pairs[name]['l']:.2f}", f"{pairs[name]['area_um2']:.1f}"] for name in TYPES]
+             f"{pairs[name]['l']:.2f}", f"{pairs[name]['area_um2']:.1f}"] for name in types]
     out.append(table(["Type", "Cell", "w (µm)", "Segments", "Segment l (µm)", "Area (µm²)"], body))
 
     # ---- temperature
@@ -76,8 +74,8 @@ def render(results, run):
         "it falls. The kit's model card gives rsil a TC1 of "
         f"{results['card_tc1'] * 1e6:.0f} ppm/K.\n")
     body = []
-    for name in TYPES:
-        for corner in CORNERS:
+    for name in types:
+        for corner in corners:
             row = rows[(name, corner)]
             period, period_at = row["period"]
             frequency, frequency_at = row["frequency"]
@@ -89,7 +87,7 @@ def render(results, run):
     worst = results["worst"]
     out.append("The worst corner of each type for the period residual is "
                + ", ".join(f"{worst[name][0]} for {name} ({worst[name][1]:+.4f} °C)"
-                           for name in TYPES)
+                           for name in types)
                + ". The sheet resistance of a corner scales every segment alike, so the "
                "corners of one type differ only in the head's share of R.\n")
 
@@ -105,7 +103,7 @@ def render(results, run):
         "ppm from the fit, and the study stops if they differ in sign or by more than 25 %.\n")
     body = [[name, corner, signed(rows[(name, corner)]["vc1"] * 1e6, 1),
              signed(rows[(name, corner)]["vc2"] * 1e6, 1)]
-            for name in TYPES for corner in CORNERS]
+            for name in types for corner in corners]
     out.append(table(["Type", "Corner", "VC1 (ppm/V)", "VC2 (ppm/V²)"], body))
 
     # ---- mismatch
@@ -119,13 +117,13 @@ def render(results, run):
         "30 samples, which the study requires within a factor of 1.5 of its own figure at "
         "res_typ.\n")
     body = [[name, corner, f"{pairs[name]['w']:g}", f"{rows[(name, corner)]['sigma']:.4f}"]
-            for name in TYPES for corner in CORNERS]
+            for name in types for corner in corners]
     out.append(table(["Type", "Corner", "w (µm)", "Sigma of RA/RB (%)"], body))
 
     # ---- choice
     out.append(heading("5 Choice", "-"))
-    residual = {name: worst[name][1] for name in TYPES}
-    area = {name: pairs[name]["area_um2"] for name in TYPES}
+    residual = {name: worst[name][1] for name in types}
+    area = {name: pairs[name]["area_um2"] for name in types}
     if results["choice"] == "rsil":
         if results["better"]:
             reason = ("; " + ", ".join(results["better"]) + " would be better on the residual "
@@ -133,7 +131,7 @@ def render(results, run):
         else:
             reason = (", because no other type comes close on the residual: "
                       + ", ".join(f"{name} leaves {abs(residual[name]):.2f} °C in "
-                                  f"{area[name]:.0f} µm²" for name in TYPES if name != "rsil")
+                                  f"{area[name]:.0f} µm²" for name in types if name != "rsil")
                       + f", against {abs(residual['rsil']):.2f} °C for rsil in "
                       f"{area['rsil']:.0f} µm². The period, not the frequency, must be the "
                       "reading, because a line through the frequency leaves "
@@ -150,7 +148,7 @@ def render(results, run):
 
 def render_coupling(c):
     out = []
-    sums, joins, hand = c["sums"], c["joins"], c["hand"]
+    sums, joins, estimate = c["sums"], c["joins"], c["estimate"]
     segments = sum(count for _, count in joins.values()) + 1
     out.append(heading("6 Extracted capacitance of the PPF pair", "-"))
     out.append(
@@ -166,21 +164,21 @@ def render_coupling(c):
             for key, (total, count) in sorted(sums.items())]
     out.append(table(["Kind", "Capacitors", "Total (fF)"], body))
 
-    out.append(heading("6.1 Estimate by hand", "~"))
+    out.append(heading("6.1 Closed-form estimate", "~"))
     per_body = sums.get("SUB-body", (0.0, 1))
     out.append(
         "The SG13G2 Process Specification gives 400 nm of trench oxide of relative "
         "permittivity 3.95 under the poly (section 1.1, Fig. 1.1.2, and section 2.16), a gate "
         "poly 160 nm thick (section 2.16), and a permittivity of 4.1 above. The trench gives "
-        f"{hand['area_af_um2']:.1f} aF/µm² from the body to the substrate, "
-        f"{hand['area_af_um2'] * c['w'] * c['l'] / 1e3:.2f} fF over a body of "
+        f"{estimate['area_af_um2']:.1f} aF/µm² from the body to the substrate, "
+        f"{estimate['area_af_um2'] * c['w'] * c['l'] / 1e3:.2f} fF over a body of "
         f"{c['w']:g} µm by {c['l']:.2f} µm before its edges. Two bodies {c['space']:g} µm apart "
-        f"couple through the plate between their sides (ε t/s, {hand['plate_af_um']:.1f} aF/µm) "
+        f"couple through the plate between their sides (ε t/s, {estimate['plate_af_um']:.1f} aF/µm) "
         "and through the fringe of two coplanar strips (ε K(k')/K(k) with k = s/(s + 2w), "
-        f"{hand['strips_af_um']:.1f} aF/µm for both half-spaces). The substrate takes part of "
+        f"{estimate['strips_af_um']:.1f} aF/µm for both half-spaces). The substrate takes part of "
         "the lower half, so a segment couples "
-        f"{(hand['plate_af_um'] + hand['strips_af_um'] / 2.0) * c['l'] / 1e3:.1f} fF to "
-        f"{(hand['plate_af_um'] + hand['strips_af_um']) * c['l'] / 1e3:.1f} fF to each neighbour. "
+        f"{(estimate['plate_af_um'] + estimate['strips_af_um'] / 2.0) * c['l'] / 1e3:.1f} fF to "
+        f"{(estimate['plate_af_um'] + estimate['strips_af_um']) * c['l'] / 1e3:.1f} fF to each neighbour. "
         f"The extraction gives {per_body[0] / per_body[1] * 1e15:.2f} fF from each body to "
         "the substrate and "
         + ", ".join(f"{total / count * 1e15:.2f} fF at each of the {count} {letters[0]}-{letters[1]} "
@@ -194,7 +192,7 @@ def render_coupling(c):
         "The body-to-substrate capacitance of the extraction is the model card's own area "
         "and edge capacitance drawn a second time, so it is counted twice in the sum of "
         "both. It loads nothing in a simulation, because it hangs on the floating body "
-        "nodes. The body-to-body coupling is real (the estimate by hand brackets it) and the "
+        "nodes. The body-to-body coupling is real (the closed-form estimate brackets it) and the "
         "model card does not hold it, but on floating nodes it is lost from the simulation "
         "of the extracted netlist as well. Only the wiring's own capacitance "
         f"({(sums.get('SUB-wire', (0.0, 0))[0] + sums.get('wire-wire', (0.0, 0))[0]) * 1e15:.1f} "
@@ -209,8 +207,9 @@ def render_coupling(c):
 
     out.append(heading("6.3 Phase of the filter", "~"))
     out.append(
-        "The filter (each resistor from one clock to one output, a 499.8 fF cap_cmim "
-        "from the other clock to that output) was driven with opposite AC sources at "
+        "The filter (each resistor from one clock to one output, one capacitor of "
+        f"{c['cap_cell']} ({c['capacitance'] * 1e15:.1f} fF on the kit's cmim card) from the "
+        "other clock to that output) was driven with opposite AC sources at "
         "res_typ and cap_typ, and the -90° frequency of the differential output was read "
         "from a coarse sweep and an 81-point sweep of ±4 % around it. TC1 is the first-order "
         "coefficient of the period 1/f at 27 °C, fitted over the five temperatures. RA is "
@@ -230,7 +229,7 @@ def render_coupling(c):
     out.append(
         f"The ideal row is the same filter with two plain 60 kΩ resistors. It reads "
         f"{c['frequency']['ideal'][c['temps'].index(27.0)] / 1e6:.4f} MHz against "
-        f"1/(2πRC) = {c['ideal_hand'] / 1e6:.4f} MHz with C = {c['capacitance'] * 1e15:.1f} fF "
+        f"1/(2πRC) = {c['ideal_expected'] / 1e6:.4f} MHz with C = {c['capacitance'] * 1e15:.1f} fF "
         "from the cmim card, and the study stops if the two differ by more than 0.2 %. Its "
         "TC1 is the cmim card's own. The schematic pair lies below it because each rsil "
         "segment carries its own capacitance.\n")

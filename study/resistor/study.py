@@ -20,10 +20,9 @@ import arith  # noqa: E402
 import coupling  # noqa: E402
 import report  # noqa: E402
 from arith import StudyError  # noqa: E402
+from runs import MODELS, folder_for, ngspice, write  # noqa: E402
 
 TOP = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 
 TYPES = ("rsil", "rppd", "rhigh")
 CORNERS = ("res_typ", "res_bcs", "res_wcs")
@@ -36,44 +35,6 @@ SAMPLES = 200
 SEED = 9
 SENSE_VOLTS = 0.01
 MISMATCH_VOLTS = 0.1
-
-
-# ---- run folders --------------------------------------------------------
-
-def spiceinit(folder):
-    source = os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")
-    try:
-        with open(source) as handle:
-            text = handle.read()
-    except OSError:
-        raise StudyError(f"{source}: the kit's ngspice start-up file cannot be read") from None
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(text)
-        handle.write("\nset num_threads=1\n")
-
-
-def ngspice(folder, deck_name):
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
-                       PDK_ROOT=os.path.dirname(KIT))
-    log = os.path.join(folder, deck_name.replace(".sp", ".out"))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise StudyError(f"{log}: ngspice exited with {result.returncode}")
-    for line in text.splitlines():
-        if re.match(r"\s*(Error|ERROR)\b", line) or "fatal" in line.lower():
-            raise StudyError(f"{log}: {line.strip()}")
-    return log
-
-
-def folder_for(work, name):
-    folder = os.path.join(work, name)
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
-    return folder
 
 
 # ---- pairs from the generator ------------------------------------------
@@ -95,7 +56,7 @@ def pair(work, label):
             figures["ends"].append((int(index), bottom, top))
         elif key == "columns":
             figures["columns"] = value.split()
-        elif key in ("cell", "type"):
+        elif key in ("cell", "type", "cap_cell", "cap_netlist"):
             figures[key] = value
         else:
             figures[key] = arith.number(value, f"pair.tcl {label} {key}")
@@ -103,15 +64,6 @@ def pair(work, label):
         if key not in figures:
             raise StudyError(f"pair.tcl {label}: no {key} printed")
     return figures
-
-
-def outline_area(cell):
-    result = subprocess.run(["tclsh", os.path.join(TOP, "study", "resistor", "pair.tcl"),
-                             "outline", cell], capture_output=True, text=True)
-    match = re.fullmatch(r"area_um2 (\S+)\n?", result.stdout)
-    if result.returncode != 0 or not match:
-        raise StudyError(f"pair.tcl outline {cell}: {result.stderr.strip() or result.stdout}")
-    return arith.number(match.group(1), f"pair.tcl outline {cell}")
 
 
 # A figure of the sign-off report of primitives.
@@ -220,10 +172,6 @@ def mismatch_run(work, label, figures, corner):
     return arith.ratio_sigma_pct(list(zip(ra, rb)))
 
 
-def write(folder, name, lines):
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
 
 # ---- the kit's model card -----------------------------------------------
 
@@ -267,7 +215,7 @@ def full(work, jobs):
                 tasks[("mismatch", name, corner)] = pool.submit(
                     mismatch_run, work, name, figures, corner)
         tasks[("ends",)] = pool.submit(voltage_ends_run, work, "rsil", pairs["rsil"], "res_typ")
-        ppf = coupling.Study(work, pairs["rsil"], TOP, MODELS, folder_for, ngspice, write)
+        ppf = coupling.Study(work, pairs["rsil"], TOP)
         for task in ppf.tasks():
             tasks[("coupling",) + task[0]] = pool.submit(*task[1:])
         results = {key: future.result() for key, future in tasks.items()}
@@ -309,9 +257,9 @@ def full(work, jobs):
     arith.check_agreement("mismatch sigma of the PPF pair", rows[("rsil", "res_typ")]["sigma"],
                           row_sigma, 1.5)
     card = model_card("rmod_rsil", "tc1")
-    return dict(pairs=pairs, rows=rows, worst=worst, choice=choice, better=better,
-                signed=signed, coupling=ppf_figures, card_tc1=card, row_sigma=row_sigma,
-                ends=ends)
+    return dict(types=TYPES, corners=CORNERS, pairs=pairs, rows=rows, worst=worst,
+                choice=choice, better=better, signed=signed, coupling=ppf_figures,
+                card_tc1=card, row_sigma=row_sigma, ends=ends)
 
 
 # ---- main ---------------------------------------------------------------

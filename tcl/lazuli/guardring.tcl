@@ -59,15 +59,16 @@ proc lazuli::guardring::outer {p} {
                  [expr {$x2 + $w}] [expr {$y2 + $w}]]
 }
 
-# Outer edge of the whole cell, n-well included.
+# Outer edge of the whole cell, n-well or pSD included.
 proc lazuli::guardring::extent {p} {
     lassign [outer $p] x1 y1 x2 y2
     if {[dict get $p kind] eq "ntap"} {
         set e $lazuli::kit::nwell_enclose
-        return [list [expr {$x1 - $e}] [expr {$y1 - $e}] \
-                     [expr {$x2 + $e}] [expr {$y2 + $e}]]
+    } else {
+        set e $lazuli::kit::psd_enclose
     }
-    return [list $x1 $y1 $x2 $y2]
+    return [list [expr {$x1 - $e}] [expr {$y1 - $e}] \
+                 [expr {$x2 + $e}] [expr {$y2 + $e}]]
 }
 
 # Contact centres along one centre line from a to b, both ends included,

@@ -50,6 +50,8 @@ namespace eval lazuli::kit {
     variable metal2_width  0.20
     variable metal2_space  0.21
     variable nwell_enclose 0.31
+    # Magic's GDS output grows a p+ diffusion by the kit's pSD enclosure
+    variable psd_enclose   0.03
 
     # ---- MIM capacitor --------------------------------------------------
     # Area and edge capacitance of the kit's cmim model card (fF/um2,

@@ -155,25 +155,42 @@ proc lazuli::respair::chain {p which} {
     return $result
 }
 
-# Links of one chain: {from to end}, end being top or bottom. The first
-# link lies at the end opposite the chain's entry.
-proc lazuli::respair::links {p which} {
-    set chain [chain $p $which]
-    set end [opposite [entry $which]]
+# Segments of one chain in its order: {column plus minus end}, the plus
+# node lying at the end where the chain enters the segment.
+proc lazuli::respair::segments {p which} {
+    set nseg [dict get $p nseg]
+    set end [entry $which]
+    set index 1
     set result {}
-    for {set i 0} {$i < [llength $chain] - 1} {incr i} {
-        lappend result [list [lindex $chain $i] [lindex $chain $i+1] $end]
+    foreach column [chain $p $which] {
+        set plus  [expr {$index == 1 ? "${which}1" : "${which}_[expr {$index - 1}]"}]
+        set minus [expr {$index == $nseg ? "${which}2" : "${which}_$index"}]
+        lappend result [list $column $plus $minus $end]
         set end [opposite $end]
+        incr index
+    }
+    return $result
+}
+
+# Links of one chain: {from to end}, end being top or bottom, where the
+# next segment is entered.
+proc lazuli::respair::links {p which} {
+    set result {}
+    set previous {}
+    foreach segment [segments $p $which] {
+        lassign $segment column plus minus end
+        if {$previous ne {}} {lappend result [list $previous $column $end]}
+        set previous $column
     }
     return $result
 }
 
 # Terminal ends: {column end} of the first and the second terminal.
 proc lazuli::respair::terminals {p which} {
-    set chain [chain $p $which]
-    set first [entry $which]
-    set last [expr {[llength $chain] % 2 == 0 ? $first : [opposite $first]}]
-    return [list [list [lindex $chain 0] $first] [list [lindex $chain end] $last]]
+    set segments [segments $p $which]
+    lassign [lindex $segments 0] first_column plus minus first_end
+    lassign [lindex $segments end] last_column plus minus last_end
+    return [list [list $first_column $first_end] [list $last_column [opposite $last_end]]]
 }
 
 # Pitches that the links of one chain span, summed.
@@ -261,12 +278,12 @@ proc lazuli::respair::spice {p} {
     set type [dict get $p type]
     set w [dict get $p w]
     set l [segment_length $p]
-    set nseg [dict get $p nseg]
     set lines {}
     foreach which {A B} {
-        for {set i 1} {$i <= $nseg} {incr i} {
-            set plus  [expr {$i == 1 ? "${which}1" : "${which}_[expr {$i - 1}]"}]
-            set minus [expr {$i == $nseg ? "${which}2" : "${which}_$i"}]
+        set i 0
+        foreach segment [segments $p $which] {
+            lassign $segment column plus minus
+            incr i
             lappend lines [lazuli::spice::resistor X$which$i $plus $minus SUB \
                 $type $w $l]
         }

@@ -585,4 +585,32 @@ test arith-name-guardring-nets {rings on different nets have different names} -b
         ? "ok" : "both named [lazuli::guardring::name $first]"}
 } -result ok
 
+# ---- cell outlines -----------------------------------------------------------
+
+# The areas are those of the sign-off run of primitives on 2026-12-21
+# (area_um2 of each cell's GDS).
+foreach {parameters area} {
+    {kind ptap box {0 0 2 2}}                                    9.3636
+    {kind ptap box {0 0 20 10}}                                  232.9236
+    {kind ptap box {0 0 60 40} width 1.0 pitch 0.68}             2610.2436
+    {kind ntap box {0 0 2 2}}                                    13.1044
+    {kind ntap box {0 0 60 40} width 1.0 pitch 0.68 nwell 1}     2668.8644
+} {
+    test arith-guardring-extent-[llength $parameters]-$area "ring extent of $parameters" -body {
+        lassign [lazuli::guardring::extent [lazuli::guardring::check $parameters]] x1 y1 x2 y2
+        format %.4f [expr {($x2 - $x1) * ($y2 - $y1)}]
+    } -result [format %.4f $area]
+}
+
+test arith-respair-extent-ppf {the PPF pair's outline is its ring's extent} -body {
+    set p [lazuli::respair::check {type rsil r 60000 w 0.5 nseg 48 pattern centroid run 8}]
+    lassign [lazuli::guardring::extent [lazuli::respair::ring $p]] x1 y1 x2 y2
+    format %.4f [expr {($x2 - $x1) * ($y2 - $y1)}]
+} -result 6575.1296
+
+test arith-respair-segments {segments enter at alternating ends} -body {
+    set p [lazuli::respair::check {type rsil r 2000 w 0.5 nseg 4 pattern centroid}]
+    lazuli::respair::segments $p A
+} -result {{1 A1 A_1 bottom} {4 A_1 A_2 top} {5 A_2 A_3 bottom} {8 A_3 A2 top}}
+
 cleanupTests
