@@ -105,8 +105,9 @@ assigned, the fix in the design and the test or run that will cover it.
        devices). Step 1 provides the ladder, because the SPICE view of respair writes one kit
        rsil device for each segment (48 for each resistor at the sensor's size). The resistor
        study's .ac run of the filter (``doc/resistor_study.rst``, section 6.3, run of
-       ``study/resistor/study.py`` on 2026-12-20) puts the -90° frequency of the drawn 60 kΩ
-       pair with 499.8 fF at 4.53 MHz against 5.31 MHz for plain resistors, and shows that the
+       ``study/resistor/study.py`` on 2026-12-21) puts the -90° frequency of the drawn 60 kΩ
+       pair with the 497.9 fF capacitors of the PPF capacitor pair at 4.54 MHz against
+       5.33 MHz for plain resistors, and shows that the
        coupling between neighbouring bodies, which the extraction leaves on floating nodes,
        lowers it by a further 3.3 %. The derivation, its transient check and the recentred CCO
        range are still open.

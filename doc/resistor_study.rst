@@ -1,7 +1,7 @@
 Resistor study
 ==============
 
-This document is written by ``study/resistor/study.py`` (run 155910b, 2026-12-21, x86_64, 8 cores, 5.1 CPU minutes with 4 workers). Every figure below comes from that run. The script is edited, not this file.
+This document is written by ``study/resistor/study.py`` (run 5573226, 2026-12-21, x86_64, 8 cores, 5.5 CPU minutes with 4 workers). Every figure below comes from that run. The script is edited, not this file.
 
 1 Pairs compared
 ----------------
@@ -95,35 +95,35 @@ body to wiring       286         5.5
 wiring to wiring     147         22.7
 ===================  ==========  ==========
 
-6.1 Estimate by hand
-~~~~~~~~~~~~~~~~~~~~
+6.1 Closed-form estimate
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The SG13G2 Process Specification gives 400 nm of trench oxide of relative permittivity 3.95 under the poly (section 1.1, Fig. 1.1.2, and section 2.16), a gate poly 160 nm thick (section 2.16), and a permittivity of 4.1 above. The trench gives 87.4 aF/µm² from the body to the substrate, 3.90 fF over a body of 0.5 µm by 89.22 µm before its edges. Two bodies 0.18 µm apart couple through the plate between their sides (ε t/s, 32.3 aF/µm) and through the fringe of two coplanar strips (ε K(k')/K(k) with k = s/(s + 2w), 75.4 aF/µm for both half-spaces). The substrate takes part of the lower half, so a segment couples 6.2 fF to 9.6 fF to each neighbour. The extraction gives 5.63 fF from each body to the substrate and 6.54 fF at each of the 44 A-A boundaries, 6.54 fF at each of the 6 A-B boundaries, 6.54 fF at each of the 2 A-D boundaries, 6.54 fF at each of the 45 B-B boundaries. The kit's model card gives each segment 8.58 fF of its own (90 aF/µm² and 25 aF/µm over the body and a head length), and the extracted instances keep nearly all of it, because ``postsim`` removes only the heads' share.
 
 6.2 What is real and what is counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The body-to-substrate capacitance of the extraction is the model card's own area and edge capacitance drawn a second time, so it is counted twice in the sum of both. It loads nothing in a simulation, because it hangs on the floating body nodes. The body-to-body coupling is real (the estimate by hand brackets it) and the model card does not hold it, but on floating nodes it is lost from the simulation of the extracted netlist as well. Only the wiring's own capacitance (46.4 fF) reaches the filter from the extraction.
+The body-to-substrate capacitance of the extraction is the model card's own area and edge capacitance drawn a second time, so it is counted twice in the sum of both. It loads nothing in a simulation, because it hangs on the floating body nodes. The body-to-body coupling is real (the closed-form estimate brackets it) and the model card does not hold it, but on floating nodes it is lost from the simulation of the extracted netlist as well. Only the wiring's own capacitance (46.4 fF) reaches the filter from the extraction.
 
 A and B meet at 6 column boundaries, so 39 fF couples A to B. A and B carry opposite phases in the filter, so each boundary acts on the differential signal with twice its capacitance. The attached variant below moves every body-to-body coupling of the extraction onto the two columns' heads in the generator's subcircuit, half at each end, and drops the body-to-substrate part.
 
 6.3 Phase of the filter
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The filter (each resistor from one clock to one output, a 499.8 fF cap_cmim from the other clock to that output) was driven with opposite AC sources at res_typ and cap_typ, and the -90° frequency of the differential output was read from a coarse sweep and an 81-point sweep of ±4 % around it. TC1 is the first-order coefficient of the period 1/f at 27 °C, fitted over the five temperatures. RA is resistor A of the same pair at 27 °C and 10 mV.
+The filter (each resistor from one clock to one output, one capacitor of cappair_500f_a2 (497.9 fF on the kit's cmim card) from the other clock to that output) was driven with opposite AC sources at res_typ and cap_typ, and the -90° frequency of the differential output was read from a coarse sweep and an 81-point sweep of ±4 % around it. TC1 is the first-order coefficient of the period 1/f at 27 °C, fitted over the five temperatures. RA is resistor A of the same pair at 27 °C and 10 mV.
 
 =========  =======  ============  ============  ===========  ===========  ===========  =================  ===========  ============
 Pair       RA (kΩ)  -40 °C (MHz)  -10 °C (MHz)  27 °C (MHz)  55 °C (MHz)  85 °C (MHz)  Move at 27 °C (%)  TC1 (ppm/K)  TC1 move (%)
 =========  =======  ============  ============  ===========  ===========  ===========  =================  ===========  ============
-ideal      60.000   5.3088        5.3083        5.3076       5.3070       5.3064                          3.6
-schematic  58.514   5.7033        5.1101        4.5256       4.1629       3.8319       +0.00              3103.0       +0.00
-extracted  60.000   5.4824        4.9372        4.3945       4.0550       3.7434       -2.90              2981.6       -3.91
-attached   58.514   5.5159        4.9421        4.3769       4.0261       3.7060       -3.29              3102.9       +0.00
+ideal      60.000   5.3284        5.3279        5.3272       5.3266       5.3260                          3.6
+schematic  58.514   5.7209        5.1258        4.5395       4.1757       3.8437       +0.00              3103.0       +0.00
+extracted  60.000   5.4992        4.9523        4.4080       4.0675       3.7549       -2.90              2981.6       -3.91
+attached   58.514   5.5324        4.9569        4.3899       4.0381       3.7171       -3.30              3102.9       +0.00
 =========  =======  ============  ============  ===========  ===========  ===========  =================  ===========  ============
 
-The ideal row is the same filter with two plain 60 kΩ resistors. It reads 5.3076 MHz against 1/(2πRC) = 5.3076 MHz with C = 499.8 fF from the cmim card, and the study stops if the two differ by more than 0.2 %. Its TC1 is the cmim card's own. The schematic pair lies below it because each rsil segment carries its own capacitance.
+The ideal row is the same filter with two plain 60 kΩ resistors. It reads 5.3272 MHz against 1/(2πRC) = 5.3272 MHz with C = 497.9 fF from the cmim card, and the study stops if the two differ by more than 0.2 %. Its TC1 is the cmim card's own. The schematic pair lies below it because each rsil segment carries its own capacitance.
 
-The coupling moves the -90° frequency by -3.29 % and its coefficient by +0.00 %, within the bounds of 5 % and 2 % within which the generator may stay as it is. The extracted netlist as Magic writes it moves the frequency by -2.90 % and the coefficient by -3.91 %. Most of its move is resistance, because the generator's subcircuit holds the segments alone and the extraction adds the wiring (58.514 kΩ against 60.000 kΩ for resistor A). The coefficient moves because the contact cuts, vias and metal of the extraction carry no temperature coefficient while the model's heads carry rsil's own. A share of the period that does not change with temperature adds neither slope nor curvature to the reading, so the residual after the trim does not move with it.
+The coupling moves the -90° frequency by -3.30 % and its coefficient by +0.00 %, within the bounds of 5 % and 2 % within which the generator may stay as it is. The extracted netlist as Magic writes it moves the frequency by -2.90 % and the coefficient by -3.91 %. Most of its move is resistance, because the generator's subcircuit holds the segments alone and the extraction adds the wiring (58.514 kΩ against 60.000 kΩ for resistor A). The coefficient moves because the contact cuts, vias and metal of the extraction carry no temperature coefficient while the model's heads carry rsil's own. A share of the period that does not change with temperature adds neither slope nor curvature to the reading, so the residual after the trim does not move with it.
 
 6.4 Column order of the PPF pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,7 +8,8 @@ COEFFICIENT_BOUND_PCT = 2.0
 
 
 # The PPF pair of lib/ before it took a run, measured by this script on
-# the build of commit 7cf643f on 2026-12-20.
+# the build of commit 7cf643f on 2026-12-20, when the filter still took a
+# 499.8 fF cap_cmim square for each capacitor.
 BEFORE = dict(cell="respair_rsil_60k_w0p5_n50_cc", boundaries=50, coupling_ff=313.2,
               body_ff=6.26, schematic_mhz=4.5310, attached_mhz=3.6293, move_pct=-19.90,
               tc_move_pct=-0.02, extracted_pct=-3.84, area_um2=6570.3)
@@ -256,8 +257,9 @@ def render_coupling(c):
     out.append(heading("6.4 Column order of the PPF pair", "~"))
     out.append(
         f"Before the PPF pair took a run, it was {b['cell']} in columns D ABBA ABBA ... D, and "
-        f"A met B at {b['boundaries']} of its boundaries. The same script on the build of "
-        f"commit 7cf643f (2026-12-20) found {b['body_ff']:.2f} fF at each boundary, "
+        f"A met B at {b['boundaries']} of its boundaries. This script on the build of "
+        "commit 7cf643f (2026-12-20), with a 499.8 fF cap_cmim square for each capacitor, "
+        f"found {b['body_ff']:.2f} fF at each boundary, "
         f"{b['coupling_ff']:.0f} fF from A to B, and a -90° frequency of "
         f"{b['attached_mhz']:.4f} MHz with the coupling attached against {b['schematic_mhz']:.4f} MHz "
         f"for the schematic pair ({b['move_pct']:+.2f} %, coefficient {b['tc_move_pct']:+.2f} %, "
