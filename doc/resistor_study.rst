@@ -1,7 +1,7 @@
 Resistor study
 ==============
 
-This document is written by ``study/resistor/study.py`` (run 5573226, 2026-12-21, x86_64, 8 cores, 5.5 CPU minutes with 4 workers). Every figure below comes from that run. The script is edited, not this file.
+This document is written by ``study/resistor/study.py`` (run b3d4f33, 2026-12-21, x86_64, 8 cores, 5.7 CPU minutes with 4 workers). Every figure below comes from that run. The script is edited, not this file.
 
 1 Pairs compared
 ----------------
@@ -128,4 +128,4 @@ The coupling moves the -90° frequency by -3.30 % and its coefficient by +0.00 %
 6.4 Column order of the PPF pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the PPF pair took a run, it was respair_rsil_60k_w0p5_n50_cc in columns D ABBA ABBA ... D, and A met B at 50 of its boundaries. The same script on the build of commit 7cf643f (2026-12-20) found 6.26 fF at each boundary, 313 fF from A to B, and a -90° frequency of 3.6293 MHz with the coupling attached against 4.5310 MHz for the schematic pair (-19.90 %, coefficient -0.02 %, area 6570.3 µm²). A grounded poly shield between A and B would turn the coupling into capacitance to ground, which loads the differential signal half as much, and would widen the pair at every one of its A-to-B boundaries, as a wider space there would. The pair now takes groups of run columns of A, twice run of B and run of A, which keeps both centroids in the middle and leaves A beside B only where groups meet. respair_rsil_60k_w0p5_n48_cc_r8 has 6 such boundaries, 39 fF from A to B, and the move of section 6.3.
+Before the PPF pair took a run, it was respair_rsil_60k_w0p5_n50_cc in columns D ABBA ABBA ... D, and A met B at 50 of its boundaries. This script on the build of commit 7cf643f (2026-12-20), with a 499.8 fF cap_cmim square for each capacitor, found 6.26 fF at each boundary, 313 fF from A to B, and a -90° frequency of 3.6293 MHz with the coupling attached against 4.5310 MHz for the schematic pair (-19.90 %, coefficient -0.02 %, area 6570.3 µm²). A grounded poly shield between A and B would turn the coupling into capacitance to ground, which loads the differential signal half as much, and would widen the pair at every one of its A-to-B boundaries, as a wider space there would. The pair now takes groups of run columns of A, twice run of B and run of A, which keeps both centroids in the middle and leaves A beside B only where groups meet. respair_rsil_60k_w0p5_n48_cc_r8 has 6 such boundaries, 39 fF from A to B, and the move of section 6.3.
