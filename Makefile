@@ -84,6 +84,7 @@ test: all
 	tests/test_cappair_hand_cases.sh
 	tests/test_respair_hand_cases.sh
 	python3 tests/test_resistor_study.py
+	python3 tests/test_lock.py
 	tests/test_bare_lvs.sh
 	python3 tests/test_mirror_hand.py --cases
 	python3 tests/test_ringstage_hand.py --cases
@@ -94,6 +95,9 @@ test: all
 	$(MAKE) signoff
 	python3 tests/test_respair_hand.py
 	python3 study/resistor/study.py --short
+	python3 analysis/lock/derive.py
+	python3 analysis/lock/check.py
+	python3 analysis/lock/swing.py
 	python3 tests/test_cappair_hand.py
 	python3 tests/test_mirror_hand.py
 	python3 tests/test_ringstage_hand.py

@@ -93,10 +93,10 @@ if {$out eq ""} {
     exit 1
 }
 switch -- $what {
-    ppf                {set p [lib_size respair ppf]}
+    ppf - bias          {set p [lib_size respair $what]}
     rsil - rppd - rhigh {set p [squarest $what]}
     default {
-        puts stderr "pair.tcl: unknown type $what (known: rsil rppd rhigh ppf)"
+        puts stderr "pair.tcl: unknown type $what (known: rsil rppd rhigh ppf bias)"
         exit 1
     }
 }

@@ -1,0 +1,3 @@
+* two model blocks of a parameter file written for the rating test
++ VGS_MAX = 1.6 VGD_MAX = 1.6 VGB_MAX = 1.6
++ VGS_MAX = 1.7 VGD_MAX = 1.7 VGB_MAX = 1.5

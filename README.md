@@ -6,7 +6,7 @@ Every layout, netlist and view is built from source. Each generator is one Tcl p
 
 ## 1 Status
 
-The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror, the inverter-pair preamplifier and latch, the current-starved ring stage, the logic gates with the D flip-flop, and the geometry check of matched groups and rings are built and signed off now. Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
+The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror, the inverter-pair preamplifier and latch, the current-starved ring stage, the logic gates with the D flip-flop, and the geometry check of matched groups and rings are built and signed off now. The lock frequency of the polyphase filter is derived from the filter as drawn (`analysis/lock/`) and checked against ngspice, and the filter's comparator inputs sit behind a capacitive attenuator that keeps them within the rails (`doc/tsense_design.rst`). Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## 2 Tools
 
@@ -21,6 +21,7 @@ The tools below must be on the machine. CI looks for each and stops when one is 
 | Netgen | through `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the faults |
 | tclsh 8.6 with tcllib | the generator package's own tests |
+| Python 3.11 with sympy and numpy | the lock-frequency derivation, its checks and the studies |
 
 The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -33,7 +34,7 @@ Two commands are needed.
 
 `make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It also netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
 
-`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, and the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card), the lock-frequency derivation with its .ac and transient checks in ngspice, and the swing bench of the filter's devices. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
 
 ## 4 Layout of the repository
 
@@ -45,8 +46,9 @@ The folders are listed below.
 | `lib/` | the sizes of each generator that the build draws |
 | `xschem/` | the project's xschemrc, generator symbols in `xschem/lazuli/`, benches in `xschem/benches/` |
 | `checks/` | the project's own checks where `signoff` cannot judge |
+| `analysis/lock/` | the lock-frequency derivation (`derive.py`), its check against ngspice (`check.py`) and the swing bench's judge (`swing.py`) |
 | `geometry/` | the geometry check of matched groups and guard rings |
 | `signoff/` | configurations, copies of the locked limits, `pending` |
 | `tests/` | the project's tests, with inputs written by the project in `tests/cases/` |
-| `study/` | studies run outside CI, each with the script that repeats it (`study/respair_signoff.sh respair_low`: resistor pairs near the smallest resistance that respair accepts; `study/respair_signoff.sh respair_run`: random pairs with a run above 1; `study/resistor/study.py`: rsil, rppd and rhigh compared, and the PPF pair's extracted capacitance, written to `doc/resistor_study.rst`) |
-| `doc/` | the design review table, the cells with their figures, and the resistor study |
+| `study/` | studies run outside CI, each with the script that repeats it (`study/respair_signoff.sh respair_low`: resistor pairs near the smallest resistance that respair accepts; `study/respair_signoff.sh respair_run`: random pairs with a run above 1; `study/resistor/study.py`: rsil, rppd and rhigh compared, and the PPF pair's extracted capacitance, written to `doc/resistor_study.rst`; `study/remedy/compare.py`: the remedies for the PPF swing on the lumped filter) |
+| `doc/` | the sensor's design document, the design review table, the cells with their figures, and the resistor study |
