@@ -55,6 +55,12 @@ C {lab_pin.sym} 2740 30 0 0 {name=l287 sig_type=std_logic lab=A2_rhigh_4k1}
 C {lab_pin.sym} 2860 -30 0 1 {name=l288 sig_type=std_logic lab=B1_rhigh_4k1}
 C {lab_pin.sym} 2860 30 0 1 {name=l289 sig_type=std_logic lab=B2_rhigh_4k1}
 C {lab_pin.sym} 2800 70 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {lazuli/respair.sym} 3200 0 0 0 {name=R9 type=rhigh r=5000000 w=0.5 nseg=16 pattern=centroid guard=1}
+C {lab_pin.sym} 3140 -30 0 0 {name=l291 sig_type=std_logic lab=A1_bias}
+C {lab_pin.sym} 3140 30 0 0 {name=l292 sig_type=std_logic lab=A2_bias}
+C {lab_pin.sym} 3260 -30 0 1 {name=l293 sig_type=std_logic lab=B1_bias}
+C {lab_pin.sym} 3260 30 0 1 {name=l294 sig_type=std_logic lab=B2_bias}
+C {lab_pin.sym} 3200 70 0 0 {name=l295 sig_type=std_logic lab=VSS}
 C {lazuli/guardring.sym} 0 400 0 0 {name=G1 kind=ptap box="0 0 2 2" width=0.5 pitch=0.5 nwell=0 net=auto}
 C {lab_pin.sym} 0 460 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lazuli/guardring.sym} 300 400 0 0 {name=G2 kind=ptap box="0 0 20 10" width=0.5 pitch=0.5 nwell=0 net=auto}
