@@ -15,9 +15,10 @@ work order (section 6).
 Steps 1 to 3 are built (generator package, device layer, guard rings, resistor, capacitor
 and PMOS mirror arrays, the inverter-pair preamplifier and latch, the current-starved ring
 stage, the logic gates with the D flip-flop, the geometry check and the primitives signoff
-configuration), and so is the resistor study of step 4 (``doc/resistor_study.rst``). No
-sensor block or sensor bench exists yet. Every other covering test below is therefore named by
-the step that will add it, and none of the sensor's tests has run.
+configuration), and so is step 4: the resistor study (``doc/resistor_study.rst``), the
+lock-frequency derivation with its checks in ngspice, and the remedy for the swing of the PPF
+nodes (``doc/tsense_design.rst``). No sensor block other than the filter exists yet. Every other
+covering test below is therefore named by the step that will add it.
 
 The table below gives, for each finding, the failing case, the severity that the review
 assigned, the fix in the design and the test or run that will cover it.
@@ -42,8 +43,12 @@ assigned, the fix in the design and the test or run that will cover it.
      - R is raised to 60 kΩ. The supply budget is split per 120 mV segment with the 2.24 factor
        and the local temperature coefficient of the period, and ΔRo must stay below 5 Ω. The
        resistor pair of step 1 is drawn at this value (rsil, 60 kΩ).
-     - Added at step 4 (sympy model with driver resistance) and at steps 5 and 7 (supply figure
-       of the reading bench). Does not exist yet.
+     - Covered at step 4 for the filter. ``analysis/lock/derive.py`` (in ``make test``) derives
+       the move of the drawn filter's period with the drivers' resistance: 1.97 ΔRo/R with the
+       comparator's attenuator and 2.16 ΔRo/R without it, at tt (``doc/tsense_design.rst``,
+       section 2.3), so ΔRo must stay below 3.7 Ω for each 120 mV step. ``tests/test_lock.py``
+       holds the lumped filter's factor within 1 % of the plan's 2.24. The supply figure of the
+       reading bench (steps 5 and 7) does not exist yet.
    * - 2
      - Comparator offset missing from the supply budget
      - An input offset Vos moves the period by 0.877 Vos/(a VDD). Its effect therefore changes
@@ -101,16 +106,14 @@ assigned, the fix in the design and the test or run that will cover it.
      - moderate
      - The sympy derivation models each resistor as the segment ladder that respair draws, and
        the CCO range is recentred from its result.
-     - Added at step 4 (sympy result checked against an .ac run and a transient with the kit's
-       devices). Step 1 provides the ladder, because the SPICE view of respair writes one kit
-       rsil device for each segment (48 for each resistor at the sensor's size). The resistor
-       study's .ac run of the filter (``doc/resistor_study.rst``, section 6.3, run of
-       ``study/resistor/study.py`` on 2026-12-21) puts the -90° frequency of the drawn 60 kΩ
-       pair with the 497.9 fF capacitors of the PPF capacitor pair at 4.54 MHz against
-       5.33 MHz for plain resistors, and shows that the
-       coupling between neighbouring bodies, which the extraction leaves on floating nodes,
-       lowers it by a further 3.3 %. The derivation, its transient check and the recentred CCO
-       range are still open.
+     - Covered at step 4. ``analysis/lock/derive.py`` derives f_lock from the drawn filter
+       (every segment with the model's own capacitance, the extraction's wiring, and the body
+       coupling moved onto the segments' heads) and ``analysis/lock/check.py`` (both in
+       ``make test``) holds an .ac run and a transient of ``ppf_lock_tb`` within 0.5 % of it on
+       the extracted and the schematic view at tt and at both passive corners. The moves were
+       0.0002 % (.ac) and 0.016 % (transient) at most, and the filter locks 28.7 % below
+       0.1898/RC at tt (``doc/tsense_design.rst``, section 3). The CCO range is recentred in
+       section 4 of that document.
    * - 7
      - A frequency reading cannot meet the residual row
      - With rsil's temperature coefficients and a two-point trim, a straight line fitted to
@@ -139,8 +142,14 @@ assigned, the fix in the design and the test or run that will cover it.
      - serious
      - Hazard 1. No device terminal connects to a PPF node, and the remedy is chosen and
        derived in step 4.
-     - Added at step 5 (bench that reports the largest terminal voltage of every device at
-       every corner). Does not exist yet.
+     - Covered at step 4 for the filter. The comparator inputs sit behind a capacitive
+       attenuator with a bias pair of rhigh (``doc/tsense_design.rst``, section 2), and
+       ``analysis/lock/swing.py`` (in ``make test``) runs ``ppf_swing_tb`` at 1.32 V and the
+       three CI corners and fails any MOS device past the kit's 1.6 V. Its devices stay at
+       1.52 V or below with the step-3 preamplifier powered or unpowered throughout. With its
+       window the preamplifier's own enable edges break the rating, which is listed in
+       ``signoff/pending`` for the comparator of step 5. The bench over the whole lock
+       transient comes with the closed loop.
    * - 10
      - Lock bench can report lock early
      - A run of fixed length that judges lock against the mean of its own last cycles takes a
@@ -161,7 +170,11 @@ assigned, the fix in the design and the test or run that will cover it.
      - moderate
      - The remedy is sized for -1.32 V to +2.64 V, and the terminal-voltage bench covers the
        whole lock transient from both C_INT rails at 1.32 V.
-     - Added at step 5 (terminal-voltage bench from both C_INT rails). Does not exist yet.
+     - Covered at step 4 for the filter driven at half of f_lock (``analysis/lock/swing.py``):
+       the PPF nodes reach -0.86 V and +2.18 V and the comparator inputs stay within 0.42 V to
+       0.89 V at 1.32 V and the three CI corners. The attenuator is sized for the plan's
+       -1.32 V to +2.64 V. The bench over the lock transient from both C_INT rails comes with
+       the closed loop at step 5.
    * - 12
      - One lock run can exceed the bench time-out
      - At ss_hot a lock run lasts up to 260 cycles of 153 ns, which is 40 µs of the extracted
@@ -374,8 +387,9 @@ named beside it.
 5 Findings while building step 4
 ================================
 
-The case below was found by the resistor study, which measured the extracted PPF pair in an
-.ac run of the filter. The run that shows its state is named beside it.
+The first case below was found by the resistor study, which measured the extracted PPF pair in
+an .ac run of the filter, and the others while the remedy for the swing of the PPF nodes and
+its benches were built. The run that shows each state is named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +413,60 @@ The case below was found by the resistor study, which measured the extracted PPF
        and the coefficient of the period stays within 0.01 %.
      - Fixed for the pair (``doc/resistor_study.rst``, section 6). The extraction's floating
        bodies stay open in ``signoff/pending`` (``lazuli:case:extracted_body_coupling``).
+       The lock-frequency derivation and the PPF benches of step 4 move the coupling onto
+       the heads (``analysis/lock/attach.py``).
+   * - 2
+     - A reset switch as the attenuator's bias
+     - Resetting the comparator inputs to mid-rail once a period, released at the falling
+       edge of Q, leaves the switch's on-resistance in series with the coupling capacitor
+       while the PPF node moves. In ngspice runs of the lock bench with a ``gate_tg_x4``
+       switch, the lock frequency at the passive corners moved by about 1 % against the
+       derivation, a delay of Ron Ca / a that follows the supply through Ron.
+     - The bias is a pair of 5 MΩ rhigh resistors to mid-rail, whose high-pass corner lies far
+       below f_lock. Its temperature coefficient bends the period against rsil's own
+       curvature.
+     - Fixed in the design (``doc/tsense_design.rst``, section 2.1). The probes that showed
+       the move were run outside the committed scripts.
+   * - 3
+     - Enable edges of the step-3 comparator preamplifier
+     - Powered for an eighth of the period with 100 ps edges in the PPF swing bench, the
+       preamplifier drives its own source nodes to 10.3 V to 11.8 V in the kit's quasi-static
+       models at 1.32 V and every CI corner, and alone to 6.3 V, 4.0 V and 0.83 V at 100 ps,
+       1 ns and 3 ns edges at tt.
+     - Open for the comparator block of step 5.
+     - Open in ``signoff/pending`` (``lazuli:case:comparator_enable_kick``). ``swing.py``
+       prints the windowed runs as that listed miss and fails if they stop breaking the
+       rating while the row stands.
+
+6 Hazards covered at step 4
+===========================
+
+The hazards of section 2.4 of the plan that step 4 covers are listed below with the run that
+covers each. All figures are from the runs named in ``doc/tsense_design.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 74
+
+   * - Hazard
+     - Subject
+     - Covering run and status
+   * - 1
+     - PPF swing beyond the rails
+     - Capacitive attenuator with an rhigh bias pair at the comparator inputs, sized for
+       -1.32 V to +2.64 V at the PPF nodes. ``analysis/lock/swing.py`` in ``make test``
+       (section 2.4 of the design document) at 1.32 V, both frequencies and the three CI
+       corners. The bench over the whole lock transient comes with the closed loop.
+   * - 2
+     - Delay sensitivity
+     - ``analysis/lock/derive.py`` in ``make test`` gives the drawn filter's move of the period
+       as 4.93 Δt with the attenuator and 4.79 Δt without it, against the plan's 4.6, which
+       ``tests/test_lock.py`` reproduces for the lumped filter (4.62, within 0.1 % of the
+       closed form). The delay bound per 120 mV step is therefore 8.1 ps at tt and 5.2 ps at
+       the fast passive corner (design document, section 5). The matched Q path comes at
+       step 5.
+   * - 6
+     - Comparator offset and input load
+     - ``derive.py`` gives the offset's move as 0.877 Vos/(a VDD) with a = 0.185 and a constant
+       input load's as 0.0345 C_L/C, against 0.398 on the bare nodes and the plan's 0.56. The
+       measured windowed load and the chopper come with the comparator at step 5.

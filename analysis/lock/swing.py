@@ -241,11 +241,16 @@ def main():
                 print(f"passive_{key}_v = {worst_passive[3][0]:.4f}")
             for name, value in nodes.items():
                 print(f"{name}_{key}_v = {value:.4f}")
+            listed = [entry for entry in past
+                      if mode == "window" and entry[1] == design["cells"]["comparator"]]
             for entry in past:
-                text = (f"{key}: {entry[1]} {'/'.join(entry[2])} reaches {entry[3][0]:.4f} V "
-                        f"between {entry[3][1]} and {entry[3][2]}, past the rating of {limit:g} V")
-                listed = mode == "window" and entry[1] == design["cells"]["comparator"]
-                (misses if listed else failures).append(text)
+                if entry not in listed:
+                    failures.append(f"{key}: {entry[1]} {'/'.join(entry[2])} reaches "
+                                    f"{entry[3][0]:.4f} V between {entry[3][1]} and "
+                                    f"{entry[3][2]}, past the rating of {limit:g} V")
+            if listed:
+                misses.append(f"{key}: {len(listed)} devices of {listed[0][1]} past the rating "
+                              f"of {limit:g} V, up to {max(e[3][0] for e in listed):.4f} V")
         window_runs = [task for task in tasks if task[2] == "window"]
         if not misses and window_runs:
             failures.append(f"every windowed run now keeps within the rating; remove {LISTED_MISS} "
