@@ -20,6 +20,7 @@ import attach  # noqa: E402
 import engine  # noqa: E402
 import network  # noqa: E402
 from kit import LockError, StudyError  # noqa: E402
+import arith  # noqa: E402  (study/resistor, put on the path by kit)
 from netlist import flatten, subcircuits  # noqa: E402
 
 TOP = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -273,8 +274,6 @@ def residual(library, design, condition, remedy):
     for temp in TRIM_TEMPS:
         point = network.Condition(condition.name, condition.res, condition.cap, temp)
         periods.append(lock_for(library, design, point, remedy).period())
-    sys.path.insert(0, os.path.join(TOP, "study", "resistor"))
-    import arith
     return arith.trim_residual(TRIM_TEMPS, periods)
 
 

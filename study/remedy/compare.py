@@ -11,9 +11,7 @@ sys.path.insert(0, os.path.join(TOP, "analysis", "lock"))
 import engine  # noqa: E402
 import network  # noqa: E402
 from kit import StudyError  # noqa: E402
-
-sys.path.insert(0, os.path.join(TOP, "study", "resistor"))
-import arith  # noqa: E402
+import arith  # noqa: E402  (study/resistor, put on the path by kit)
 
 TEMPS = [float(t) for t in range(-40, 90, 5)]
 R, C, RO, VDD = 60e3, 0.5e-12, 30.0, 1.2

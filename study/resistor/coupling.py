@@ -5,10 +5,14 @@
 import math
 import os
 import re
+import sys
 
 import arith
 from arith import StudyError
 from runs import MODELS, folder_for, ngspice, write
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
+    os.path.abspath(__file__)))), "analysis", "lock"))
 
 TEMPS = [-40.0, -10.0, 27.0, 55.0, 85.0]
 VARIANTS = ("ideal", "schematic", "extracted", "attached")
@@ -120,27 +124,12 @@ def closed_form_estimate(w, space):
     return dict(area_af_um2=area, strips_af_um=strips, plate_af_um=plate)
 
 
-# The model card's own capacitance of one segment (fF): its area and edge
-# terms over the body and one head length.
+# The model card's own capacitance of one segment (fF), the sum of what
+# the card puts at its two ends, as the lock-frequency derivation reads it.
 def model_capacitance(models, w, l):
-    path = os.path.join(models, "resistors_mod.lib")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError:
-        raise StudyError(f"{path}: cannot be read") from None
-    block = subcircuit(text, "rsil", path)
-    values = {}
-    for key in ("cax", "cpx", "lhead"):
-        match = re.search(rf"^\+\s*{key}\s*=\s*(\S+)", block, re.M)
-        if not match:
-            raise StudyError(f"{path}: rsil gives no {key}")
-        values[key] = arith.number(match.group(1), f"{path} rsil {key}")
-    # cax and cpx are F a square um and F a um, lhead in m
-    length = l + values["lhead"] * 1e6
-    area = length * w * values["cax"]
-    edge = 2.0 * (length + w) * values["cpx"]
-    return (area + edge) * 1e15
+    from kit import Resistor
+    _, end = Resistor("rsil", "typ", models).element(w, l)
+    return 2.0 * end * 1e15
 
 
 # ---- the study ----------------------------------------------------------
