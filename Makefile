@@ -34,19 +34,28 @@ $(BUILD)/gds/%.gds: $(LIBRARY) tcl/build.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../../tcl/build.tcl \
 	    > magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 
-# ---- bench netlists, one xschem run folder a schematic ---------------
+# ---- sensor sizes ----------------------------------------------------
+
+SIZES      := $(BUILD)/sizing/sizes.tcl
+
+$(SIZES): sizing/size.py sizing/plan.toml sizing/kit.toml $(LIBRARY)
+	python3 sizing/size.py --out $@
+
+# ---- bench and block netlists, one xschem run folder a schematic -----
 
 XSCHEMRC   := xschem/xschemrc
-SYMBOLS    := $(wildcard xschem/lazuli/*.sym)
+SYMBOLS    := $(wildcard xschem/lazuli/*.sym) $(wildcard xschem/blocks/*.sym)
 BENCHES    := $(wildcard xschem/benches/*.sch)
 NETLISTS   := $(BENCHES:xschem/benches/%.sch=$(BUILD)/xschem/%.spice)
+BLOCKS     := $(wildcard xschem/blocks/*.sch)
+BLOCK_NETS := $(BLOCKS:xschem/blocks/%.sch=$(BUILD)/spice/%.spice)
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BLOCK_NETS)
 
 # Without -r, xschem closes a redirected stdout and the log stays empty.
 # It also exits 0 when a symbol is missing or a tcleval() attribute fails,
 # so the log and the netlist are searched for those marks.
-$(BUILD)/xschem/%.spice: xschem/benches/%.sch $(SYMBOLS) $(XSCHEMRC) $(LIBRARY)
+$(BUILD)/xschem/%.spice: xschem/benches/%.sch $(SYMBOLS) $(BLOCKS) $(XSCHEMRC) $(LIBRARY) $(SIZES)
 	@rm -f $@ && rm -rf $(BUILD)/run/xschem_$*
 	@mkdir -p $(BUILD)/xschem $(BUILD)/run/xschem_$* "$$HOME/.xschem"
 	cd $(BUILD)/run/xschem_$* && xschem -n -s -q -x -r \
@@ -57,6 +66,20 @@ $(BUILD)/xschem/%.spice: xschem/benches/%.sch $(SYMBOLS) $(XSCHEMRC) $(LIBRARY)
 	    || grep -E '^\?|IS MISSING' $*.spice || [ ! -s $*.spice ]; then \
 	    echo "xschem: $< did not netlist cleanly"; exit 1; fi
 	cp $(BUILD)/run/xschem_$*/$*.spice $@
+
+# A block is netlisted as its own subcircuit, followed by the subcircuit
+# of every generator cell that it names, so that the file stands alone.
+$(BUILD)/spice/%.spice: xschem/blocks/%.sch $(SYMBOLS) $(BLOCKS) $(XSCHEMRC) $(LIBRARY) $(SIZES) tcl/block.tcl
+	@rm -f $@ && rm -rf $(BUILD)/run/block_$*
+	@mkdir -p $(BUILD)/spice $(BUILD)/run/block_$* "$$HOME/.xschem"
+	cd $(BUILD)/run/block_$* && xschem -n -s -q -x -r \
+	    --rcfile ../../../$(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o . -N $*.spice ../../../$< \
+	    > xschem.log 2>&1 || { tail -5 xschem.log; exit 1; }
+	@cd $(BUILD)/run/block_$* && if grep -Ei -A1 'error|warning|not found' xschem.log \
+	    || grep -E '^\?|IS MISSING' $*.spice || [ ! -s $*.spice ]; then \
+	    echo "xschem: $< did not netlist cleanly"; exit 1; fi
+	tclsh tcl/block.tcl $(SIZES) $(BUILD)/run/block_$*/$*.spice $@
 
 clean:
 	rm -rf $(BUILD)
@@ -85,6 +108,9 @@ test: all
 	tests/test_respair_hand_cases.sh
 	python3 tests/test_resistor_study.py
 	python3 tests/test_lock.py
+	python3 tests/test_sizing.py
+	python3 tests/test_blocks.py
+	python3 tests/test_load_bench.py
 	tests/test_bare_lvs.sh
 	python3 tests/test_mirror_hand.py --cases
 	python3 tests/test_ringstage_hand.py --cases
@@ -106,3 +132,4 @@ test: all
 
 signoff:
 	signoff run signoff/primitives.toml
+	signoff run signoff/tsense.toml

@@ -17,8 +17,10 @@ and PMOS mirror arrays, the inverter-pair preamplifier and latch, the current-st
 stage, the logic gates with the D flip-flop, the geometry check and the primitives signoff
 configuration), and so is step 4: the resistor study (``doc/resistor_study.rst``), the
 lock-frequency derivation with its checks in ngspice, and the remedy for the swing of the PPF
-nodes (``doc/tsense_design.rst``). No sensor block other than the filter exists yet. Every other
-covering test below is therefore named by the step that will add it.
+nodes (``doc/tsense_design.rst``). Of step 5, the front end is built at schematic level: the
+sizing code, the divider, drivers, comparator and PFD with their benches in
+``signoff/tsense.toml`` (``doc/tsense_front.rst``). The loop blocks and the closed loop are not
+built yet, so every other covering test below is named by the step that will add it.
 
 The table below gives, for each finding, the failing case, the severity that the review
 assigned, the fix in the design and the test or run that will cover it.
@@ -47,8 +49,11 @@ assigned, the fix in the design and the test or run that will cover it.
        the move of the drawn filter's period with the drivers' resistance: 1.97 ΔRo/R with the
        comparator's attenuator and 2.16 ΔRo/R without it, at tt (``doc/tsense_design.rst``,
        section 2.3), so ΔRo must stay below 3.7 Ω for each 120 mV step. ``tests/test_lock.py``
-       holds the lumped filter's factor within 1 % of the plan's 2.24. The supply figure of the
-       reading bench (steps 5 and 7) does not exist yet.
+       holds the lumped filter's factor within 1 % of the plan's 2.24. At step 5 the
+       ``drivers`` bench of ``signoff/tsense.toml`` holds each driver's Ro below 20 Ω and its
+       change per 120 mV step within 3.2 Ω at the three CI corners, met on the schematic
+       (-2.8 Ω at worst, ss_hot; Temperature sensor front end, section 3.1). The supply figure
+       of the reading bench (steps 5 and 7) does not exist yet.
    * - 2
      - Comparator offset missing from the supply budget
      - An input offset Vos moves the period by 0.877 Vos/(a VDD). Its effect therefore changes
@@ -62,6 +67,10 @@ assigned, the fix in the design and the test or run that will cover it.
        sized the comparator's preamplifier (wn 2 µm, wp 4 µm, l 10 µm) for σVos of 0.647 mV
        on its schematic over 200 samples, and the row ``preamp_comparator_offset`` holds the
        extracted cell below 0.91 mV over 30 samples (0.505 mV in the primitives run of step 3).
+       At step 5 the comparator is chopped, and the ``comparator_offset`` bench of
+       ``signoff/tsense.toml`` refers each of 40 samples to the filter node against 10 mV. It is
+       open: -28.4 mV at worst, because the preamplifier is capped at 6 µm² a side for speed
+       (Temperature sensor front end, sections 2 and 4).
    * - 3
      - CI time far beyond 60 minutes
      - At about 1.8 CPU s per device for each simulated microsecond, one lock run of 260
@@ -379,10 +388,10 @@ named beside it.
      - The comparator's preamplifier loads each input with 1.41 pF at its trip point at tt
        (1.23 pF to 1.56 pF over the CI corners), nearly three times the PPF's 0.5 pF, because
        an offset near 1 mV needs 120 µm² of gate for each input.
-     - Open for steps 4 and 5. The hazard-1 remedy and the lock-frequency derivation must
-       include this load, or the comparator must sit behind a buffer or an attenuator that
-       hides it.
-     - Open in ``signoff/pending`` (``lazuli:case:comparator_input_capacitance``).
+     - The comparator sits behind the attenuator of step 4, is chopped, and its preamplifier
+       is 6 µm² a side at step 5. Its effect is measured as the shift of a locked period.
+     - Superseded at step 5 by the ``comparator_load`` bench of ``signoff/tsense.toml``, whose
+       rows stand open in ``signoff/pending`` with their figures.
 
 5 Findings while building step 4
 ================================
@@ -438,11 +447,12 @@ its benches were built. The run that shows each state is named beside it.
        prints the windowed runs as that listed miss and fails if they stop breaking the
        rating while the row stands.
 
-6 Hazards covered at step 4
-===========================
+6 Hazards covered at steps 4 and 5
+==================================
 
-The hazards of section 2.4 of the plan that step 4 covers are listed below with the run that
-covers each. All figures are from the runs named in ``doc/tsense_design.rst``.
+The hazards of section 2.4 of the plan that steps 4 and 5 cover are listed below with the run
+that covers each. Step-4 figures are from the runs named in ``doc/tsense_design.rst``, and
+step-5 figures from the step-5 runs of ``doc/tsense_front.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -460,13 +470,70 @@ covers each. All figures are from the runs named in ``doc/tsense_design.rst``.
    * - 2
      - Delay sensitivity
      - ``analysis/lock/derive.py`` in ``make test`` gives the drawn filter's move of the period
-       as 4.93 Δt with the attenuator and 4.79 Δt without it, against the plan's 4.6, which
-       ``tests/test_lock.py`` reproduces for the lumped filter (4.62, within 0.1 % of the
-       closed form). The delay bound per 120 mV step is therefore 8.1 ps at tt and 5.2 ps at
-       the fast passive corner (design document, section 5). The matched Q path comes at
-       step 5.
+       as 4.93 Δt with the attenuator and 4.79 Δt without it, against the plan's 4.6. At step 5
+       the Q path is the drivers' own chain with a matched load, and the ``divider`` bench
+       holds the skew of the drive edges against QD, flip-flops included, within 2 ps a step
+       (open at ss_hot, 2.23 ps). The ``comparator_load`` bench gives the comparator's delay
+       step as -0.8 ns to -2 ns against 6 ps, open (front-end document, section 4). The
+       ``pfd`` bench holds the arms' skew step within 1 ps (0.06 ps at worst).
+   * - 3
+     - Acquisition outside the window
+     - The ``acquisition`` bench of ``signoff/tsense.toml`` drives the front end from an ideal
+       clock at half the slowest lock frequency and at 2.4 times the fastest, chopped as built,
+       and the mean of UP less DN pushes towards lock from both ends at every CI corner
+       (+0.069 at worst, -0.245 at worst). It found the PFD pairing an edge with the period
+       before, which the PFD's clear while P is low now prevents.
    * - 6
      - Comparator offset and input load
      - ``derive.py`` gives the offset's move as 0.877 Vos/(a VDD) with a = 0.185 and a constant
-       input load's as 0.0345 C_L/C, against 0.398 on the bare nodes and the plan's 0.56. The
-       measured windowed load and the chopper come with the comparator at step 5.
+       input load's as 0.0345 C_L/C. The sizing code chops the comparator and converts both
+       shares through the attenuator. The ``comparator_load`` bench measures the windowed,
+       chopped comparator's shift of the locked period, and ``tests/test_load_bench.py`` holds
+       the bench to the closed form with 25 fF (0.0003 %). Its steps (0.0114 % at tt, 0.0625 %
+       at ss_hot, against 0.008 %) and the ``comparator_offset`` bench's worst sample are open.
+
+7 Review of the comparator's load
+=================================
+
+The cases below come from the review of the comparator's load share (findings 20 to 24 of the
+design review of the plan). The covering benches are those of ``signoff/tsense.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 30 50
+
+   * - No.
+     - Case
+     - Fix in the plan
+     - Covering run and status
+   * - 20
+     - The load was taken in the wrong state
+     - The comparator's effect is measured as the shift of the locked period of an ideal-RC
+       filter with its real window, at three supplies.
+     - ``comparator_load`` bench, at the three CI corners, with its window, chop clock and the
+       attenuator. Rows ``comparator_load_step_low`` and ``_high`` are open with their figures,
+       and the bench is not yet settled (``lazuli:case:load_bench_settling``).
+   * - 21
+     - The load share was stated at the wrong node
+     - The share is stated at the PPF node and converted by the sizing code.
+     - ``sizing/size.py`` converts the offset share by a = 0.185 and the load share by a² =
+       0.087 and prints both, and ``tests/test_sizing.py`` holds each conversion against a
+       hand figure. The load bench judges the share at the node.
+   * - 22
+     - Chopping breaks the period finder
+     - The finder integrates over chop cycles of two periods.
+     - Not built yet (period finder, reading bench). The chop clock toggles at 3T/4, so every
+       chop cycle is two whole periods from a rising edge of P.
+   * - 23
+     - A chopped comparator sized for load alone fails the lock row
+     - The alternation stays below 0.05 %, which bounds the worst sample near 10 mV at a = 1,
+       and the lock bench runs on the worst-offset sample.
+     - ``comparator_offset`` bench over 40 fixed-seed samples at tt, row ``comparator_offset``
+       at 10 mV. Open: -28.4 mV at worst, because speed caps the preamplifier (front-end
+       document, section 4). The lock bench on that sample comes with the closed loop.
+   * - 24
+     - The supply budget had no margin at 85 °C
+     - Shares with 10 % margin at 85 °C, and a leakage share on V_B.
+     - ``sizing/plan.toml`` holds the shares of plan section 2.5, and ``sizing/size.py`` sizes
+       the drivers from the driver share with 10 % margin. The charge-pump and leakage rows
+       come with the loop blocks.

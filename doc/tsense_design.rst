@@ -332,8 +332,9 @@ becomes about 1.85 mV at the comparator.
 6 Open items
 ------------
 
-- The drivers, the comparator with its window and chopper, and the divider that makes VMID are
-  drawn at step 5 and must meet the bounds of section 5.
+- The drivers, the comparator with its window and chopper, and VMID from a replica of the
+  preamplifier are drawn at step 5 (Temperature sensor front end). The drivers meet the bound of
+  section 5, and the comparator's delay, offset and load steps are open there.
 - The step-3 preamplifier's enable edges break the rating (section 2.4), listed as
   ``lazuli:case:comparator_enable_kick``.
 - The bias pair is signed off for DRC, LVS and extraction, but no bench row of the primitives

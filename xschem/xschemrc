@@ -25,3 +25,11 @@ package require lazuli
 # Print the Tcl error of a failed tcleval() attribute, because xschem
 # otherwise writes a bare ? in its place without saying why.
 set debug_tcleval 1
+
+# Sensor sizes, written by sizing/size.py through make. Benches of the
+# primitives need none, so a missing file is left for the lookups to
+# report.
+set lazuli_sizes [file join [file dirname $lazuli_xschem] build sizing sizes.tcl]
+if {[file exists $lazuli_sizes]} {
+    source $lazuli_sizes
+}

@@ -8,7 +8,7 @@ namespace eval lazuli {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit params spice lib order guardring respair cappair mirror cmos preamp ringstage gate} {
+foreach part {kit params spice lib sizes order guardring respair cappair mirror cmos preamp ringstage gate} {
     source [file join $lazuli::root $part.tcl]
 }
 

@@ -1,9 +1,10 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="tcleval(X@name @pinlist [lazuli::gate::name [lazuli::gate::check [list kind nor2 drive @drive ]]] )"
+format="tcleval(X@name @pinlist [lazuli::gate::name [lazuli::gate::check [list kind nor2 drive @drive ]]] [lazuli::views::multiplier @m ] )"
 template="name=U1
-drive=1"}
+drive=1
+m=1"}
 V {}
 S {}
 E {}
@@ -27,7 +28,7 @@ T {Y} 57.5 -15 0 1 0.15 0.15 {}
 T {VDD} -5 -40 0 0 0.15 0.15 {}
 T {VSS} -5 30 0 0 0.15 0.15 {}
 T {@name} -40 -90 0 0 0.2 0.2 {}
-T {nor2 x@drive} -40 -75 0 0 0.2 0.2 {layer=13}
+T {nor2 x@drive m=@m} -40 -75 0 0 0.2 0.2 {layer=13}
 T {Every @token in the format is followed by a space, because xschem
 reads a following ] or \} as part of the token name.} -60 -140 0 0 0.15 0.15 {hide=instance}
 T {----------------------------------------------------------------------

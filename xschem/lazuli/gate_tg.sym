@@ -1,9 +1,10 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="tcleval(X@name @pinlist [lazuli::gate::name [lazuli::gate::check [list kind tg drive @drive ]]] )"
+format="tcleval(X@name @pinlist [lazuli::gate::name [lazuli::gate::check [list kind tg drive @drive ]]] [lazuli::views::multiplier @m ] )"
 template="name=U1
-drive=1"}
+drive=1
+m=1"}
 V {}
 S {}
 E {}
@@ -33,7 +34,7 @@ T {CB} 5 30 0 0 0.15 0.15 {}
 T {VDD} 45 -40 0 0 0.15 0.15 {}
 T {VSS} 45 30 0 0 0.15 0.15 {}
 T {@name} -40 -90 0 0 0.2 0.2 {}
-T {tg x@drive} -40 -75 0 0 0.2 0.2 {layer=13}
+T {tg x@drive m=@m} -40 -75 0 0 0.2 0.2 {layer=13}
 T {Every @token in the format is followed by a space, because xschem
 reads a following ] or \} as part of the token name.} -60 -140 0 0 0.15 0.15 {hide=instance}
 T {----------------------------------------------------------------------

@@ -6,7 +6,7 @@ Every layout, netlist and view is built from source. Each generator is one Tcl p
 
 ## 1 Status
 
-The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror, the inverter-pair preamplifier and latch, the current-starved ring stage, the logic gates with the D flip-flop, and the geometry check of matched groups and rings are built and signed off now. The lock frequency of the polyphase filter is derived from the filter as drawn (`analysis/lock/`) and checked against ngspice, and the filter's comparator inputs sit behind a capacitive attenuator that keeps them within the rails (`doc/tsense_design.rst`). Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
+The first release is being built in the order of its work plan. The generator package, its device layer, the guard ring, the matched resistor and MIM capacitor pairs, the PMOS current mirror, the inverter-pair preamplifier and latch, the current-starved ring stage, the logic gates with the D flip-flop, and the geometry check of matched groups and rings are built and signed off now. The lock frequency of the polyphase filter is derived from the filter as drawn (`analysis/lock/`) and checked against ngspice, and the filter's comparator inputs sit behind a capacitive attenuator that keeps them within the rails (`doc/tsense_design.rst`). The sensor's front end (divider, drivers, chopped comparator and PFD) is drawn at schematic level from sizes that `sizing/size.py` computes, and its block benches run in `signoff/tsense.toml` (`doc/tsense_front.rst`). Everything of the specification that is not built yet is listed, with its reason, in `signoff/pending`, which CI prints at the end of every run.
 
 ## 2 Tools
 
@@ -32,9 +32,9 @@ Two commands are needed.
     make          # builds every layout, netlist and view from source
     make test     # runs the project's tests, then signoff run on each configuration
 
-`make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It also netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
+`make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It writes the sensor's sizes to `build/sizing/sizes.tcl`, netlists each block of `xschem/blocks/` with the generator cells it uses to `build/spice/BLOCK.spice` (`tcl/block.tcl`), and netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
 
-`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card), the lock-frequency derivation with its .ac and transient checks in ngspice, and the swing bench of the filter's devices. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card), the lock-frequency derivation with its .ac and transient checks in ngspice, the swing bench of the filter's devices, the tests of the sizing code, of the block netlister and of the comparator load bench, and `signoff run signoff/tsense.toml`, which runs the front end's block benches on their schematics. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
 
 ## 4 Layout of the repository
 
@@ -44,7 +44,8 @@ The folders are listed below.
 |---|---|
 | `tcl/lazuli/` | the generator package |
 | `lib/` | the sizes of each generator that the build draws |
-| `xschem/` | the project's xschemrc, generator symbols in `xschem/lazuli/`, benches in `xschem/benches/` |
+| `xschem/` | the project's xschemrc, generator symbols in `xschem/lazuli/`, the sensor's blocks and their symbols in `xschem/blocks/`, benches in `xschem/benches/` |
+| `sizing/` | the sizing code (`size.py`), its plan figures and the kit figures it reads (`kit.toml`, written by `kit_runs.py`); `make` writes `build/sizing/sizes.tcl`, which the schematics read |
 | `checks/` | the project's own checks where `signoff` cannot judge |
 | `analysis/lock/` | the lock-frequency derivation (`derive.py`), its check against ngspice (`check.py`) and the swing bench's judge (`swing.py`) |
 | `geometry/` | the geometry check of matched groups and guard rings |
