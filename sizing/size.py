@@ -74,7 +74,6 @@ def series(section, key, count, where):
 # sized so that its change per step, at the worst corner, device and step,
 # stays inside that share less the margin.
 def size_driver(plan, kit):
-    where = "driver"
     budget = table(plan, "budget", "plan")
     moves = table(plan, "moves", "plan")
     filt = table(plan, "filter", "plan")
@@ -141,7 +140,7 @@ def size_driver(plan, kit):
                           f"drivers' schematic holds {DRIVER_STAGES}")
     return {"dro_max": dro_max, "worst": worst, "worst_at": worst_at, "fingers": fingers,
             "units": units, "unit": unit, "ro": ro, "chain": chain, "supplies": supplies,
-            "nmos_um": fingers * 0.5, "pmos_um": fingers * 1.0, "where": where}
+            "nmos_um": fingers * 0.5, "pmos_um": fingers * 1.0}
 
 
 # A drive of the gate generator as drive and multiplier.

@@ -9,6 +9,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runner  # noqa: E402
+
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCK = os.path.join(TOP, "tcl", "block.tcl")
 SIZES = os.path.join(TOP, "build", "sizing", "sizes.tcl")
@@ -180,25 +183,8 @@ def main():
         if result.returncode != 0:
             print(f"FAIL {SIZES} cannot be written")
             return 1
-    failures = misses = 0
-    for test in TESTS:
-        name = test.__name__
-        try:
-            test()
-        except Exception as error:
-            problem = f"{type(error).__name__}: {error}".splitlines()[0]
-            if name in MISSES:
-                misses += 1
-                print(f"MISS {name}: {MISSES[name]} ({problem})")
-            else:
-                failures += 1
-                print(f"FAIL {name}: {problem}")
-            continue
-        if name in MISSES:
-            print(f"PASS {name} (listed as a miss, and passes now)")
-        else:
-            print(f"PASS {name}")
-    print(f"{len(TESTS) - failures - misses} passed, {misses} listed misses, {failures} failed")
+    passed, misses, failures = runner.run(TESTS, MISSES)
+    print(f"{passed} passed, {misses} listed misses, {failures} failed")
     SCRATCH.cleanup()
     return 1 if failures else 0
 

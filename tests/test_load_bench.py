@@ -11,6 +11,9 @@ import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runner  # noqa: E402
+
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(TOP, "tests"))
 sys.path.insert(0, os.path.join(TOP, "study", "resistor"))
@@ -295,27 +298,9 @@ def main():
             LOGS[key] = ""
             print(f"FAIL bench {key}: {type(error).__name__}: {error}")
 
-    failures = misses = 0
-
-    for test in TESTS:
-        name = test.__name__
-        try:
-            test()
-        except Exception as error:
-            problem = f"{type(error).__name__}: {error}".splitlines()[0]
-            if name in MISSES:
-                misses += 1
-                print(f"MISS {name}: {MISSES[name]} ({problem})")
-            else:
-                failures += 1
-                print(f"FAIL {name}: {problem}")
-            continue
-        if name in MISSES:
-            print(f"PASS {name} (listed as a miss, and passes now)")
-        else:
-            print(f"PASS {name}")
+    passed, misses, failures = runner.run(TESTS, MISSES)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{len(TESTS) - failures - misses} passed, {misses} listed misses, {failures} failed "
+    print(f"{passed} passed, {misses} listed misses, {failures} failed "
           f"(ngspice {children.ru_utime + children.ru_stime:.1f} CPU s)")
     return 1 if failures else 0
 

@@ -13,6 +13,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runner  # noqa: E402
+
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(TOP, "sizing"))
 sys.path.insert(0, os.path.join(TOP, "study", "resistor"))
@@ -597,7 +600,13 @@ def test_garbled_toml_fails():
 
 
 def test_non_utf8_file_fails():
-    refused_everywhere(case("latin1.toml"), size.KIT, "latin1.toml")
+    # written here, because a Latin-1 byte in a committed file trips tools that read the tree
+    path = os.path.join(SCRATCH.name, "latin1.toml")
+    with open(size.PLAN, "rb") as handle:
+        text = handle.read()
+    with open(path, "wb") as handle:
+        handle.write(text.replace(b"# ---- supply", "# ---- supply \u00e9".encode("latin-1"), 1))
+    refused_everywhere(path, size.KIT, "latin1.toml")
 
 
 def test_missing_table_fails():
@@ -737,25 +746,8 @@ TESTS = [
 def main():
     os.environ.update(PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2",
                       OMP_NUM_THREADS="1")
-    failures = misses = 0
-    for test in TESTS:
-        name = test.__name__
-        try:
-            test()
-        except Exception as error:
-            problem = f"{type(error).__name__}: {error}".splitlines()[0]
-            if name in MISSES:
-                misses += 1
-                print(f"MISS {name}: {MISSES[name]} ({problem})")
-            else:
-                failures += 1
-                print(f"FAIL {name}: {problem}")
-            continue
-        if name in MISSES:
-            print(f"PASS {name} (listed as a miss, and passes now)")
-        else:
-            print(f"PASS {name}")
-    print(f"{len(TESTS) - failures - misses} passed, {misses} listed misses, {failures} failed")
+    passed, misses, failures = runner.run(TESTS, MISSES)
+    print(f"{passed} passed, {misses} listed misses, {failures} failed")
     SCRATCH.cleanup()
     return 1 if failures else 0
 
