@@ -52,33 +52,31 @@ BLOCK_NETS := $(BLOCKS:xschem/blocks/%.sch=$(BUILD)/spice/%.spice)
 
 netlists: $(NETLISTS) $(BLOCK_NETS)
 
+# Netlists $< in run folder $(1) with the Tcl $(2), leaving $(1)/$*.spice.
 # Without -r, xschem closes a redirected stdout and the log stays empty.
 # It also exits 0 when a symbol is missing or a tcleval() attribute fails,
 # so the log and the netlist are searched for those marks.
-$(BUILD)/xschem/%.spice: xschem/benches/%.sch $(SYMBOLS) $(BLOCKS) $(XSCHEMRC) $(LIBRARY) $(SIZES)
-	@rm -f $@ && rm -rf $(BUILD)/run/xschem_$*
-	@mkdir -p $(BUILD)/xschem $(BUILD)/run/xschem_$* "$$HOME/.xschem"
-	cd $(BUILD)/run/xschem_$* && xschem -n -s -q -x -r \
-	    --rcfile ../../../$(XSCHEMRC) --tcl 'set undo_type memory' \
-	    -o . -N $*.spice ../../../$< \
+define xschem_netlist
+	@rm -rf $(1) && mkdir -p $(1) "$$HOME/.xschem"
+	cd $(1) && xschem -n -s -q -x -r \
+	    --rcfile $(abspath $(XSCHEMRC)) --tcl '$(2)' \
+	    -o . -N $*.spice $(abspath $<) \
 	    > xschem.log 2>&1 || { tail -5 xschem.log; exit 1; }
-	@cd $(BUILD)/run/xschem_$* && if grep -Ei -A1 'error|warning|not found' xschem.log \
+	@cd $(1) && if grep -Ei -A1 'error|warning|not found' xschem.log \
 	    || grep -E '^\?|IS MISSING' $*.spice || [ ! -s $*.spice ]; then \
 	    echo "xschem: $< did not netlist cleanly"; exit 1; fi
+endef
+
+$(BUILD)/xschem/%.spice: xschem/benches/%.sch $(SYMBOLS) $(BLOCKS) $(XSCHEMRC) $(LIBRARY) $(SIZES)
+	@rm -f $@ && mkdir -p $(BUILD)/xschem
+	$(call xschem_netlist,$(BUILD)/run/xschem_$*,set undo_type memory)
 	cp $(BUILD)/run/xschem_$*/$*.spice $@
 
 # A block is netlisted as its own subcircuit, followed by the subcircuit
 # of every generator cell that it names, so that the file stands alone.
 $(BUILD)/spice/%.spice: xschem/blocks/%.sch $(SYMBOLS) $(BLOCKS) $(XSCHEMRC) $(LIBRARY) $(SIZES) tcl/block.tcl
-	@rm -f $@ && rm -rf $(BUILD)/run/block_$*
-	@mkdir -p $(BUILD)/spice $(BUILD)/run/block_$* "$$HOME/.xschem"
-	cd $(BUILD)/run/block_$* && xschem -n -s -q -x -r \
-	    --rcfile ../../../$(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o . -N $*.spice ../../../$< \
-	    > xschem.log 2>&1 || { tail -5 xschem.log; exit 1; }
-	@cd $(BUILD)/run/block_$* && if grep -Ei -A1 'error|warning|not found' xschem.log \
-	    || grep -E '^\?|IS MISSING' $*.spice || [ ! -s $*.spice ]; then \
-	    echo "xschem: $< did not netlist cleanly"; exit 1; fi
+	@rm -f $@ && mkdir -p $(BUILD)/spice
+	$(call xschem_netlist,$(BUILD)/run/block_$*,set undo_type memory; set top_is_subckt 1)
 	tclsh tcl/block.tcl $(SIZES) $(BUILD)/run/block_$*/$*.spice $@
 
 clean:

@@ -61,77 +61,67 @@ foreach line [split $text \n] {
     }
 }
 
-set defined {}
-set used {}
-foreach line $lines {
-    set words [regexp -all -inline {\S+} $line]
-    if {![llength $words]} continue
-    set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt"} {
-        lappend defined [lindex $words 1]
-        continue
-    }
-    if {![string match {x*} $first]} continue
-    set cell ""
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} break
-        set cell $word
-    }
-    if {$cell eq ""} {
-        fail "$netlist_path: no cell in '$line'"
-    }
-    if {$cell ni $used} {lappend used $cell}
-}
-
-# ---- multipliers ------------------------------------------------------
-
 # ngspice sets every device inside a subcircuit to an instance's m, losing
 # the device's own m. An instance with m=N therefore names a copy of its
 # cell, CELL__mN, whose devices carry N times their own m.
+set defined {}
+set used {}
 set expanded {}
 set copies [dict create]
+set multiplied {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
-    set multiplier ""
-    set given 0
-    if {[string match -nocase {x*} [lindex $words 0]]} {
-        foreach word $words {
-            if {[regexp -nocase {^m=(.*)$} $word -> value]} {
-                set multiplier $value
-                set given 1
-            }
-        }
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {
+        lappend defined [lindex $words 1]
     }
-    if {!$given} {
+    if {![string match {x*} $first]} {
         lappend expanded $line
         continue
     }
-    if {![regexp {^[1-9][0-9]*$} $multiplier]} {
-        fail "$netlist_path: multiplier '$multiplier' is not a whole number above 0 in '$line'"
-    }
+
     set kept {}
+    set multiplier ""
+    set others 0
     foreach word $words {
-        if {[string first = $word] >= 0} {
-            if {![regexp -nocase {^m=} $word]} {
-                fail "$netlist_path: '$line' carries parameters beside m, which a copy cannot keep"
+        if {[regexp -nocase {^m=(.*)$} $word -> multiplier]} {
+            if {![regexp {^[1-9][0-9]*$} $multiplier]} {
+                fail "$netlist_path: multiplier '$multiplier' is not a whole number above 0 in\
+                    '$line'"
             }
-            continue
+        } elseif {[string first = $word] >= 0} {
+            set others 1
+        } elseif {!$others} {
+            lappend kept $word
         }
-        lappend kept $word
+    }
+    if {$multiplier ne "" && $multiplier > 1 && $others} {
+        fail "$netlist_path: '$line' carries parameters beside m, which a copy cannot keep"
+    }
+    if {$others} {
+        set multiplier ""
     }
     set cell [lindex $kept end]
+    if {[llength $kept] < 2} {
+        fail "$netlist_path: no cell in '$line'"
+    }
+
+    if {$multiplier ne "" && $multiplier > 1} {
+        lappend multiplied $cell $line
+        set cell ${cell}__m$multiplier
+        dict set copies $cell [list [lindex $kept end] $multiplier]
+        set line [join [lreplace $kept end end $cell] " "]
+    } elseif {$multiplier ne ""} {
+        set line [join $kept " "]
+    }
+    lappend expanded $line
+    if {$cell ni $used} {lappend used $cell}
+}
+foreach {cell line} $multiplied {
     if {$cell in $defined} {
         fail "$netlist_path: '$line' multiplies the block's own subcircuit $cell, which is\
             not a generator cell"
     }
-    if {$multiplier == 1} {
-        lappend expanded [join $kept " "]
-        continue
-    }
-    set copy ${cell}__m$multiplier
-    dict set copies $copy [list $cell $multiplier]
-    lappend expanded [join [lreplace $kept end end $copy] " "]
-    if {$copy ni $used} {lappend used $copy}
 }
 
 # ---- output -----------------------------------------------------------

@@ -93,9 +93,15 @@ def test_m17_copies_the_cell():
     assert len(copy) == 2, copy
     assert [line.split()[5] for line in copy] == ["sg13_lv_nmos", "sg13_lv_pmos"], copy
     assert multipliers(copy) == ["136", "136"], copy
-    assert multipliers(cells["gate_inv_x8"]) == ["8", "8"], cells["gate_inv_x8"]
+    assert "gate_inv_x8" not in cells, "the unused base cell is written"
+    script = ("lappend auto_path [lindex $argv 0]; package require lazuli; "
+              "puts [lazuli::gate::spice [lazuli::gate::check {kind inv drive 8}]]")
+    result = subprocess.run(["tclsh", "/dev/stdin", os.path.join(TOP, "tcl")], input=script,
+                            capture_output=True, text=True, check=True)
+    base = subcircuits(result.stdout)["gate_inv_x8"]
+    assert multipliers(base) == ["8", "8"], base
     stripped = [re.sub(r"m=\S+$", "", line) for line in copy]
-    assert stripped == [re.sub(r"m=\S+$", "", line) for line in cells["gate_inv_x8"]], copy
+    assert stripped == [re.sub(r"m=\S+$", "", line) for line in base], copy
 
 
 def test_m17_twice_makes_one_copy():
