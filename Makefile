@@ -109,6 +109,7 @@ test: all
 	python3 tests/test_sizing.py
 	python3 tests/test_blocks.py
 	python3 tests/test_load_bench.py
+	python3 tests/test_decision_bench.py
 	tests/test_bare_lvs.sh
 	python3 tests/test_mirror_hand.py --cases
 	python3 tests/test_ringstage_hand.py --cases
