@@ -69,7 +69,7 @@ assigned, the fix in the design and the test or run that will cover it.
        extracted cell below 0.91 mV over 30 samples (0.505 mV in the primitives run of step 3).
        At step 5 the comparator is chopped, and the ``comparator_offset`` bench of
        ``signoff/tsense.toml`` refers each of 40 samples to the filter node against 10 mV. It is
-       open: -28.4 mV at worst, because the preamplifier is capped at 6 µm² a side for speed
+       open: -31.6 mV at worst, because the preamplifier is capped at 6 µm² a side for speed
        (Temperature sensor front end, sections 2 and 4).
    * - 3
      - CI time far beyond 60 minutes
@@ -481,15 +481,20 @@ step-5 figures from the step-5 runs of ``doc/tsense_front.rst``.
      - The ``acquisition`` bench of ``signoff/tsense.toml`` drives the front end from an ideal
        clock at half the slowest lock frequency and at 2.4 times the fastest, chopped as built,
        and the mean of UP less DN pushes towards lock from both ends at every CI corner
-       (+0.069 at worst, -0.245 at worst). It found the PFD pairing an edge with the period
+       (+0.066 at worst, -0.245 at worst). It found the PFD pairing an edge with the period
        before, which the PFD's clear while P is low now prevents.
+   * - 3
+     - One decision a period
+     - A NAND latch cleared by W holds the comparator's first edge, and the cross-coupled latch
+       is enabled after it. The ``decision`` bench holds one edge a period and the push's sign
+       near lock at four corners.
    * - 6
      - Comparator offset and input load
      - ``derive.py`` gives the offset's move as 0.877 Vos/(a VDD) with a = 0.185 and a constant
        input load's as 0.0345 C_L/C. The sizing code chops the comparator and converts both
        shares through the attenuator. The ``comparator_load`` bench measures the windowed,
        chopped comparator's shift of the locked period, and ``tests/test_load_bench.py`` holds
-       the bench to the closed form with 25 fF (0.0003 %). Its steps (0.0114 % at tt, 0.0625 %
+       the bench to the closed form with 25 fF (0.0004 %). Its steps (0.0126 % at tt, 0.0608 %
        at ss_hot, against 0.008 %) and the ``comparator_offset`` bench's worst sample are open.
 
 7 Review of the comparator's load
@@ -529,7 +534,7 @@ design review of the plan). The covering benches are those of ``signoff/tsense.t
      - The alternation stays below 0.05 %, which bounds the worst sample near 10 mV at a = 1,
        and the lock bench runs on the worst-offset sample.
      - ``comparator_offset`` bench over 40 fixed-seed samples at tt, row ``comparator_offset``
-       at 10 mV. Open: -28.4 mV at worst, because speed caps the preamplifier (front-end
+       at 10 mV. Open: -31.6 mV at worst, because speed caps the preamplifier (front-end
        document, section 4). The lock bench on that sample comes with the closed loop.
    * - 24
      - The supply budget had no margin at 85 °C

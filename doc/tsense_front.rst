@@ -12,9 +12,10 @@ size taken from ``sizing/size.py``. The filter, its attenuator and the lock freq
 of the document Temperature sensor design. Hazards and findings are those of the lazuli-therm
 architecture and its design review.
 
-Every figure below is from the step-5 runs: ``signoff run signoff/tsense.toml`` on the
-schematics (2026-12-21, x86_64, 8 cores) and ``python3 sizing/size.py``, on the commit that
-added this document. The block benches are listed in ``signoff/tsense.toml``.
+Every figure below is from ``signoff run signoff/tsense.toml`` on the schematics (2026-12-21,
+x86_64, 8 cores) and ``python3 sizing/size.py``, on the commit that holds the comparator's
+decision in a latch, unless a section names another run. The block benches are listed in
+``signoff/tsense.toml``.
 
 1 Blocks
 --------
@@ -36,7 +37,8 @@ The blocks are listed below. Each has a symbol in ``xschem/blocks/`` and is netl
      - filter drivers for P and PB, and the matched Q path to the PFD
      - P, PB, Q in; DP, DPB, QD out
    * - ``tsense_comparator``
-     - attenuator, bias replica, input and output choppers, preamplifier, latch, arming gate
+     - attenuator, bias replica, input and output choppers, preamplifier, latch, arming gate,
+       decision latch
      - O1, O2; PN, W, CHOP, CHOPB, EN in; COMP out
    * - ``tsense_pfd``
      - two D flip-flops with reset, UP and DN
@@ -79,10 +81,14 @@ the 5 MΩ rhigh pair holds their mean at VMID. VMID is the trip point of a repli
 preamplifier with its inputs tied to its outputs, of the same device sizes and two fingers, so
 that it follows the preamplifier over corners and supply. The input chopper of four
 transmission gates swaps C1 and C2 on CHOP, and the output chopper selects OUTP or OUTN to
-match. The preamplifier is powered while P is high. Its output passes to COMP only while W is
-high, so that COMP rises at the crossing, or at T/8 when the crossing came earlier in the half
-period, and never otherwise. The cross-coupled latch is enabled by COMP, so that it holds a
-decision once made and adds no hysteresis before it.
+match. The preamplifier is powered while P is high. The selected output SEL sets a latch of two
+NAND gates only while W is high, and W low clears it, so that COMP rises once a period, at the
+crossing or at T/8 when the crossing came earlier in the half period, and never otherwise.
+Whatever SEL does after that edge, COMP stays high until W falls. The cross-coupled latch on the
+preamplifier's outputs is enabled two inverters after COMP, once the NAND latch holds the
+decision, so that it adds no hysteresis before the decision and cannot undo it. The inverter
+pair has no common-mode rejection, so with C1 and C2 below its trip point both outputs are high
+when SEL rises, and the cross-coupled latch may then resolve against SEL after the decision.
 
 1.4 PFD
 ~~~~~~~
@@ -138,7 +144,7 @@ gives its decisions.
      - half the lock frequency of the slowest corner (1.692 MHz) and 2.4 times that of the
        fastest (18.81 MHz), from the schematic figures of the filter
 
-The offset estimate of the sizing code was compared with the offset bench: 2.13 mV sigma at the
+The offset estimate of the sizing code was compared with the offset bench: 2.20 mV sigma at the
 input over its 40 samples, against 2.89 mV by the inverter pair's σ√A of the step-3 preamplifier.
 
 3 Results
@@ -146,8 +152,9 @@ input over its 40 samples, against 2.89 mV by the inverter pair's σ√A of the 
 
 Each bench runs its block at the three CI corners, and the supply benches step the supply
 through 1.08 V, 1.20 V and 1.32 V inside one run. A step figure is the value at the higher
-supply less that at the lower one. The tables below give the figures of the step-5 run, with
-the corner where a range is given in the order tt, ss_hot, ff_cold.
+supply less that at the lower one. The decision bench also runs at ss_cold. The tables below
+give the figures, with the corner where a range is given in the order tt, ss_hot, ff_cold
+(and ss_cold).
 
 3.1 Drivers and divider
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -198,7 +205,7 @@ UP less DN at coincidence    -0.06 ps to 0.26 ps          ±2 ps            met
 Gain about zero, 10 ps       0.89 to 0.96                 0.8 to 1.2       met
 Gain about zero, 40 ps       0.93 to 1.02                 0.9 to 1.1       met
 Arm skew, steps              0 ps to 0.06 ps              ±1 ps            met
-Push from 1.692 MHz          0.124, 0.069, 0.124          at least 0.02    met
+Push from 1.692 MHz          0.125, 0.066, 0.125          at least 0.02    met
 Push from 18.81 MHz          -0.248, -0.245, -0.247       at most -0.02    met
 ===========================  ===========================  ===============  =========
 
@@ -209,27 +216,70 @@ The load bench finds, at each supply, the period at which C1 - C2 of an ideal-RC
 comparator crosses zero a quarter period after P, mean of both chop phases, and prints its shift
 from the unloaded filter's closed form. At its last run it also prints the delay from that
 crossing to COMP and the comparator's mean current. ``tests/test_load_bench.py`` runs the same
-bench with 25 fF on each node in place of the comparator, and the bench lands within 0.0003 %
+bench with 25 fF on each node in place of the comparator, and the bench lands within 0.0004 %
 of the closed form of hazard 6. The table below gives the comparator's figures.
 
 ===========================  ===========================  ===============  =========
 Figure                       tt, ss_hot, ff_cold          Limit            Row
 ===========================  ===========================  ===============  =========
-Mean current at 1.20 V       7.0, 5.1, 10.1 µA            20 µA            met
-Delay, crossing to COMP      11.3, 12.8, 8.7 ns at 1.20   none
+Mean current at 1.20 V       7.2, 5.3, 10.3 µA            20 µA            met
+Delay, crossing to COMP      11.6, 13.1, 9.0 ns at 1.20   none
                              V
-Delay, step 1.08 to 1.20 V   -1378, -2050, -1235 ps       6 ps (4 ps at    open
+Delay, step 1.08 to 1.20 V   -1402, -2064, -1205 ps       6 ps (4 ps at    open
                                                           ff_cold)
-Delay, step 1.20 to 1.32 V   -914, -1249, -771 ps         as above         open
+Delay, step 1.20 to 1.32 V   -869, -1217, -799 ps         as above         open
 Shift of the locked period   13.2, 14.9, 11.4 %           none
-Load, step 1.08 to 1.20 V    -0.0007, -0.0625, 0.0159 %   ±0.008 %         open
-Load, step 1.20 to 1.32 V    0.0114, 0.0022, 0.0202 %     ±0.008 %         open
-Offset at the node, worst    -28.4 mV (13 of 40 beyond    ±10 mV           open
-of 40 samples at tt          10 mV, sigma 10.3 mV)
+Load, step 1.08 to 1.20 V    -0.0011, -0.0608, 0.0165 %   ±0.008 %         open
+Load, step 1.20 to 1.32 V    0.0126, 0.0018, 0.0188 %     ±0.008 %         open
+Offset at the node, worst    -31.6 mV (14 of 40 beyond    ±10 mV           open
+of 40 samples at tt          10 mV, sigma 10.6 mV)
 ===========================  ===========================  ===============  =========
 
 The shift of the locked period is mostly the attenuator's own series capacitance, which does not
 change with supply.
+
+3.4 Decisions near lock
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision bench drives the whole front end from an ideal CK4 a fifth below and a quarter
+above its lock frequency, which it takes as 0.115 / (R C) from copies of the filter pairs at the
+corner. The front end's zero lay at 0.108 to 0.122 of 1 / (R C) over the four corners. A pull on
+the common mode of C1 and C2 alone holds it at the bias replica's trip point, and then 8 mV below
+it, where both preamplifier outputs are high when SEL rises. The pull is strong in the first P
+period and weak after it. The bench counts the comparator's rising edges in each of the next two
+P periods and averages UP less DN over them, one chop cycle. A last run starts from EN low a
+quarter above lock with no pull, and counts the edges in the first four P periods after EN
+rises. The table below gives its figures in the order tt, ss_hot, ff_cold, ss_cold.
+
+===========================  ===========================  ===============  =========
+Figure                       Four corners                 Limit            Row
+===========================  ===========================  ===============  =========
+R and C of one filter arm    58.5, 78.6, 40.0, 52.8 kΩ;   none
+                             498, 547, 448, 547 fF
+Lower, upper frequency       3.16, 2.14, 5.12, 3.18 MHz;  none
+                             4.93, 3.34, 8.01, 4.97 MHz
+Edges in a P period          1 in every period            exactly 1        met
+Push a fifth below           0.065, 0.061, 0.068, 0.043   at least 0.01    met
+Push a quarter above         -0.039, -0.045, -0.035,      at most -0.01    met
+                             -0.071
+Push below, held 8 mV low    0.074, 0.071, 0.077, 0.053   at least 0.01    met
+Push above, held 8 mV low    -0.023, -0.029, -0.021,      at most -0.01    met
+                             -0.054
+Common mode when held        -8.4, -8.1, -9.0, -8.7 mV    none
+(below), against VMID
+Edges after EN rises         0 in the first period, then  at most 1        met
+                             1, at every corner
+Push after EN rises          0.033 at every corner        none
+===========================  ===========================  ===============  =========
+
+The push after EN rises has the wrong sign for a frequency above lock, because C1 and C2 are
+still settling from their power-down level below VMID (``lazuli:case:wakeup_common_mode``).
+
+The bench was also run once outside CI on 40 mismatch samples at ss_cold (``signoff sim
+signoff/tsense.toml decision --schematic --corner ss_cold --samples 40``). In the 36 samples that
+ran, the comparator fired once in every P period, and the pushes were 0.032 to 0.053 below and
+-0.088 to -0.056 above lock at the trip point, and 0.042 to 0.063 and -0.072 to -0.039 held 8 mV
+below it. Four samples stopped on a too-small timestep (``lazuli:case:decision_mismatch_timestep``).
 
 4 Findings
 ----------
@@ -239,7 +289,7 @@ The cases below were found while the front end was built. The open ones stand in
 
 - **The comparator's delay follows the supply.** Behind the attenuator the crossing reaches the
   comparator at about 6 mV/ns. The inverter-pair preamplifier's outputs sit far apart before
-  the crossing and recover at a rate set by its current, so COMP rises 9 ns to 15 ns after the
+  the crossing and recover at a rate set by its current, so COMP rises 8 ns to 16 ns after the
   crossing, and that delay falls by 0.8 ns to 2 ns for each 120 mV step. More current shortens
   it (7 ns at l = 1 µm, at 31 µA at ff_cold against the 20 µA share), and a second inverter
   stage lengthened it. A comparator whose delay is matched in the Q path, a replica fed with a
@@ -257,8 +307,8 @@ The cases below were found while the front end was built. The open ones stand in
   The acquisition bench starts the inputs past that step. The closed loop's lock and relock
   benches must show it (``lazuli:case:wakeup_common_mode``).
 - **The load bench is not settled.** It runs 0.8 µs, and the attenuator's bias settles in
-  4 µs. Its steps at tt read 0.05 % to 0.07 % from the second and third periods and -0.0007 %
-  and 0.0114 % from the third and fourth (``lazuli:case:load_bench_settling``).
+  4 µs. Its steps at tt read 0.05 % to 0.07 % from the second and third periods and -0.0011 %
+  and 0.0126 % from the third and fourth (``lazuli:case:load_bench_settling``).
 - **ngspice drops a device's own m under an instance's m.** An X line with m=17 set every device
   of ``gate_inv_x8`` to m=17 where 136 fingers were meant, so the drivers' Ro read eight times
   too high. ``tcl/block.tcl`` writes such an instance as a copy of its cell, CELL__mN, whose
@@ -267,9 +317,10 @@ The cases below were found while the front end was built. The open ones stand in
 5 Cost of the benches
 ---------------------
 
-The table below gives the CPU time of each block bench at the three CI corners, from
-/usr/bin/time on ``signoff sim signoff/tsense.toml BENCH --schematic`` on this machine (the
-offset bench with ``--corner tt --samples 40``).
+The table below gives the CPU time of each block bench at its corners, from /usr/bin/time on
+``signoff sim signoff/tsense.toml BENCH --schematic`` on this machine (the offset bench with
+``--corner tt --samples 40``). The comparator's rows were timed on the commit that holds its
+decision in a latch, and the others on the commit that added this document.
 
 ============================  ============  ==========================================
 Bench                         CPU seconds   Contents
@@ -277,12 +328,15 @@ Bench                         CPU seconds   Contents
 drivers                       27            .dc of Ro and one edge at three supplies
 divider                       164           175 ns at three supplies, reltol 1e-4, trtol 1
 pfd                           34            15 ns of edges at three supplies
-comparator_load               145           two or three 0.8 µs runs at each supply
+comparator_load               130           two or three 0.8 µs runs at each supply
 acquisition                   106           two clock frequencies
-comparator_offset             53            40 samples of two sweeps
-Total                         530
+comparator_offset             74            40 samples of two sweeps at a 200 ps step
+decision                      762           four runs of 3.4 P periods and one of 4.9 at
+                                            a 200 ps step, at four corners
+Total                         1297
 ============================  ============  ==========================================
 
-The total is 8.8 CPU minutes, within the 10 CPU minutes that the CI budget gives the front
-end's block benches. ``tests/test_sizing.py`` (2 s), ``tests/test_blocks.py`` (2 s) and
-``tests/test_load_bench.py`` (2 s) run in ``make test`` as well.
+The total is 21.6 CPU minutes, above the 10 CPU minutes that the CI budget gives the front
+end's block benches, and the decision bench alone takes 12.7 (``lazuli:case:front_end_cpu_budget``).
+``tests/test_sizing.py`` (2 s), ``tests/test_blocks.py`` (2 s), ``tests/test_load_bench.py``
+(2 s) and ``tests/test_decision_bench.py`` (4 s) run in ``make test`` as well.

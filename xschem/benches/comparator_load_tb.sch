@@ -91,7 +91,9 @@ foreach supply 1.08 1.20 1.32
     alterparam vs=$supply
     alterparam period=$trial
     reset
-    option klu reltol=1e-4
+    * A 1 TOhm shunt on every node, because the run stopped on a too-small
+    * step at ff_cold as the decision latch switched.
+    option klu reltol=1e-4 rshunt=1e12
     let stop = td + 4.5*$trial
     let half = $supply/2
     let end4 = td + 4*$trial

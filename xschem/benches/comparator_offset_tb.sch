@@ -60,7 +60,8 @@ let comp_attenuation = mag(v(xcmp.c1) - v(xcmp.c2))/mag(v(vd))
 print comp_attenuation
 set attenuation = \"$&comp_attenuation\"
 alter @vd[acmag] = 0
-tran 100p $&stop 0 1n
+* A step of 1 ns stepped over the decision latch and counted false edges.
+tran 100p $&stop 0 200p
 let dc = v(xcmp.c1) - v(xcmp.c2)
 meas tran tua when v(comp)=0.6 rise=1
 meas tran tub when v(comp)=0.6 rise=2

@@ -10,10 +10,12 @@ tsense_comparator.sch  chopped windowed comparator behind the attenuator
 T {The coupling and shunt pairs divide each filter node onto C1 and C2,
 and the rhigh pair holds their mean at VMID, the trip point of a
 replica of the preamplifier. The preamplifier is powered while PN,
-the divider's tap of P, is low. The input and output choppers swap on CHOP, and the output
-passes only while W is high, from T/8 to 3T/8. The latch is enabled
-by the output itself, so that it holds a decision once made and adds
-no hysteresis before it.} -900 -500 0 0 0.25 0.25 {}
+the divider's tap of P, is low. The input and output choppers swap on CHOP.
+The first rise of SEL while W is high, from T/8 to 3T/8, sets a
+NAND latch that W clears, so that COMP rises once a period whatever
+SEL does after it. The cross-coupled latch is enabled two inverters
+after COMP, once that latch holds the decision, so that it cannot
+undo it.} -900 -500 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -400 0 0 {name=p1 lab=O1}
 C {iopin.sym} -1000 -360 0 0 {name=p2 lab=O2}
 C {ipin.sym} -1000 -320 0 0 {name=p3 lab=PN}
@@ -106,8 +108,8 @@ C {lab_pin.sym} 420 190 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lazuli/preamp.sym} 700 100 0 0 {name=LATCH wn="[lazuli::size latch wn]" wp="[lazuli::size latch wp]" l="[lazuli::size latch l]" fingers="[lazuli::size latch fingers]" enable="[lazuli::size latch enable]" cross="[lazuli::size latch cross]"}
 C {lab_pin.sym} 760 130 0 1 {name=l78 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 760 70 0 1 {name=l79 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 680 190 0 0 {name=l80 sig_type=std_logic lab=COMP}
-C {lab_pin.sym} 680 10 0 0 {name=l81 sig_type=std_logic lab=COMPB}
+C {lab_pin.sym} 680 190 0 0 {name=l80 sig_type=std_logic lab=LEN}
+C {lab_pin.sym} 680 10 0 0 {name=l81 sig_type=std_logic lab=LENB}
 C {lab_pin.sym} 720 10 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 190 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lazuli/gate_tg.sym} 1000 0 0 0 {name=CHE drive="[lazuli::size logic_tg drive]"}
@@ -127,11 +129,33 @@ C {lab_pin.sym} 1040 190 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lazuli/gate_nand2.sym} 1250 100 0 0 {name=ARM drive="[lazuli::size logic_nand2 drive]"}
 C {lab_pin.sym} 1190 90 0 0 {name=l96 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 1190 110 0 0 {name=l97 sig_type=std_logic lab=W}
-C {lab_pin.sym} 1310 100 0 1 {name=l98 sig_type=std_logic lab=COMPB}
+C {lab_pin.sym} 1310 100 0 1 {name=l98 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 1240 60 0 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 140 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lazuli/gate_nand2.sym} 1250 300 0 0 {name=HOLD drive="[lazuli::size logic_nand2 drive]"}
+C {lab_pin.sym} 1190 290 0 0 {name=l105 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} 1190 310 0 0 {name=l106 sig_type=std_logic lab=COMPB}
+C {lab_pin.sym} 1310 300 0 1 {name=l107 sig_type=std_logic lab=HELD}
+C {lab_pin.sym} 1240 260 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 340 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lazuli/gate_nand2.sym} 1250 500 0 0 {name=HOLDB drive="[lazuli::size logic_nand2 drive]"}
+C {lab_pin.sym} 1190 490 0 0 {name=l110 sig_type=std_logic lab=HELD}
+C {lab_pin.sym} 1190 510 0 0 {name=l111 sig_type=std_logic lab=W}
+C {lab_pin.sym} 1310 500 0 1 {name=l112 sig_type=std_logic lab=COMPB}
+C {lab_pin.sym} 1240 460 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 540 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lazuli/gate_inv.sym} 1450 100 0 0 {name=OUT drive="[lazuli::size logic_inv drive]"}
 C {lab_pin.sym} 1390 100 0 0 {name=l101 sig_type=std_logic lab=COMPB}
 C {lab_pin.sym} 1510 100 0 1 {name=l102 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1450 60 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1450 140 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {lazuli/gate_inv.sym} 1450 300 0 0 {name=LATCHB drive="[lazuli::size logic_inv drive]"}
+C {lab_pin.sym} 1390 300 0 0 {name=l115 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1510 300 0 1 {name=l116 sig_type=std_logic lab=LENB}
+C {lab_pin.sym} 1450 260 0 0 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1450 340 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lazuli/gate_inv.sym} 1450 500 0 0 {name=LATCHE drive="[lazuli::size logic_inv drive]"}
+C {lab_pin.sym} 1390 500 0 0 {name=l119 sig_type=std_logic lab=LENB}
+C {lab_pin.sym} 1510 500 0 1 {name=l120 sig_type=std_logic lab=LEN}
+C {lab_pin.sym} 1450 460 0 0 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1450 540 0 0 {name=l122 sig_type=std_logic lab=VSS}

@@ -34,7 +34,7 @@ Two commands are needed.
 
 `make` draws each cell of `lib/` in its own Magic run folder under `build/run/`, and writes `build/gds/CELL.gds`, `build/spice/CELL.spice` (the subcircuit) and `build/groups/CELL.json` (the matched groups and rings). It writes the sensor's sizes to `build/sizing/sizes.tcl`, netlists each block of `xschem/blocks/` with the generator cells it uses to `build/spice/BLOCK.spice` (`tcl/block.tcl`), and netlists the benches of `xschem/benches/` to `build/xschem/`. Parallel builds (`make -j`) are safe.
 
-`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card), the lock-frequency derivation with its .ac and transient checks in ngspice, the swing bench of the filter's devices, the tests of the sizing code, of the block netlister and of the comparator load bench, and `signoff run signoff/tsense.toml`, which runs the front end's block benches on their schematics. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
+`make geometry` runs the geometry check on every cell of `lib/`. It finds the matched units and guard rings in each GDS, compares them with `build/groups/CELL.json` and prints one line for each group and ring. `make test` runs it too, with the other tests, `signoff run signoff/primitives.toml`, the hand calculations that read its benches, the short form of the resistor study (rsil at res_typ and three temperatures, with its fitted TC1 held against the kit's model card), the lock-frequency derivation with its .ac and transient checks in ngspice, the swing bench of the filter's devices, the tests of the sizing code, of the block netlister and of the comparator load and decision benches, and `signoff run signoff/tsense.toml`, which runs the front end's block benches on their schematics. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and any other verdict fails the run.
 
 ## 4 Layout of the repository
 
