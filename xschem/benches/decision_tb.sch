@@ -95,6 +95,7 @@ set f_below = \"$&decision_f_below_mhz\"
 set f_above = \"$&decision_f_above_mhz\"
 
 * ---- settled inputs: 1 below, 2 below held, 3 above, 4 above held
+set tags = ( below below_held above above_held )
 set most = 0
 set least = 1000
 foreach case 1 2 3 4
@@ -152,26 +153,10 @@ foreach case 1 2 3 4
   let push = (up_mean - dn_mean)/(2*half)
   let common_mv = 1000*common_mean
   echo decision case $case edges $&first $&second
-  if $case eq 1
-    let decision_push_below = push
-    let decision_common_below_mv = common_mv
-    print decision_push_below decision_common_below_mv
-  end
-  if $case eq 2
-    let decision_push_below_held = push
-    let decision_common_below_held_mv = common_mv
-    print decision_push_below_held decision_common_below_held_mv
-  end
-  if $case eq 3
-    let decision_push_above = push
-    let decision_common_above_mv = common_mv
-    print decision_push_above decision_common_above_mv
-  end
-  if $case eq 4
-    let decision_push_above_held = push
-    let decision_common_above_held_mv = common_mv
-    print decision_push_above_held decision_common_above_held_mv
-  end
+  set tag = $tags[$case]
+  let decision_push_\{$tag\} = push
+  let decision_common_\{$tag\}_mv = common_mv
+  print decision_push_\{$tag\} decision_common_\{$tag\}_mv
 end
 let decision_edges_most = $most
 let decision_edges_least = $least
