@@ -496,6 +496,11 @@ step-5 figures from the step-5 runs of ``doc/tsense_front.rst``.
        chopped comparator's shift of the locked period, and ``tests/test_load_bench.py`` holds
        the bench to the closed form with 25 fF (0.0004 %). Its steps (0.0126 % at tt, 0.0608 %
        at ss_hot, against 0.008 %) and the ``comparator_offset`` bench's worst sample are open.
+   * - 6
+     - What chopping removes
+     - Both chop phases sense C2, each through the other inverter, so chopping alternates only
+       the difference between the two inverters; their mean offset against the replica stays
+       in every period, and no bench row measures it.
 
 7 Review of the comparator's load
 =================================

@@ -84,18 +84,18 @@ bare PPF nodes, and a²/load measures how much comparator area the offset and lo
 section 5 leave room for, since the offset falls with the square root of the area and the load
 grows with it.
 
-======================  ==========  ============  ===========  =========  =======  =======
-Variant                 f_lock      Residual      Load         Ro factor  Share a  a²/load
-                        (MHz)       (°C)          (%/fF)
-======================  ==========  ============  ===========  =========  =======  =======
-direct, full swing      6.3206      -0.378        0.11211      2.243      1.000    8.92
-reduced drive swing     6.3206      -0.378        0.11211      2.243      0.333    0.99
-attenuator, rsil 1 GΩ   5.4641      -0.378        0.00529      1.903      0.212    8.48
-attenuator, rsil 60 kΩ  8.5663      -0.378        0.04473      1.368      0.228    1.17
-attenuator, rhigh 2 MΩ  5.6139      +0.128        0.00848      1.879      0.207    5.04
-attenuator, rhigh 5 MΩ  5.6267      -0.016        0.00873      1.874      0.206    4.88
-attenuator, rhigh 10 MΩ 5.6134      -0.018        0.00841      1.872      0.206    5.07
-======================  ==========  ============  ===========  =========  =======  =======
+=======================  ==========  ============  ===========  =========  =======  =======
+Variant                  f_lock      Residual      Load         Ro factor  Share a  a²/load
+                         (MHz)       (°C)          (%/fF)
+=======================  ==========  ============  ===========  =========  =======  =======
+direct, full swing       6.3206      -0.378        0.11211      2.243      1.000    8.92
+reduced drive swing      6.3206      -0.378        0.11211      2.243      0.333    0.99
+attenuator, rsil 1 GΩ    5.4641      -0.378        0.00529      1.903      0.212    8.48
+attenuator, rsil 60 kΩ   8.5663      -0.378        0.04473      1.368      0.228    1.17
+attenuator, rhigh 2 MΩ   5.6139      +0.128        0.00848      1.879      0.207    5.04
+attenuator, rhigh 5 MΩ   5.6267      -0.016        0.00873      1.874      0.206    4.88
+attenuator, rhigh 10 MΩ  5.6134      -0.018        0.00841      1.872      0.206    5.07
+=======================  ==========  ============  ===========  =========  =======  =======
 
 The first row breaks hazard 1 and stands only as the reference. The reduced drive swing keeps
 the load of the bare node and divides the offset share by three, which leaves a ninth of the
@@ -176,13 +176,13 @@ reported only.
 The table below gives the extremes over both frequencies and both steady powering states at
 each CI corner (swing.py, step-4 runs).
 
-=======  =============  ============  ==============  ===================
+=======  =============  ============  ===============  ===================
 Corner   O1 (V)         C1 (V)        Largest MOS (V)  Largest passive (V)
-=======  =============  ============  ==============  ===================
-tt       -0.852, 2.172  0.443, 0.875  1.515           2.169
-ss_hot   -0.864, 2.184  0.435, 0.882  1.518           2.182
-ff_cold  -0.839, 2.158  0.424, 0.891  1.509           2.155
-=======  =============  ============  ==============  ===================
+=======  =============  ============  ===============  ===================
+tt       -0.852, 2.172  0.443, 0.875  1.515            2.169
+ss_hot   -0.864, 2.184  0.435, 0.882  1.518            2.182
+ff_cold  -0.839, 2.158  0.424, 0.891  1.509            2.155
+=======  =============  ============  ===============  ===================
 
 The largest MOS voltage is the preamplifier's input PMOS from its drain (the unloaded output)
 to its bulk at VDD, 5 % below the rating. The nodes swing less than the ideal -1.32 V to
@@ -325,9 +325,11 @@ Margin                      0.0066
 ==========================  ======  =============================  ===============================
 
 The load bound grows sixteen-fold against the plan's 0.07 fF, and the offset bound shrinks by
-the share a. Hazard 6 chops the comparator, so its offset enters to first order only through
-the alternation of the period between the two chop phases, whose bound of about 10 mV at a = 1
-becomes about 1.85 mV at the comparator.
+the share a. Hazard 6 chops the comparator. Both chop phases sense C2, each through the other
+inverter, so chopping alternates only the difference between the two inverters; their mean
+offset against the replica stays in every period. The chopped bound of about 10 mV at a = 1,
+about 1.85 mV at the comparator, holds for that difference alone, and the mean offset falls
+under the unchopped bound of the table.
 
 6 Open items
 ------------
@@ -335,6 +337,9 @@ becomes about 1.85 mV at the comparator.
 - The drivers, the comparator with its window and chopper, and VMID from a replica of the
   preamplifier are drawn at step 5 (Temperature sensor front end). The drivers meet the bound of
   section 5, and the comparator's delay, offset and load steps are open there.
+- Supply sensitivity (``tsense:spec:supply_sensitivity`` and ``supply_sensitivity_mc``): the
+  front end as drawn already misses this row, because its comparator delay falls by 0.8 ns to
+  2 ns a 120 mV step against the 8.1 ps share (Temperature sensor front end, section 3.3).
 - The step-3 preamplifier's enable edges break the rating (section 2.4), listed as
   ``lazuli:case:comparator_enable_kick``.
 - The bias pair is signed off for DRC, LVS and extraction, but no bench row of the primitives

@@ -57,7 +57,10 @@ drives only its driver chain and one tap inverter, so the three edges carry equa
 counter and the window logic run from the taps. PB takes Q, so that it stays the complement of
 P. EN low resets every flip-flop, which holds P, PB and Q low. The filter's nodes then sit at
 VSS together, so a wake-up moves their common mode but leaves no difference between them on
-the attenuator.
+the attenuator. The front end as drawn, with no header on its drivers, already draws more than
+2 µA with EN low at ff, 85 °C and 1.32 V, the limit of ``tsense:spec:powerdown_current``; this
+comes from one transient of the front end with P, PB and Q held low, run outside the benches,
+and the power-down bench of step 7 is still to hold it.
 
 The arming window W samples P and not Q on the falling edge of CK4, so that it is high from T/8
 to 3T/8 of the P period, about the rising edge of Q. The chop clock toggles on the falling edge
@@ -127,12 +130,17 @@ gives its decisions.
      - a = 200 fF / 800 fF = 0.25 holds the inputs 0.165 V inside the rails for the node range
        -1.32 V to +2.64 V
    * - Chopping
-     - Chopped. The offset share at a = 1 unchopped (1 mV) is 0.185 mV at the comparator input
-       and needs 13247 µm² of gate on each input, beyond the 4000 µm² of circuits, and the
-       constant-load bound of that size moves the period 63 % a step against 0.008 %.
+     - Chopped, because the offset share at a = 1 unchopped (1 mV) is 0.185 mV at the
+       comparator input and needs 13247 µm² of gate on each input, beyond the 4000 µm² of
+       circuits, and the constant-load bound of that size moves the period 63 % a step against
+       0.008 %. Both chop phases sense C2, each through the other inverter, so chopping
+       alternates only the difference between the two inverters; their mean offset against the
+       replica stays in every period.
    * - Preamplifier
-     - The chopped bound of 10 mV at the node is 1.85 mV at the input, and with three sigma for
-       the worst of 40 samples it needs 132.5 µm² on each input. A preamplifier of more than
+     - The sizing code takes the chopped bound of 10 mV at the node, 1.85 mV at the input, which
+       holds only for the difference between the two inverters; the mean offset against the
+       replica falls under the unchopped 0.185 mV. For the chopped bound, with three sigma for
+       the worst of 40 samples, it needs 132.5 µm² on each input. A preamplifier of more than
        6 µm² a side does not decide within the arming window, so the size is capped there
        (wn 0.25 µm, wp 0.5 µm, l 2 µm, four fingers) and the offset share is left open. The
        estimate is 2.89 mV sigma at the input and 47 mV worst at the node.
@@ -300,15 +308,19 @@ The cases below were found while the front end was built. The open ones stand in
   at the opening of W while the PFD's reset was still held by the same edge. UP was lost, DN
   from the previous Q edge was held, and the loop was pushed down from below lock. The PFD is now
   cleared while P is low, which opens it an eighth of a period before W.
-- **A wake-up moves the comparator's common mode.** The filter nodes' common mode steps from 0
-  to half the supply when the clocks start, and the attenuator passes a quarter of it to C1 and
-  C2, where it settles through the bias pair in about 4 µs. The inverter pair has no
-  common-mode rejection, and the loop was pushed the wrong way for several periods at ss_hot.
-  The acquisition bench starts the inputs past that step. The closed loop's lock and relock
-  benches must show it (``lazuli:case:wakeup_common_mode``).
-- **The load bench is not settled.** It runs 0.8 µs, and the attenuator's bias settles in
-  4 µs. Its steps at tt read 0.05 % to 0.07 % from the second and third periods and -0.0011 %
-  and 0.0126 % from the third and fourth (``lazuli:case:load_bench_settling``).
+- **A wake-up starts the comparator inputs below VMID.** The bias replica is off while EN is
+  low, so when EN rises C1 and C2 start below the new VMID by most of VMID. They settle through
+  the 5 MΩ bias pair, whose time constant against the 800 fF of the attenuator on each input is
+  about 4 µs, so settling takes tens of P periods. The inverter pair has no common-mode
+  rejection, and until C1 and C2 settle the loop is pushed up, above lock too: the decision
+  bench's run from EN low a quarter above lock pushes it up by 0.033 over the first four P
+  periods at every corner, while the comparator fires at most once a period (section 3.4). The
+  acquisition bench starts the inputs past that step. The closed loop's lock and relock benches
+  must show it (``lazuli:case:wakeup_common_mode``).
+- **The load bench is not settled.** It runs 0.8 µs, and the attenuator's bias has a time
+  constant of about 4 µs. Its steps at tt read 0.05 % to 0.07 % from the second and third
+  periods and -0.0011 % and 0.0126 % from the third and fourth
+  (``lazuli:case:load_bench_settling``).
 - **ngspice drops a device's own m under an instance's m.** An X line with m=17 set every device
   of ``gate_inv_x8`` to m=17 where 136 fingers were meant, so the drivers' Ro read eight times
   too high. ``tcl/block.tcl`` writes such an instance as a copy of its cell, CELL__mN, whose
